@@ -1,0 +1,35 @@
+# Incufo: the main job is `make build`; CI runs `make test`.
+CARGO_HOME ?= $(CURDIR)/.cargo-home
+export CARGO_HOME
+CARGO   ?= cargo
+INCUFO  := target/release/incufo
+CELLS   := cf1 cf2 cf3
+
+.PHONY: build test unit views signoff-cf pending clean
+
+$(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+	$(CARGO) build --release --locked
+
+# The main job: every view of every cell from its built-in specification, into build/.
+build: $(INCUFO)
+	$(INCUFO) build --out build
+
+unit:
+	$(CARGO) test --release --locked
+
+# Committed views are rebuilt from the generator; signoff's [[rebuilt]] compares them.
+views: build
+	cp build/netlist/cf*.spice views/netlist/
+	cp build/lef/cf*.lef views/lef/
+
+signoff-cf: build
+	signoff run signoff/cf.toml
+
+pending:
+	@echo "== signoff/pending: every unmet row and unbuilt part"
+	@cat signoff/pending
+
+test: unit build signoff-cf pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,379 @@
+//! Layout: geometry, device generators, routing, GDS and LEF writers.
+//!
+//! Devices in order: the NMOS group on p+ tap ladders, then one PMOS group for each body
+//! net, each in its own nwell on an n+ tap ladder; cut into rows of about equal width.
+//! Above each row lies a routing channel with one horizontal met2 track for each net of the
+//! row; every source, drain, gate and body rises on its own vertical met1 stub, and a via1
+//! joins it to its net's track. Stubs never cross stubs and tracks never cross tracks, so
+//! any netlist routes. A net in several rows has a vertical met3 strap at the right that
+//! joins its tracks through via2.
+
+mod gds;
+pub mod geom;
+mod lef;
+pub mod mos;
+pub mod samples;
+pub mod taps;
+
+use crate::netlist::{MosKind, Subckt};
+use crate::sky130::rules::*;
+use crate::sky130::{SUBSTRATE_NET, gds as L};
+use anyhow::{Result, bail};
+pub use geom::{Label, Rect, Shape};
+use mos::Terminal;
+
+/// A drawn cell: shapes in nm, with the lower left corner of the bounding box at (0, 0).
+#[derive(Clone, Debug)]
+pub struct Drawn {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub shapes: Vec<Shape>,
+    pub labels: Vec<Label>,
+    pub bbox: Rect,
+}
+
+impl Drawn {
+    pub fn width_um(&self) -> f64 {
+        self.bbox.w() as f64 / 1000.0
+    }
+    pub fn height_um(&self) -> f64 {
+        self.bbox.h() as f64 / 1000.0
+    }
+    /// The met2 track of a net in the lowest row that has one.
+    pub fn track(&self, net: &str) -> Option<Rect> {
+        self.shapes
+            .iter()
+            .find(|s| s.layer == L::MET2 && s.net.as_deref() == Some(net))
+            .map(|s| s.rect)
+    }
+}
+
+/// How the generator places.
+#[derive(Clone, Debug)]
+pub struct Options {
+    /// Rows are cut at about this width, in um; each row has its own channel, and met3
+    /// straps at the right join a net's tracks across rows.
+    pub max_row_um: f64,
+    /// Label inner nets too (on met2, as text), so that a bench can probe them in the
+    /// extracted netlist.
+    pub label_inner: bool,
+    /// Within each body group, place devices by finger width, widest first, so that a row
+    /// holds devices of like height. Off, devices keep the netlist's order.
+    pub by_height: bool,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options {
+            max_row_um: 160.0,
+            label_inner: true,
+            by_height: false,
+        }
+    }
+}
+
+/// Draws a subcircuit of thick-oxide MOS devices with the default options.
+pub fn draw(c: &Subckt) -> Result<Drawn> {
+    draw_with(c, &Options::default())
+}
+
+/// Draws a subcircuit of thick-oxide MOS devices. Fails on what it can't draw: an NMOS whose
+/// body is not the substrate net (AVSS), a finger under 0.42 um, L under 0.5 um.
+pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
+    if c.devices.is_empty() {
+        bail!("subcircuit {} has no device to draw", c.name);
+    }
+    if !(o.max_row_um.is_finite() && o.max_row_um > 0.0) {
+        bail!("max_row_um = {} is no row width", o.max_row_um);
+    }
+    for d in &c.devices {
+        mos::sizes(d)?;
+        if d.kind == MosKind::Nfet5 && d.b != SUBSTRATE_NET {
+            bail!(
+                "device {}: NMOS body is {}, but every NMOS body is the p-substrate, {}",
+                d.name,
+                d.b,
+                SUBSTRATE_NET
+            );
+        }
+    }
+
+    // Order: NMOS, then PMOS by body net in order of appearance
+    let key = |i: usize| {
+        let d = &c.devices[i];
+        (
+            d.kind.is_p(),
+            if d.kind.is_p() {
+                d.b.clone()
+            } else {
+                SUBSTRATE_NET.to_string()
+            },
+        )
+    };
+    let mut bodies: Vec<(bool, String)> = Vec::new();
+    for i in 0..c.devices.len() {
+        if !bodies.contains(&key(i)) {
+            bodies.push(key(i));
+        }
+    }
+    bodies.sort_by_key(|b| b.0);
+    let height = |i: usize| mos::sizes(&c.devices[i]).map(|s| s.0).unwrap_or(0);
+    let order: Vec<usize> = bodies
+        .iter()
+        .flat_map(|b| {
+            let mut g: Vec<usize> = (0..c.devices.len()).filter(|&i| key(i) == *b).collect();
+            if o.by_height {
+                g.sort_by_key(|&i| std::cmp::Reverse(height(i)));
+            }
+            g
+        })
+        .collect();
+
+    // Rows of about equal width
+    let slot = |i: usize| {
+        let (_, l) = mos::sizes(&c.devices[i]).unwrap();
+        mos::diff_width(c.devices[i].nf, l) + 2 * DIFF_TAP_SPACE + TAP_W
+    };
+    let total: i64 =
+        order.iter().map(|&i| slot(i)).sum::<i64>() + GROUP_GAP * (bodies.len() as i64 - 1);
+    let max_row = (o.max_row_um * 1000.0) as i64;
+    let n_rows = ((total + max_row - 1) / max_row).max(1);
+    let target = total / n_rows;
+    let mut rows: Vec<Vec<usize>> = vec![vec![]];
+    let mut used = 0;
+    for &i in &order {
+        if used > 0 && used + slot(i) / 2 > target && (rows.len() as i64) < n_rows {
+            rows.push(vec![]);
+            used = 0;
+        }
+        rows.last_mut().unwrap().push(i);
+        used += slot(i);
+    }
+
+    let mut shapes: Vec<Shape> = Vec::new();
+    let mut wells: Vec<Rect> = Vec::new();
+    let mut channels: Vec<(Vec<Terminal>, i64)> = Vec::new();
+    let mut base = 0;
+    for row in &rows {
+        let Row {
+            shapes: sh,
+            terms,
+            top,
+            wells: w,
+        } = draw_row(c, row, &key, base)?;
+        shapes.extend(sh);
+        wells.extend(w);
+        let n_nets = row_nets(c, &terms, channels.is_empty()).len() as i64;
+        let ch0 = top + CHANNEL_GAP;
+        base = ch0 + n_nets * (TRACK_W + TRACK_SPACE) + ROW_GAP;
+        channels.push((terms, ch0));
+    }
+    let hv = wells.iter().fold(wells[0], |a, r| a.union(r)).grow(HVI_ENC);
+    shapes.push(Shape {
+        layer: L::HVI,
+        rect: hv,
+        net: None,
+    });
+
+    // Channels: one track for each net of the row, ports first; a port that no device
+    // names has its track in the first row
+    let right = shapes.iter().map(|s| s.rect.x1).max().unwrap();
+    let mut in_rows: Vec<(String, Vec<i64>)> = Vec::new();
+    for (r, (terms, ch0)) in channels.iter().enumerate() {
+        for (k, net) in row_nets(c, terms, r == 0).iter().enumerate() {
+            let cy = ch0 + TRACK_W / 2 + k as i64 * (TRACK_W + TRACK_SPACE);
+            match in_rows.iter_mut().find(|(n, _)| n == net) {
+                Some((_, ys)) => ys.push(cy),
+                None => in_rows.push((net.clone(), vec![cy])),
+            }
+        }
+    }
+    let strap_x = |net: &str| {
+        let k = in_rows
+            .iter()
+            .filter(|(_, ys)| ys.len() > 1)
+            .position(|(n, _)| n == net)?;
+        Some(right + 1000 + STRAP_W / 2 + k as i64 * (STRAP_W + STRAP_SPACE))
+    };
+    let mut labels = Vec::new();
+    for (r, (terms, ch0)) in channels.iter().enumerate() {
+        for (k, net) in row_nets(c, terms, r == 0).iter().enumerate() {
+            let cy = ch0 + TRACK_W / 2 + k as i64 * (TRACK_W + TRACK_SPACE);
+            let mine: Vec<&Terminal> = terms.iter().filter(|t| &t.net == net).collect();
+            for t in &mine {
+                let stub = Rect::new(
+                    t.cx - STUB_W / 2,
+                    t.y0,
+                    t.cx + STUB_W / 2,
+                    cy + VIA1 / 2 + M1_ENC_VIA_END,
+                );
+                shapes.push(Shape {
+                    layer: L::MET1,
+                    rect: stub,
+                    net: Some(net.clone()),
+                });
+                shapes.push(Shape {
+                    layer: L::VIA,
+                    rect: Rect::centered(t.cx, cy, VIA1, VIA1),
+                    net: None,
+                });
+            }
+            let reach = VIA1 / 2 + M2_ENC_VIA_END + 40;
+            let (mut tx0, mut tx1) = match (
+                mine.iter().map(|t| t.cx).min(),
+                mine.iter().map(|t| t.cx).max(),
+            ) {
+                (Some(a), Some(b)) => (a - reach, b + reach),
+                _ => (0, 1000),
+            };
+            if let Some(sx) = strap_x(net) {
+                tx1 = sx + VIA2 / 2 + VIA2_END;
+                tx0 = tx0.min(sx);
+                shapes.push(Shape {
+                    layer: L::VIA2,
+                    rect: Rect::centered(sx, cy, VIA2, VIA2),
+                    net: None,
+                });
+            }
+            let tx1 = tx1.max(tx0 + 400);
+            let track = Rect::new(tx0, cy - TRACK_W / 2, tx1, cy + TRACK_W / 2);
+            shapes.push(Shape {
+                layer: L::MET2,
+                rect: track,
+                net: Some(net.clone()),
+            });
+            if (o.label_inner || c.ports.contains(net))
+                && !labels.iter().any(|l: &Label| &l.text == net)
+            {
+                labels.push(Label {
+                    text: net.clone(),
+                    layer: L::MET2_LABEL,
+                    x: geom::snap_down((tx0 + tx1) / 2),
+                    y: cy,
+                });
+            }
+        }
+    }
+    for (net, ys) in in_rows.iter().filter(|(_, ys)| ys.len() > 1) {
+        let sx = strap_x(net).unwrap();
+        let (y0, y1) = (ys.iter().min().unwrap(), ys.iter().max().unwrap());
+        let strap = Rect::new(
+            sx - STRAP_W / 2,
+            y0 - VIA2 / 2 - VIA2_END,
+            sx + STRAP_W / 2,
+            y1 + VIA2 / 2 + VIA2_END,
+        );
+        shapes.push(Shape {
+            layer: L::MET3,
+            rect: strap,
+            net: Some(net.clone()),
+        });
+    }
+
+    // Lower left corner of the bounding box to the origin
+    let bb = shapes.iter().fold(shapes[0].rect, |a, s| a.union(&s.rect));
+    let (dx, dy) = (-bb.x0, -bb.y0);
+    for s in &mut shapes {
+        s.rect = s.rect.shift(dx, dy);
+    }
+    for l in &mut labels {
+        l.x += dx;
+        l.y += dy;
+    }
+    Ok(Drawn {
+        name: c.name.clone(),
+        ports: c.ports.clone(),
+        shapes,
+        labels,
+        bbox: bb.shift(dx, dy),
+    })
+}
+
+/// The nets that a row's channel carries, ports first; with `orphans`, also the ports that
+/// no device names.
+fn row_nets(c: &Subckt, terms: &[Terminal], orphans: bool) -> Vec<String> {
+    let named = |n: &String| {
+        c.devices
+            .iter()
+            .any(|d| [&d.d, &d.g, &d.s, &d.b].contains(&n))
+    };
+    c.nets()
+        .into_iter()
+        .filter(|n| {
+            (orphans && c.ports.contains(n) && !named(n)) || terms.iter().any(|t| &t.net == n)
+        })
+        .collect()
+}
+
+/// A row's devices and taps, before routing.
+struct Row {
+    shapes: Vec<Shape>,
+    terms: Vec<Terminal>,
+    /// The top of the devices' drawing.
+    top: i64,
+    /// What hvi covers: tap ladders, nwells.
+    wells: Vec<Rect>,
+}
+
+/// One row from its tap rail at `base`: groups of devices that share a body, each on its
+/// own tap ladder (in its own nwell for PMOS).
+fn draw_row(
+    c: &Subckt,
+    row: &[usize],
+    key: &dyn Fn(usize) -> (bool, String),
+    base: i64,
+) -> Result<Row> {
+    let mut shapes = Vec::new();
+    let mut terms = Vec::new();
+    let mut wells = Vec::new();
+    let mut top = base;
+    let yb = base + TAP_W + DIFF_TAP_SPACE;
+    let mut x = 0;
+    let mut k = 0;
+    while k < row.len() {
+        let (p, body) = key(row[k]);
+        let group: Vec<usize> = row[k..]
+            .iter()
+            .copied()
+            .take_while(|&i| key(i) == (p, body.clone()))
+            .collect();
+        k += group.len();
+        let mut columns = vec![x];
+        x += TAP_W + DIFF_TAP_SPACE;
+        let mut col_top = yb;
+        for &i in &group {
+            let m = mos::draw_mos(&c.devices[i], x, yb)?;
+            shapes.extend(m.shapes);
+            terms.extend(m.terminals);
+            top = top.max(m.top);
+            col_top = col_top.max(m.diff.y1);
+            x = m.diff.x1 + DIFF_TAP_SPACE;
+            columns.push(x);
+            x += TAP_W + DIFF_TAP_SPACE;
+        }
+        let ld = taps::ladder(&columns, base, col_top, p, &body);
+        shapes.extend(ld.shapes);
+        terms.insert(0, ld.body);
+        let w = if p {
+            ld.outline.grow(NWELL_ENC)
+        } else {
+            ld.outline
+        };
+        if p {
+            shapes.push(Shape {
+                layer: L::NWELL,
+                rect: w,
+                net: None,
+            });
+        }
+        top = top.max(w.y1);
+        wells.push(w);
+        x = ld.outline.x1 + GROUP_GAP;
+    }
+    Ok(Row {
+        shapes,
+        terms,
+        top,
+        wells,
+    })
+}

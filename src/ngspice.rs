@@ -1,0 +1,126 @@
+//! Runs ngspice in batch mode in a folder of its own, one thread, and reads the
+//! `name = value` lines that a deck prints. Any error line, a missing figure or an
+//! unparsed value fails: a run that can't be read is never a pass.
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::process::Command;
+
+/// Lines of ngspice's output that void a run.
+const ERROR_MARKS: [&str; 8] = [
+    "error",
+    "fatal",
+    "simulation(s) aborted",
+    "timestep too small",
+    "no such command",
+    "unable to open",
+    "too few parameters",
+    "too many parameters",
+];
+
+/// Every `name = number` line of a log, in order. A line that has the form
+/// `name = something` but whose value is no finite number is an error.
+pub fn parse_values(log: &str) -> Result<BTreeMap<String, Vec<f64>>> {
+    let mut out: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    for (n, line) in log.lines().enumerate() {
+        let low = line.trim().to_ascii_lowercase();
+        if ERROR_MARKS.iter().any(|m| low.starts_with(m) || low.contains(&format!("{m}:")))
+            || low.contains("failed")
+        {
+            bail!("line {}: ngspice reported: {}", n + 1, line.trim());
+        }
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            continue;
+        }
+        if !name.chars().next().unwrap().is_ascii_alphabetic() {
+            continue;
+        }
+        let word = rest.split_whitespace().next().unwrap_or("");
+        let word = word.trim_end_matches(',');
+        let v: f64 = word
+            .parse()
+            .with_context(|| format!("line {}: {name} = {word:?} is not a number", n + 1))?;
+        if !v.is_finite() {
+            bail!("line {}: {name} = {word} is not finite", n + 1);
+        }
+        out.entry(name.to_ascii_lowercase()).or_default().push(v);
+    }
+    Ok(out)
+}
+
+/// The values of the named figures; each must have been printed.
+pub fn require(values: &BTreeMap<String, Vec<f64>>, names: &[&str]) -> Result<Vec<f64>> {
+    names
+        .iter()
+        .map(|n| {
+            values
+                .get(&n.to_ascii_lowercase())
+                .and_then(|v| v.last().copied())
+                .with_context(|| format!("the run printed no line '{n} = number'"))
+        })
+        .collect()
+}
+
+/// Writes `deck` into `dir` (made anew), runs `ngspice -b` there with one thread,
+/// and returns the parsed values. `dir` holds the deck, .spiceinit and run.log afterwards.
+pub fn run(dir: &Path, deck: &str) -> Result<BTreeMap<String, Vec<f64>>> {
+    if dir.exists() {
+        std::fs::remove_dir_all(dir).with_context(|| format!("emptying {}", dir.display()))?;
+    }
+    std::fs::create_dir_all(dir)?;
+    std::fs::write(
+        dir.join(".spiceinit"),
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+    )?;
+    std::fs::write(dir.join("deck.sp"), deck)?;
+    let out = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(dir)
+        .env("SPICE_USERINIT_DIR", dir)
+        .output()
+        .context("ngspice could not be started (is it on PATH?)")?;
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
+    std::fs::write(dir.join("run.log"), &text)?;
+    if !out.status.success() {
+        bail!("ngspice exited with {} in {}", out.status, dir.display());
+    }
+    parse_values(&text).with_context(|| format!("reading {}", dir.join("run.log").display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_names_and_values() {
+        let v = parse_values("Circuit: x\nf0 = 9.85e+05\nq0 = 7.071000e-01 at= 1e6\nf0 = 1e6\n").unwrap();
+        assert_eq!(v["f0"], vec![9.85e5, 1e6]);
+        assert_eq!(v["q0"], vec![0.7071]);
+    }
+
+    #[test]
+    fn garbled_value_fails() {
+        assert!(parse_values("gain = 1.2.3\n").is_err());
+        assert!(parse_values("gain = nan\n").is_err());
+    }
+
+    #[test]
+    fn error_line_fails() {
+        assert!(parse_values("Error: no such vector v(x)\ngain = 1\n").is_err());
+        assert!(parse_values("meas ac gain find ... failed!\n").is_err());
+    }
+
+    #[test]
+    fn missing_figure_fails() {
+        let v = parse_values("gain = 1\n").unwrap();
+        assert!(require(&v, &["gain"]).is_ok());
+        assert!(require(&v, &["gain", "phase"]).is_err());
+    }
+}

@@ -1,0 +1,37 @@
+# Incufo
+
+Sizes and draws current-mode filters for sensor chips on SKY130 at 3.3 V (5 V devices). From a
+filter specification it writes the ngspice netlist, the GDS and the LEF of a block, and proves the
+block. The first blocks are the class-AB current followers cf1, cf2 and cf3 of the three-follower
+universal biquad ("Current-Mode Universal Biquad Using Current Followers: A Minimal Realization",
+Senani and Gupta).
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make build` | the main job: `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths |
+| `make test` | what CI runs: unit and integration tests, the build, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` |
+
+`make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
+compares them with each build).
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC (Magic and the kit's KLayout deck), LVS (Magic and netgen), extraction, LEF, the specification's rows over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is still listed in `signoff/pending`. |
+| ngspice 45 | benches (`benches/`), run by signoff and by the tests |
+| Magic, netgen, KLayout (`$PYTHON_EXE` with the klayout module) | run by signoff |
+| Rust (cargo) | the generator; crates from crates.io into a project-local `CARGO_HOME` |
+| the sky130A kit under `$PDK_ROOT` | models, layers and rules |
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `src/` | the generator: `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `ngspice.rs` (batch runner and reader) |
+| `signoff/` | configurations (`cf.toml`), the locked `*.limits.toml` (the specification) and `pending` |
+| `benches/cf/` | the follower's ngspice decks: op, ac, psr, thd, sat |
+| `views/` | committed generated views: `netlist/`, `lef/` |
+| `docs/` | `cf.md` (design of the follower), `review.md` (design-review findings and their tests), `ci-budget.md` |

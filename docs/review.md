@@ -1,0 +1,23 @@
+# Review table
+
+Each finding of the design review of the plan (round 1) and of the second review of the plan, with the
+test or run that shows it handled and its result. "not yet" names the stage of the plan (section 8,
+order of work) that will show it.
+
+## Round 1
+
+| id | finding (short) | test or run that shows it handled | result |
+|---|---|---|---|
+| DR-1 | PSR paths of VREF, X2-X1 and the Z copies unguarded | cf psr bench at 45 points: psr_x and psr_z | RESULT_DR1 |
+| DR-2 | X-side push-pull without the copies' cascodes | cf ac and psr benches: alpha and psr_z with the X side cascoded as every copy | RESULT_DR2 |
+| DR-3 | Appendix A as printed is wrong on BP and HP | not yet: stage 4 (non-ideal model) | - |
+| DR-4 | front-end rows equal to the biquad's | not yet: stage 9 (afe benches) | - |
+| DR-5 | start-up band relative to an offset | not yet: stage 5 (biquad start-up bench) | - |
+| DR-6 | power-down leaves gates floating | cf op bench, EN low: pd_iq at 45 points | RESULT_DR6 |
+| DR-7 | r2_poly_short too small a cut | not yet: stage 7 (planted faults) | - |
+| DR-8 | f0 from the BP peak errs by 1% | not yet: stage 2 (ideal-follower run) | - |
+| DR-9 | output offset and headroom of large copies | cf op bench: iz_offset_mc over 30 samples; sat bench: least saturation margin at ss, -40 C, 3.0 V | RESULT_DR9 |
+| DR-10 | CI over its budget | seconds per signoff run and the wall time of `taskset -c 0,1 bash .ci/run`: docs/ci-budget.md | RESULT_DR10 |
+| DR-11 | f0 centring is the only lever | not yet: stage 5 (sizing report, f0_corners) | - |
+| DR-12 | noise stretch too tight; stretch rows in pending | not yet: stage 5 (noise bench) | - |
+| DR-13 | layout rule check must not count the substrate | not yet: stage 7 (layout rule check) | - |
