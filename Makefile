@@ -19,6 +19,7 @@ unit:
 
 # Committed views are rebuilt from the generator; signoff's [[rebuilt]] compares them.
 views: build
+	mkdir -p views/netlist views/lef
 	cp build/netlist/cf*.spice views/netlist/
 	cp build/lef/cf*.lef views/lef/
 

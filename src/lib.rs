@@ -1,3 +1,4 @@
+pub mod benches;
 pub mod circuits;
 pub mod layout;
 pub mod netlist;

@@ -17,6 +17,12 @@ enum Cmd {
     Build {
         #[arg(long, default_value = "build")]
         out: PathBuf,
+        /// A TOML file whose keys override the follower's built-in sizes (keys of circuits::cf::Sizes).
+        #[arg(long)]
+        sizes: Option<PathBuf>,
+        /// Writes only the netlists and design tables, for quick simulation while sizing.
+        #[arg(long)]
+        netlist_only: bool,
     },
 }
 
@@ -33,9 +39,20 @@ fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
     Ok(())
 }
 
-fn build(out: &Path) -> Result<()> {
+fn build(out: &Path, sizes: Option<&Path>, netlist_only: bool) -> Result<()> {
+    let z = match sizes {
+        None => incufo::circuits::cf::Sizes::default(),
+        Some(p) => {
+            let text = std::fs::read_to_string(p).with_context(|| format!("reading {}", p.display()))?;
+            toml::from_str(&text).with_context(|| format!("{}: not a table of follower sizes", p.display()))?
+        }
+    };
     let mut wrote = Vec::new();
-    for cell in incufo::circuits::cf::cells()? {
+    let cells = incufo::circuits::cf::cells(&z)?;
+    let sat = out.join("bench").join("cf_sat.sp");
+    write_atomic(&sat, incufo::benches::sat_deck(&cells).as_bytes())?;
+    wrote.push(sat);
+    for cell in cells {
         let c = &cell.subckt;
         println!("incufo: {} ({} devices, outputs {})", c.name, c.devices.len(), cell.polarity_text());
         let netlist = out.join("netlist").join(format!("{}.spice", c.name));
@@ -46,6 +63,10 @@ fn build(out: &Path) -> Result<()> {
         write_atomic(&netlist, text.as_bytes())?;
         let design = out.join(&c.name).join("design.toml");
         write_atomic(&design, incufo::circuits::design_table(c).as_bytes())?;
+        if netlist_only {
+            wrote.extend([netlist, design]);
+            continue;
+        }
         let drawn = incufo::layout::draw(c).with_context(|| format!("drawing {}", c.name))?;
         let gds = out.join("gds").join(format!("{}.gds", c.name));
         let tmp = gds.with_extension("gds.part");
@@ -76,6 +97,6 @@ fn build(out: &Path) -> Result<()> {
 
 fn main() -> Result<()> {
     match Cli::parse().command {
-        Cmd::Build { out } => build(&out),
+        Cmd::Build { out, sizes, netlist_only } => build(&out, sizes.as_deref(), netlist_only),
     }
 }

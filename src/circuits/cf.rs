@@ -13,71 +13,85 @@ pub enum Polarity {
     Minus,
 }
 
-/// Device sizes in um and currents in uA. The derived widths keep current densities equal
-/// between a diode and its copies, so ratios are set by W alone.
-#[derive(Clone, Debug)]
+/// Device sizes in um (finger width, length, fingers) and currents in uA. Every mirror is built
+/// of equal fingers, so that current ratios are finger counts and the kit's width bins cancel.
+#[derive(Clone, Debug, serde::Deserialize)]
+#[serde(default, deny_unknown_fields)]
 pub struct Sizes {
-    /// push-pull PMOS and every PMOS copy (and the + output's PMOS mirror)
+    /// reference current into IBIAS, uA (a bench source; the cell's bias diode takes it)
+    pub ib: f64,
+    /// NMOS bias unit finger (width, length) and the IBIAS diode's fingers: ib / fingers per finger
+    pub nb: (f64, f64),
+    pub nb_nf: u32,
+    /// PMOS bias unit finger (width, length) and the fingers of the PMOS bias diode
+    pub pb: (f64, f64),
+    pub pb_nf: u32,
+    /// fingers of each amplifier tail (2 ia, an even count) and of the X-side mirror beside each
+    /// driver diode (it takes ia - pd)
+    pub tail_nf: u32,
+    pub src_nf: u32,
+    /// amplifier input pairs: PMOS (wells on its tail) driving gn, NMOS driving gp
+    pub a: (f64, f64, u32),
+    pub an: (f64, f64, u32),
+    /// push-pull PMOS and NMOS (finger width, length, fingers), copied to every output
     pub p: (f64, f64, u32),
-    /// push-pull NMOS and every NMOS copy (and the + output's NMOS mirror)
     pub n: (f64, f64, u32),
+    /// fingers of the gate-driver diodes: the push-pull carries p.2 / diode_nf times their current
+    pub diode_nf: u32,
     /// low-voltage cascodes, PMOS and NMOS
     pub pc: (f64, f64, u32),
     pub nc: (f64, f64, u32),
-    /// amplifier input pair (PMOS, wells on the tail) and tail finger count
-    pub a: (f64, f64, u32),
-    pub t_nf: u32,
-    /// quiescent current of one push-pull branch over the gate drivers' diode current
-    pub kd: f64,
-    /// gq diode and its mirror to the gp node
-    pub q: (f64, f64, u32),
-    /// reference current into IBIAS, uA
-    pub ib: f64,
-    /// nb diode (IBIAS)
-    pub nb: (f64, f64, u32),
-    /// pb diode and its current, uA
-    pub pb: (f64, f64, u32),
-    pub pb_i: f64,
-    /// amplifier branch current per side, uA
-    pub ia: f64,
-    /// cascode-bias diodes and their currents, uA
+    /// cascode-bias diodes (width, length), one bias unit current each
     pub vcp: (f64, f64),
-    pub vcp_i: f64,
     pub vcn: (f64, f64),
-    pub vcn_i: f64,
-    /// MOS capacitor at X
+    /// MOS capacitor at X (finger width, length, fingers)
     pub cx: (f64, f64, u32),
     /// power-down switches
     pub sw: (f64, f64),
-    /// quiescent current of one push-pull branch, uA
-    pub iq: f64,
 }
 
 impl Default for Sizes {
-    /// The hand-sized design of docs/cf.md.
+    /// The hand-sized design of the follower's design notes.
     fn default() -> Self {
         Sizes {
-            p: (8.0, 2.0, 2),
-            n: (5.0, 2.0, 1),
+            ib: 10.0,
+            nb: (2.0, 2.0),
+            nb_nf: 5,
+            pb: (2.0, 2.0),
+            pb_nf: 2,
+            tail_nf: 12,
+            src_nf: 2,
+            a: (10.0, 1.0, 4),
+            an: (10.0, 1.0, 2),
+            p: (4.0, 2.0, 2),
+            n: (2.5, 2.0, 2),
+            diode_nf: 2,
             pc: (4.0, 0.5, 1),
             nc: (4.0, 0.5, 1),
-            a: (40.0, 0.5, 4),
-            t_nf: 4,
-            kd: 1.5,
-            q: (4.0, 0.5, 1),
-            ib: 10.0,
-            nb: (10.0, 2.0, 1),
-            pb: (4.0, 1.0, 1),
-            pb_i: 4.0,
-            ia: 14.0,
             vcp: (1.0, 4.0),
-            vcp_i: 2.0,
             vcn: (0.7, 4.0),
-            vcn_i: 2.0,
-            cx: (10.0, 10.0, 1),
+            cx: (10.0, 10.0, 2),
             sw: (0.42, 0.5),
-            iq: 8.0,
         }
+    }
+}
+
+impl Sizes {
+    /// Bias unit current, uA.
+    pub fn unit(&self) -> f64 {
+        self.ib / self.nb_nf as f64
+    }
+    /// Current of one amplifier side, uA.
+    pub fn ia(&self) -> f64 {
+        self.unit() * self.tail_nf as f64 / 2.0
+    }
+    /// Current of a gate-driver diode, uA.
+    pub fn pd(&self) -> f64 {
+        self.ia() - self.unit() * self.src_nf as f64
+    }
+    /// Quiescent current of one push-pull branch, uA.
+    pub fn iq(&self) -> f64 {
+        self.pd() * self.p.2 as f64 / self.diode_nf as f64
     }
 }
 
@@ -101,14 +115,23 @@ impl Cell {
 
 struct Builder {
     devices: Vec<Mos>,
+    err: Vec<String>,
 }
 
 impl Builder {
     #[allow(clippy::too_many_arguments)]
+    /// `w` is the total width of `nf` equal fingers.
     fn add(&mut self, name: &str, kind: MosKind, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) {
-        // Widths come from current ratios; 5 nm is the drawing grid of one finger.
+        // 5 nm is the drawing grid of one finger.
         let step = 0.005 * nf as f64;
         let w = (w / step).round() * step;
+        if nf == 0 {
+            self.err.push(format!("M{name}: no fingers"));
+        }
+        // The kit's least width of one finger of either 5 V device.
+        if w / nf as f64 + 1e-9 < 0.42 || l + 1e-9 < 0.5 {
+            self.err.push(format!("M{name}: W {w:.3} um in {nf} fingers, L {l} um is below the kit's 0.42/0.5 um"));
+        }
         self.devices.push(Mos {
             name: format!("M{name}"),
             kind,
@@ -131,10 +154,10 @@ impl Builder {
     /// One push-pull replica: PMOS and NMOS with their cascodes, drains at dp and dn.
     fn push_pull(&mut self, z: &Sizes, tag: &str, dp: &str, dn: &str) {
         let (sp, sn) = (format!("sp_{tag}"), format!("sn_{tag}"));
-        self.p(&format!("P_{tag}"), &sp, "gp", "AVDD", "AVDD", z.p.0, z.p.1, z.p.2, "push-pull PMOS");
-        self.p(&format!("PC_{tag}"), dp, "vcp", &sp, "AVDD", z.pc.0, z.pc.1, z.pc.2, "PMOS cascode");
-        self.n(&format!("NC_{tag}"), dn, "vcn", &sn, z.nc.0, z.nc.1, z.nc.2, "NMOS cascode");
-        self.n(&format!("N_{tag}"), &sn, "gn", "AVSS", z.n.0, z.n.1, z.n.2, "push-pull NMOS");
+        self.p(&format!("P_{tag}"), &sp, "gp", "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "push-pull PMOS");
+        self.p(&format!("PC_{tag}"), dp, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
+        self.n(&format!("NC_{tag}"), dn, "vcn", &sn, z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "NMOS cascode");
+        self.n(&format!("N_{tag}"), &sn, "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "push-pull NMOS");
     }
 }
 
@@ -146,41 +169,60 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     }
     let mut ports: Vec<String> = ["AVDD", "AVSS", "EN", "IBIAS", "VREF", "X"].iter().map(|s| s.to_string()).collect();
     ports.extend((1..=outputs.len()).map(|i| format!("Z{i}")));
-    let mut b = Builder { devices: vec![] };
-    let pd = z.iq / z.kd;
-    let isrc = z.ia - pd;
-    let nbd = z.nb.0 / z.ib;
-    let pbd = z.pb.0 / z.pb_i;
+    let mut b = Builder { devices: vec![], err: vec![] };
+    if z.pd() <= 0.0 {
+        bail!("{name}: the driver diodes need a positive current, not {} uA", z.pd());
+    }
+    let w = |f: (f64, f64), nf: u32| (f.0 * nf as f64, f.1, nf);
+    let (nb, pb) = (z.nb, z.pb);
 
     b.p("P_INV", "enb", "EN", "AVDD", "AVDD", 1.0, 0.5, 1, "EN inverter");
     b.n("N_INV", "enb", "EN", "AVSS", 0.42, 0.5, 1, "EN inverter");
 
-    b.n("N_B2", "IBIAS", "IBIAS", "nb", z.nb.0, z.nb.1, z.nb.2, "bias cascode diode");
-    b.n("N_B", "nb", "nb", "AVSS", z.nb.0, z.nb.1, z.nb.2, "bias diode");
-    b.n("N_BP", "sbp", "nb", "AVSS", nbd * z.pb_i, z.nb.1, 1, "bias mirror");
-    b.n("NC_BP", "pb", "IBIAS", "sbp", nbd * z.pb_i, z.nb.1, 1, "bias mirror cascode");
-    b.p("P_B", "pb", "pb", "AVDD", "AVDD", z.pb.0, z.pb.1, z.pb.2, "PMOS bias diode");
-    b.n("N_BVP", "sbvp", "nb", "AVSS", nbd * z.vcp_i, z.nb.1, 1, "bias mirror");
-    b.n("NC_BVP", "vcp", "IBIAS", "sbvp", nbd * z.vcp_i, z.nb.1, 1, "bias mirror cascode");
+    // IBIAS sees a cascoded diode; every NMOS mirror is cascoded from it except the tail and sinks,
+    // whose drains sit near the diode's own Vds.
+    let m = |b: &mut Builder, name: &str, d: &str, g: &str, s: &str, f: (f64, f64), nf: u32, role: &str| {
+        let (w, l, nf) = w(f, nf);
+        b.n(name, d, g, s, w, l, nf, role);
+    };
+    m(&mut b, "N_B2", "IBIAS", "IBIAS", "nb", nb, z.nb_nf, "bias cascode diode");
+    m(&mut b, "N_B", "nb", "nb", "AVSS", nb, z.nb_nf, "bias diode");
+    m(&mut b, "N_BP", "sbp", "nb", "AVSS", nb, z.pb_nf, "bias mirror");
+    m(&mut b, "NC_BP", "pb", "IBIAS", "sbp", nb, z.pb_nf, "bias mirror cascode");
+    m(&mut b, "N_BVP", "sbvp", "nb", "AVSS", nb, 1, "bias mirror");
+    m(&mut b, "NC_BVP", "vcp", "IBIAS", "sbvp", nb, 1, "bias mirror cascode");
+    let (pw, pl, pnf) = w(pb, z.pb_nf);
+    b.p("P_B", "pb", "pb", "AVDD", "AVDD", pw, pl, pnf, "PMOS bias diode");
     b.p("P_VCP", "vcp", "vcp", "AVDD", "AVDD", z.vcp.0, z.vcp.1, 1, "PMOS cascode bias diode");
-    b.p("P_BVN", "vcn", "pb", "AVDD", "AVDD", pbd * z.vcn_i, z.pb.1, 1, "bias mirror");
+    let (pw, pl, pnf) = w(pb, 1);
+    b.p("P_BVN", "vcn", "pb", "AVDD", "AVDD", pw, pl, pnf, "bias mirror");
     b.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn.0, z.vcn.1, 1, "NMOS cascode bias diode");
 
-    b.p("P_AT", "tail", "pb", "AVDD", "AVDD", pbd * 2.0 * z.ia, z.pb.1, z.t_nf, "amplifier tail");
-    b.p("P_AR", "gn", "VREF", "tail", "tail", z.a.0, z.a.1, z.a.2, "amplifier pair");
-    b.p("P_AX", "gq", "X", "tail", "tail", z.a.0, z.a.1, z.a.2, "amplifier pair");
+    // Two complementary pairs, each driving one push-pull gate from its VREF side through a diode,
+    // so that each gate is one pole from X. The X side of each pair is a diode of bias fingers whose
+    // mirror takes ia - pd out of the VREF side: the diode there sees both halves of the pair's signal
+    // (its loop gain rises by 2 - pd/ia at no current), and both drains sit near one Vgs.
+    let (tw, tl, tnf) = w(pb, z.tail_nf);
+    let (dpw, dnw) = (z.p.0 * z.diode_nf as f64, z.n.0 * z.diode_nf as f64);
+    let half = z.tail_nf / 2;
+    b.p("P_AT", "tail", "pb", "AVDD", "AVDD", tw, tl, tnf, "PMOS pair tail");
+    b.p("P_AR", "gn", "VREF", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
+    b.p("P_AX", "gnx", "X", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
+    b.n("N_L", "gn", "gn", "AVSS", dnw, z.n.1, z.diode_nf, "gn driver diode");
+    m(&mut b, "N_LX", "gnx", "gnx", "AVSS", nb, half, "PMOS pair X-side diode");
+    m(&mut b, "N_SN", "gn", "gnx", "AVSS", nb, z.src_nf, "PMOS pair X-side mirror");
 
-    b.n("N_L", "gn", "gn", "AVSS", z.n.0 * pd / z.iq, z.n.1, 1, "gn driver diode");
-    b.n("N_SN", "gn", "nb", "AVSS", nbd * isrc, z.nb.1, 1, "gn driver sink");
-    b.n("N_Q", "sq", "gq", "AVSS", z.q.0, z.q.1, z.q.2, "gq diode");
-    b.n("NC_Q", "gq", "vcn", "sq", z.nc.0, z.nc.1, z.nc.2, "gq diode cascode");
-    b.n("N_M", "sm", "gq", "AVSS", z.q.0, z.q.1, z.q.2, "gq mirror");
-    b.n("NC_M", "gp", "vcn", "sm", z.nc.0, z.nc.1, z.nc.2, "gq mirror cascode");
-    b.p("P_L", "gp", "gp", "AVDD", "AVDD", z.p.0 * pd / z.iq, z.p.1, 1, "gp driver diode");
-    b.p("P_SP", "gp", "pb", "AVDD", "AVDD", pbd * isrc, z.pb.1, 1, "gp driver source");
+    m(&mut b, "N_AT", "ntail", "nb", "AVSS", nb, z.tail_nf, "NMOS pair tail");
+    b.n("N_AR", "gp", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+    b.n("N_AX", "gpx", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+    b.p("P_L", "gp", "gp", "AVDD", "AVDD", dpw, z.p.1, z.diode_nf, "gp driver diode");
+    let (lw, ll, lnf) = w(pb, half);
+    b.p("P_LX", "gpx", "gpx", "AVDD", "AVDD", lw, ll, lnf, "NMOS pair X-side diode");
+    let (sw, sl, snf) = w(pb, z.src_nf);
+    b.p("P_SP", "gp", "gpx", "AVDD", "AVDD", sw, sl, snf, "NMOS pair X-side mirror");
 
     b.push_pull(z, "X", "X", "X");
-    b.n("N_CX", "AVSS", "X", "AVSS", z.cx.0, z.cx.1, z.cx.2, "MOS capacitor at X");
+    b.n("N_CX", "AVSS", "X", "AVSS", z.cx.0 * z.cx.2 as f64, z.cx.1, z.cx.2, "MOS capacitor at X");
 
     for (i, pol) in outputs.iter().enumerate() {
         let zn = format!("Z{}", i + 1);
@@ -190,25 +232,25 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
                 let (gpm, gnm) = (format!("gpm_{zn}"), format!("gnm_{zn}"));
                 b.push_pull(z, &zn, &gnm, &gpm);
                 let t = |s: &str| format!("{s}_{zn}");
-                b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.p.0, z.p.1, z.p.2, "+ output PMOS mirror diode");
-                b.p(&t("PDC"), &gpm, "vcp", &t("spd"), "AVDD", z.pc.0, z.pc.1, z.pc.2, "+ output PMOS mirror cascode");
-                b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.p.0, z.p.1, z.p.2, "+ output PMOS mirror");
-                b.p(&t("POC"), &zn, "vcp", &t("spo"), "AVDD", z.pc.0, z.pc.1, z.pc.2, "+ output PMOS cascode");
-                b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.n.0, z.n.1, z.n.2, "+ output NMOS mirror diode");
-                b.n(&t("NDC"), &gnm, "vcn", &t("snd"), z.nc.0, z.nc.1, z.nc.2, "+ output NMOS mirror cascode");
-                b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.n.0, z.n.1, z.n.2, "+ output NMOS mirror");
-                b.n(&t("NOC"), &zn, "vcn", &t("sno"), z.nc.0, z.nc.1, z.nc.2, "+ output NMOS cascode");
+                b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "+ output PMOS mirror diode");
+                b.p(&t("PDC"), &gpm, "vcp", &t("spd"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS mirror cascode");
+                b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "+ output PMOS mirror");
+                b.p(&t("POC"), &zn, "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
+                b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "+ output NMOS mirror diode");
+                b.n(&t("NDC"), &gnm, "vcn", &t("snd"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS mirror cascode");
+                b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "+ output NMOS mirror");
+                b.n(&t("NOC"), &zn, "vcn", &t("sno"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS cascode");
             }
         }
     }
     if dummy {
-        b.p("P_DUM", "sp_DUM", "gp", "AVDD", "AVDD", z.p.0, z.p.1, z.p.2, "dummy copy");
-        b.p("PC_DUM", "AVSS", "AVDD", "sp_DUM", "AVDD", z.pc.0, z.pc.1, z.pc.2, "dummy copy cascode, off");
-        b.n("NC_DUM", "AVSS", "AVSS", "sn_DUM", z.nc.0, z.nc.1, z.nc.2, "dummy copy cascode, off");
-        b.n("N_DUM", "sn_DUM", "gn", "AVSS", z.n.0, z.n.1, z.n.2, "dummy copy");
+        b.p("P_DUM", "sp_DUM", "gp", "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "dummy copy");
+        b.p("PC_DUM", "AVSS", "AVDD", "sp_DUM", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "dummy copy cascode, off");
+        b.n("NC_DUM", "AVSS", "AVSS", "sn_DUM", z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "dummy copy cascode, off");
+        b.n("N_DUM", "sn_DUM", "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "dummy copy");
     }
     let mut pclamp = vec!["gp".to_string(), "pb".into(), "vcp".into()];
-    let mut nclamp = vec!["gn".to_string(), "nb".into(), "IBIAS".into(), "vcn".into(), "gq".into()];
+    let mut nclamp = vec!["gn".to_string(), "nb".into(), "IBIAS".into(), "vcn".into()];
     for (i, pol) in outputs.iter().enumerate() {
         if *pol == Polarity::Plus {
             pclamp.push(format!("gpm_Z{}", i + 1));
@@ -223,19 +265,21 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
         let tag = format!("N_K{}", net.to_uppercase().replace('_', ""));
         b.n(&tag, net, "enb", "AVSS", z.sw.0, z.sw.1, 1, "power-down clamp to AVSS");
     }
+    if !b.err.is_empty() {
+        bail!("{name}: {}", b.err.join("; "));
+    }
     Ok(Cell {
         subckt: Subckt { name: name.into(), ports, devices: b.devices },
         outputs: outputs.to_vec(),
     })
 }
 
-/// The three followers of the biquad.
-pub fn cells() -> Result<Vec<Cell>> {
+/// The three followers of the biquad, sized by `z`.
+pub fn cells(z: &Sizes) -> Result<Vec<Cell>> {
     use Polarity::*;
-    let z = Sizes::default();
     Ok(vec![
-        follower("cf1", &[Plus, Minus], false, &z)?,
-        follower("cf2", &[Plus], true, &z)?,
-        follower("cf3", &[Plus, Plus, Minus], false, &z)?,
+        follower("cf1", &[Plus, Minus], false, z)?,
+        follower("cf2", &[Plus], true, z)?,
+        follower("cf3", &[Plus, Plus, Minus], false, z)?,
     ])
 }
