@@ -13,20 +13,20 @@ pub enum Polarity {
     Minus,
 }
 
-/// Device sizes in um (finger width, length, fingers) and currents in uA. Every mirror is built
-/// of equal fingers, so that current ratios are finger counts and the kit's width bins cancel.
+/// Device sizes in um (finger width, length, fingers) and currents in uA. Every bias mirror is
+/// built of equal one-finger units, so that current ratios are unit counts.
 #[derive(Clone, Debug, serde::Deserialize)]
 #[serde(default, deny_unknown_fields)]
 pub struct Sizes {
     /// reference current into IBIAS, uA (a bench source; the cell's bias diode takes it)
     pub ib: f64,
-    /// NMOS bias unit finger (width, length) and the IBIAS diode's fingers: ib / fingers per finger
+    /// NMOS bias unit (width, length; one finger) and the IBIAS diode's units: ib / units each
     pub nb: (f64, f64),
     pub nb_nf: u32,
-    /// PMOS bias unit finger (width, length) and the fingers of the PMOS bias diode
+    /// PMOS bias unit (width, length; one finger) and the units of the PMOS bias diode
     pub pb: (f64, f64),
     pub pb_nf: u32,
-    /// fingers of each amplifier tail (2 ia, an even count) and of the X-side mirror beside each
+    /// units of each amplifier tail (2 ia, an even count) and of the X-side mirror beside each
     /// driver diode (it takes ia - pd)
     pub tail_nf: u32,
     pub src_nf: u32,
@@ -151,6 +151,20 @@ impl Builder {
     fn p(&mut self, name: &str, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) {
         self.add(name, MosKind::Pfet5, d, g, s, b, w, l, nf, role);
     }
+    /// `count` parallel one-finger devices of the unit `f` (width, length). The kit's models pick
+    /// their parameter bin by a device's total width, so a mirror of one wide many-finger device
+    /// and one narrow device is off by some 20 %; equal units in parallel match.
+    #[allow(clippy::too_many_arguments)]
+    fn units(&mut self, kind: MosKind, name: &str, d: &str, g: &str, s: &str, f: (f64, f64), count: u32, role: &str) {
+        let b = if kind == MosKind::Nfet5 { "AVSS" } else { "AVDD" };
+        for k in 1..=count {
+            let n = if count == 1 { name.to_string() } else { format!("{name}_{k}") };
+            self.add(&n, kind, d, g, s, b, f.0, f.1, 1, role);
+        }
+        if count == 0 {
+            self.err.push(format!("M{name}: no units"));
+        }
+    }
     /// One push-pull replica: PMOS and NMOS with their cascodes, drains at dp and dn.
     fn push_pull(&mut self, z: &Sizes, tag: &str, dp: &str, dn: &str) {
         let (sp, sn) = (format!("sp_{tag}"), format!("sn_{tag}"));
@@ -173,53 +187,44 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     if z.pd() <= 0.0 {
         bail!("{name}: the driver diodes need a positive current, not {} uA", z.pd());
     }
-    let w = |f: (f64, f64), nf: u32| (f.0 * nf as f64, f.1, nf);
     let (nb, pb) = (z.nb, z.pb);
+    use MosKind::{Nfet5 as N, Pfet5 as P};
 
     b.p("P_INV", "enb", "EN", "AVDD", "AVDD", 1.0, 0.5, 1, "EN inverter");
     b.n("N_INV", "enb", "EN", "AVSS", 0.42, 0.5, 1, "EN inverter");
 
-    // IBIAS sees a cascoded diode; every NMOS mirror is cascoded from it except the tail and sinks,
-    // whose drains sit near the diode's own Vds.
-    let m = |b: &mut Builder, name: &str, d: &str, g: &str, s: &str, f: (f64, f64), nf: u32, role: &str| {
-        let (w, l, nf) = w(f, nf);
-        b.n(name, d, g, s, w, l, nf, role);
-    };
-    m(&mut b, "N_B2", "IBIAS", "IBIAS", "nb", nb, z.nb_nf, "bias cascode diode");
-    m(&mut b, "N_B", "nb", "nb", "AVSS", nb, z.nb_nf, "bias diode");
-    m(&mut b, "N_BP", "sbp", "nb", "AVSS", nb, z.pb_nf, "bias mirror");
-    m(&mut b, "NC_BP", "pb", "IBIAS", "sbp", nb, z.pb_nf, "bias mirror cascode");
-    m(&mut b, "N_BVP", "sbvp", "nb", "AVSS", nb, 1, "bias mirror");
-    m(&mut b, "NC_BVP", "vcp", "IBIAS", "sbvp", nb, 1, "bias mirror cascode");
-    let (pw, pl, pnf) = w(pb, z.pb_nf);
-    b.p("P_B", "pb", "pb", "AVDD", "AVDD", pw, pl, pnf, "PMOS bias diode");
+    // IBIAS sees a cascoded diode; every NMOS mirror is cascoded from it except the tail and the
+    // X-side mirrors, whose drains sit near the diode's own Vds.
+    b.units(N, "N_B2", "IBIAS", "IBIAS", "nb", nb, z.nb_nf, "bias cascode diode");
+    b.units(N, "N_B", "nb", "nb", "AVSS", nb, z.nb_nf, "bias diode");
+    b.units(N, "N_BP", "sbp", "nb", "AVSS", nb, z.pb_nf, "bias mirror");
+    b.units(N, "NC_BP", "pb", "IBIAS", "sbp", nb, z.pb_nf, "bias mirror cascode");
+    b.units(N, "N_BVP", "sbvp", "nb", "AVSS", nb, 1, "bias mirror");
+    b.units(N, "NC_BVP", "vcp", "IBIAS", "sbvp", nb, 1, "bias mirror cascode");
+    b.units(P, "P_B", "pb", "pb", "AVDD", pb, z.pb_nf, "PMOS bias diode");
     b.p("P_VCP", "vcp", "vcp", "AVDD", "AVDD", z.vcp.0, z.vcp.1, 1, "PMOS cascode bias diode");
-    let (pw, pl, pnf) = w(pb, 1);
-    b.p("P_BVN", "vcn", "pb", "AVDD", "AVDD", pw, pl, pnf, "bias mirror");
+    b.units(P, "P_BVN", "vcn", "pb", "AVDD", pb, 1, "bias mirror");
     b.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn.0, z.vcn.1, 1, "NMOS cascode bias diode");
 
     // Two complementary pairs, each driving one push-pull gate from its VREF side through a diode,
-    // so that each gate is one pole from X. The X side of each pair is a diode of bias fingers whose
+    // so that each gate is one pole from X. The X side of each pair is a diode of bias units whose
     // mirror takes ia - pd out of the VREF side: the diode there sees both halves of the pair's signal
     // (its loop gain rises by 2 - pd/ia at no current), and both drains sit near one Vgs.
-    let (tw, tl, tnf) = w(pb, z.tail_nf);
     let (dpw, dnw) = (z.p.0 * z.diode_nf as f64, z.n.0 * z.diode_nf as f64);
     let half = z.tail_nf / 2;
-    b.p("P_AT", "tail", "pb", "AVDD", "AVDD", tw, tl, tnf, "PMOS pair tail");
+    b.units(P, "P_AT", "tail", "pb", "AVDD", pb, z.tail_nf, "PMOS pair tail");
     b.p("P_AR", "gn", "VREF", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
     b.p("P_AX", "gnx", "X", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
     b.n("N_L", "gn", "gn", "AVSS", dnw, z.n.1, z.diode_nf, "gn driver diode");
-    m(&mut b, "N_LX", "gnx", "gnx", "AVSS", nb, half, "PMOS pair X-side diode");
-    m(&mut b, "N_SN", "gn", "gnx", "AVSS", nb, z.src_nf, "PMOS pair X-side mirror");
+    b.units(N, "N_LX", "gnx", "gnx", "AVSS", nb, half, "PMOS pair X-side diode");
+    b.units(N, "N_SN", "gn", "gnx", "AVSS", nb, z.src_nf, "PMOS pair X-side mirror");
 
-    m(&mut b, "N_AT", "ntail", "nb", "AVSS", nb, z.tail_nf, "NMOS pair tail");
+    b.units(N, "N_AT", "ntail", "nb", "AVSS", nb, z.tail_nf, "NMOS pair tail");
     b.n("N_AR", "gp", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
     b.n("N_AX", "gpx", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
     b.p("P_L", "gp", "gp", "AVDD", "AVDD", dpw, z.p.1, z.diode_nf, "gp driver diode");
-    let (lw, ll, lnf) = w(pb, half);
-    b.p("P_LX", "gpx", "gpx", "AVDD", "AVDD", lw, ll, lnf, "NMOS pair X-side diode");
-    let (sw, sl, snf) = w(pb, z.src_nf);
-    b.p("P_SP", "gp", "gpx", "AVDD", "AVDD", sw, sl, snf, "NMOS pair X-side mirror");
+    b.units(P, "P_LX", "gpx", "gpx", "AVDD", pb, half, "NMOS pair X-side diode");
+    b.units(P, "P_SP", "gp", "gpx", "AVDD", pb, z.src_nf, "NMOS pair X-side mirror");
 
     b.push_pull(z, "X", "X", "X");
     b.n("N_CX", "AVSS", "X", "AVSS", z.cx.0 * z.cx.2 as f64, z.cx.1, z.cx.2, "MOS capacitor at X");
