@@ -26,16 +26,29 @@ pub struct Sizes {
     /// PMOS bias unit (width, length; one finger) and the units of the PMOS bias diode
     pub pb: (f64, f64),
     pub pb_nf: u32,
-    /// units of each amplifier tail (2 ia, an even count) and of the X-side mirror beside each
+    /// units of the NMOS pair's tail (2 ia, an even count) and of the X-side mirror beside the gp
     /// driver diode (it takes ia - pd)
     pub tail_nf: u32,
     pub src_nf: u32,
+    /// units of the PMOS pair's tail (an even count). Its X-side mirror takes the whole X-side
+    /// current, so that a change of the tail current (its channel-length modulation follows AVDD)
+    /// cancels at gn; the gn diode's pd comes from a cascoded PMOS source of tail_nf/2 - src_nf units.
+    pub ptail_nf: u32,
     /// amplifier input pairs: PMOS (wells on its tail) driving gn, NMOS driving gp
     pub a: (f64, f64, u32),
     pub an: (f64, f64, u32),
+    /// cascodes of the NMOS pair, gates on IBIAS: the pair's drains follow AVDD (PMOS diodes), and
+    /// without them the X-side device's Cgd couples AVDD into X
+    pub anc: (f64, f64, u32),
+    /// a cascode on the vcn bias source (P_BVN), so that vcn does not follow AVDD
+    pub bvn_cascode: bool,
     /// push-pull PMOS and NMOS (finger width, length, fingers), copied to every output
     pub p: (f64, f64, u32),
     pub n: (f64, f64, u32),
+    /// crossed mirrors of a + output, PMOS and NMOS: on gates of their own, so they may be larger than
+    /// the push-pull (their mismatch adds to the replicas', their pole is their own)
+    pub pm: (f64, f64, u32),
+    pub nm: (f64, f64, u32),
     /// fingers of the gate-driver diodes: the push-pull carries p.2 / diode_nf times their current
     pub diode_nf: u32,
     /// low-voltage cascodes, PMOS and NMOS
@@ -44,8 +57,23 @@ pub struct Sizes {
     /// cascode-bias diodes (width, length), one bias unit current each
     pub vcp: (f64, f64),
     pub vcn: (f64, f64),
+    /// second PMOS cascode of every PMOS output stack (finger width, length, fingers) and its bias
+    /// diode (width, length, one bias unit). A + output's mirror diode sits at AVDD - Vsg, its output
+    /// at Z, so AVDD ripple is across the output stack alone; the second cascode divides it again.
+    pub pc2: (f64, f64, u32),
+    pub vcp2: (f64, f64),
+    /// + outputs: second NMOS cascode under the mirror diode gpm (which follows AVDD); its gate is on
+    /// IBIAS (two NMOS Vgs above AVSS, quiet), which leaves the first cascode room at the peak current
+    pub nc2: (f64, f64, u32),
     /// MOS capacitor at X (finger width, length, fingers)
     pub cx: (f64, f64, u32),
+    /// + outputs: PMOS capacitor from AVDD to gnm (finger width, length, fingers; 0 fingers: none).
+    /// AVDD ripple reaches a + output through the stray capacitance at X, at Z and at gpm; charge put
+    /// on gnm comes out of Z with the opposite sign, so this one cancels them.
+    pub cz: (f64, f64, u32),
+    /// - outputs: PMOS capacitor from AVDD to Z (0 fingers: none); a - output carries the difference
+    /// of the stray AVDD capacitance at Z and at X
+    pub czm: (f64, f64, u32),
     /// power-down switches
     pub sw: (f64, f64),
 }
@@ -57,20 +85,30 @@ impl Default for Sizes {
             ib: 10.0,
             nb: (2.0, 2.0),
             nb_nf: 5,
-            pb: (2.0, 2.0),
+            pb: (4.0, 2.0),
             pb_nf: 2,
             tail_nf: 12,
             src_nf: 2,
+            ptail_nf: 8,
             a: (10.0, 1.0, 4),
             an: (10.0, 1.0, 2),
+            anc: (10.0, 0.5, 2),
+            bvn_cascode: true,
             p: (4.0, 2.0, 2),
             n: (2.5, 2.0, 2),
+            pm: (4.0, 2.0, 2),
+            nm: (2.5, 2.0, 2),
             diode_nf: 2,
-            pc: (4.0, 0.5, 1),
-            nc: (4.0, 0.5, 1),
-            vcp: (1.0, 4.0),
+            pc: (8.0, 1.0, 1),
+            nc: (8.0, 1.0, 1),
+            vcp: (0.5, 4.0),
             vcn: (0.7, 4.0),
+            pc2: (4.0, 0.5, 1),
+            vcp2: (0.42, 6.0),
+            nc2: (4.0, 1.0, 1),
             cx: (10.0, 10.0, 2),
+            cz: (1.0, 1.0, 1),
+            czm: (1.0, 1.0, 0),
             sw: (0.42, 0.5),
         }
     }
@@ -167,9 +205,17 @@ impl Builder {
     }
     /// One push-pull replica: PMOS and NMOS with their cascodes, drains at dp and dn.
     fn push_pull(&mut self, z: &Sizes, tag: &str, dp: &str, dn: &str) {
-        let (sp, sn) = (format!("sp_{tag}"), format!("sn_{tag}"));
+        let (sp, sp2, sn) = (format!("sp_{tag}"), format!("sp2_{tag}"), format!("sn_{tag}"));
         self.p(&format!("P_{tag}"), &sp, "gp", "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "push-pull PMOS");
-        self.p(&format!("PC_{tag}"), dp, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
+        // Every PMOS stack carries AVDD ripple across it; the X copy cancels it in a copy only as far
+        // as their drains sit alike, which a + output's (at gnm) does not: a second cascode makes the
+        // stack's own conductance small instead, where the headroom allows one.
+        if z.pc2.2 > 0 {
+            self.p(&format!("PC_{tag}"), &sp2, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
+            self.p(&format!("PC2_{tag}"), dp, "vcp2", &sp2, "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "PMOS second cascode");
+        } else {
+            self.p(&format!("PC_{tag}"), dp, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
+        }
         self.n(&format!("NC_{tag}"), dn, "vcn", &sn, z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "NMOS cascode");
         self.n(&format!("N_{tag}"), &sn, "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "push-pull NMOS");
     }
@@ -194,34 +240,56 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     b.n("N_INV", "enb", "EN", "AVSS", 0.42, 0.5, 1, "EN inverter");
 
     // IBIAS sees a cascoded diode; every NMOS mirror is cascoded from it except the tail and the
-    // X-side mirrors, whose drains sit near the diode's own Vds.
+    // X-side mirrors, whose drains sit near the diode's own Vds, and the vcp sink: vcp sits low
+    // enough for push-pull PMOS of high overdrive, below what a cascode there would leave.
     b.units(N, "N_B2", "IBIAS", "IBIAS", "nb", nb, z.nb_nf, "bias cascode diode");
     b.units(N, "N_B", "nb", "nb", "AVSS", nb, z.nb_nf, "bias diode");
     b.units(N, "N_BP", "sbp", "nb", "AVSS", nb, z.pb_nf, "bias mirror");
     b.units(N, "NC_BP", "pb", "IBIAS", "sbp", nb, z.pb_nf, "bias mirror cascode");
-    b.units(N, "N_BVP", "sbvp", "nb", "AVSS", nb, 1, "bias mirror");
-    b.units(N, "NC_BVP", "vcp", "IBIAS", "sbvp", nb, 1, "bias mirror cascode");
+    b.units(N, "N_BVP", "vcp", "nb", "AVSS", nb, 1, "bias mirror");
+    if z.pc2.2 > 0 {
+        b.units(N, "N_BVP2", "vcp2", "nb", "AVSS", nb, 1, "bias mirror");
+        b.p("P_VCP2", "vcp2", "vcp2", "AVDD", "AVDD", z.vcp2.0, z.vcp2.1, 1, "PMOS second-cascode bias diode");
+    }
     b.units(P, "P_B", "pb", "pb", "AVDD", pb, z.pb_nf, "PMOS bias diode");
     b.p("P_VCP", "vcp", "vcp", "AVDD", "AVDD", z.vcp.0, z.vcp.1, 1, "PMOS cascode bias diode");
-    b.units(P, "P_BVN", "vcn", "pb", "AVDD", pb, 1, "bias mirror");
+    // cascoded, so that vcn does not follow AVDD through the mirror's channel-length modulation
+    if z.bvn_cascode {
+        b.units(P, "P_BVN", "sbvn", "pb", "AVDD", pb, 1, "bias mirror");
+        b.p("PC_BVN", "vcn", "vcp", "sbvn", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "bias mirror cascode");
+    } else {
+        b.units(P, "P_BVN", "vcn", "pb", "AVDD", pb, 1, "bias mirror");
+    }
     b.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn.0, z.vcn.1, 1, "NMOS cascode bias diode");
 
     // Two complementary pairs, each driving one push-pull gate from its VREF side through a diode,
     // so that each gate is one pole from X. The X side of each pair is a diode of bias units whose
-    // mirror takes ia - pd out of the VREF side: the diode there sees both halves of the pair's signal
-    // (its loop gain rises by 2 - pd/ia at no current), and both drains sit near one Vgs.
+    // mirror takes current out of the VREF side, so the driver diode sees both halves of the pair's
+    // signal. NMOS pair: the mirror takes ia - pd (loop gain up by 2 - pd/ia at no current). PMOS pair:
+    // its tail follows AVDD through channel-length modulation, so its mirror takes the whole X-side
+    // current (common mode cancels at gn, loop gain up by 2) and pd comes from a cascoded PMOS source.
     let (dpw, dnw) = (z.p.0 * z.diode_nf as f64, z.n.0 * z.diode_nf as f64);
     let half = z.tail_nf / 2;
-    b.units(P, "P_AT", "tail", "pb", "AVDD", pb, z.tail_nf, "PMOS pair tail");
+    let phalf = z.ptail_nf / 2;
+    b.units(P, "P_AT", "tail", "pb", "AVDD", pb, z.ptail_nf, "PMOS pair tail");
     b.p("P_AR", "gn", "VREF", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
     b.p("P_AX", "gnx", "X", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
     b.n("N_L", "gn", "gn", "AVSS", dnw, z.n.1, z.diode_nf, "gn driver diode");
-    b.units(N, "N_LX", "gnx", "gnx", "AVSS", nb, half, "PMOS pair X-side diode");
-    b.units(N, "N_SN", "gn", "gnx", "AVSS", nb, z.src_nf, "PMOS pair X-side mirror");
+    b.units(N, "N_LX", "gnx", "gnx", "AVSS", nb, phalf, "PMOS pair X-side diode");
+    b.units(N, "N_SN", "gn", "gnx", "AVSS", nb, phalf, "PMOS pair X-side mirror");
+    b.units(P, "P_GN", "sp_GN", "pb", "AVDD", pb, half - z.src_nf, "gn driver diode source");
+    b.p("PC_GN", "gn", "vcp", "sp_GN", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "gn driver diode source cascode");
 
     b.units(N, "N_AT", "ntail", "nb", "AVSS", nb, z.tail_nf, "NMOS pair tail");
-    b.n("N_AR", "gp", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-    b.n("N_AX", "gpx", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+    if z.anc.2 > 0 {
+        b.n("N_AR", "dar", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+        b.n("N_AX", "dax", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+        b.n("NC_AR", "gp", "IBIAS", "dar", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
+        b.n("NC_AX", "gpx", "IBIAS", "dax", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
+    } else {
+        b.n("N_AR", "gp", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+        b.n("N_AX", "gpx", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+    }
     b.p("P_L", "gp", "gp", "AVDD", "AVDD", dpw, z.p.1, z.diode_nf, "gp driver diode");
     b.units(P, "P_LX", "gpx", "gpx", "AVDD", pb, half, "NMOS pair X-side diode");
     b.units(P, "P_SP", "gp", "gpx", "AVDD", pb, z.src_nf, "NMOS pair X-side mirror");
@@ -232,19 +300,38 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     for (i, pol) in outputs.iter().enumerate() {
         let zn = format!("Z{}", i + 1);
         match pol {
-            Polarity::Minus => b.push_pull(z, &zn, &zn, &zn),
+            Polarity::Minus => {
+                b.push_pull(z, &zn, &zn, &zn);
+                if z.czm.2 > 0 {
+                    b.p(&format!("PCZ_{zn}"), "AVDD", &zn, "AVDD", "AVDD", z.czm.0 * z.czm.2 as f64, z.czm.1, z.czm.2, "- output ripple-cancelling MOS capacitor");
+                }
+            }
             Polarity::Plus => {
                 let (gpm, gnm) = (format!("gpm_{zn}"), format!("gnm_{zn}"));
-                b.push_pull(z, &zn, &gnm, &gpm);
+                if z.nc2.2 > 0 {
+                    let snc = format!("snc_{zn}");
+                    b.push_pull(z, &zn, &gnm, &snc);
+                    b.n(&format!("NC2_{zn}"), &gpm, "IBIAS", &snc, z.nc2.0 * z.nc2.2 as f64, z.nc2.1, z.nc2.2, "+ output NMOS second cascode");
+                } else {
+                    b.push_pull(z, &zn, &gnm, &gpm);
+                }
                 let t = |s: &str| format!("{s}_{zn}");
-                b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "+ output PMOS mirror diode");
+                b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror diode");
                 b.p(&t("PDC"), &gpm, "vcp", &t("spd"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS mirror cascode");
-                b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "+ output PMOS mirror");
-                b.p(&t("POC"), &zn, "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
-                b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "+ output NMOS mirror diode");
+                b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror");
+                if z.pc2.2 > 0 {
+                    b.p(&t("POC"), &t("spo2"), "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
+                    b.p(&t("POC2"), &zn, "vcp2", &t("spo2"), "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "+ output PMOS second cascode");
+                } else {
+                    b.p(&t("POC"), &zn, "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
+                }
+                b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror diode");
                 b.n(&t("NDC"), &gnm, "vcn", &t("snd"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS mirror cascode");
-                b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "+ output NMOS mirror");
+                b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror");
                 b.n(&t("NOC"), &zn, "vcn", &t("sno"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS cascode");
+                if z.cz.2 > 0 {
+                    b.p(&t("PCZ"), "AVDD", &gnm, "AVDD", "AVDD", z.cz.0 * z.cz.2 as f64, z.cz.1, z.cz.2, "+ output ripple-cancelling MOS capacitor");
+                }
             }
         }
     }
@@ -255,6 +342,9 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
         b.n("N_DUM", "sn_DUM", "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "dummy copy");
     }
     let mut pclamp = vec!["gp".to_string(), "pb".into(), "vcp".into()];
+    if z.pc2.2 > 0 {
+        pclamp.push("vcp2".into());
+    }
     let mut nclamp = vec!["gn".to_string(), "nb".into(), "IBIAS".into(), "vcn".into()];
     for (i, pol) in outputs.iter().enumerate() {
         if *pol == Polarity::Plus {

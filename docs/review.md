@@ -21,3 +21,15 @@ order of work) that will show it.
 | DR-11 | f0 centring is the only lever | not yet: stage 5 (sizing report, f0_corners) | - |
 | DR-12 | noise stretch too tight; stretch rows in pending | not yet: stage 5 (noise bench) | - |
 | DR-13 | layout rule check must not count the substrate | not yet: stage 7 (layout rule check) | - |
+
+## Second review of the plan
+
+The cases of the second review, read against the plan and the specification; this table is the
+project's review record, so they are entered here rather than in a separate review file.
+
+| case | finding (short) | held for the plan? | where it is handled | result |
+|---|---|---|---|---|
+| 1 | a self-biased bias cell has a dead state; the start-up row compares each signal only with its own late mean, so a dead block settles and passes | yes | not built yet (bias cell, biquad and afe start-up benches): the rule (void the run unless final VREF is within 15 mV and final supply current within 10 % of the enabled operating point) stands in the pending rows biquad/afe/frontend startup | open, listed |
+| 2 | the regulated-cascode stage with 10 pF at SENSOR is a second-order loop (Q about 6 at 200 uS, 126 MHz GBW) that peaks 16 dB, while its rows, benched without the 10 pF, pass | yes (arithmetic of the case checked: fn = 20 MHz, Q = 6.3) | not built yet (input stage): 10 pF at SENSOR in every rgc and afe bench and a 0.5 dB peaking limit in the rgc ac bench, in the pending rows frontend bw and afe hp_gain | open, listed |
+| 3 | copying both push-pull devices to Z makes a - output; alpha as a magnitude passes a wrong sign | yes | followers: + outputs through crossed cascoded mirrors; the ac bench prints signed alpha = sense x Re(Iz/Ix); fault cf1_z1_wrong_sense (Z1 of cf1 built as -) in signoff/cf.toml | fixed for the followers: RESULT_CASE3; biquad part (signed gain in its ac bench) in the pending row biquad hp_gain |
+| 4 | only the op bench sweeps VSET, so the stage can clip at VSET = 1.2 V with every row passing | yes | not built yet (input stage): every rgc and afe bench runs VSET = 0.8, 1.0 and 1.2 V, in the pending rows of frontend gain, bw, zout, thd, psr, startup | open, listed |
