@@ -5,7 +5,7 @@ CARGO   ?= cargo
 INCUFO  := target/release/incufo
 CELLS   := cf1 cf2 cf3
 
-.PHONY: build test unit views signoff-cf pending clean
+.PHONY: build test unit views signoff-cf pending clean sat
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -30,7 +30,11 @@ pending:
 	@echo "== signoff/pending: every unmet row and unbuilt part"
 	@cat signoff/pending
 
-test: unit build signoff-cf pending
+test: unit build sat signoff-cf pending
 
 clean:
 	rm -rf build
+
+# Least saturation margin of each follower's devices at the plan's headroom point (no row reads it).
+sat: build
+	signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40

@@ -14,7 +14,9 @@ Senani and Gupta).
 | `make test` | what CI runs: unit and integration tests, the build, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` |
 
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
-compares them with each build).
+compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
+netlists with the follower's sizes overridden by a TOML file (keys of `Sizes` in `src/circuits/cf.rs`),
+and `make sat` prints each follower's least saturation margin at ss, -40 C, 3.0 V.
 
 ## Tools the project needs
 
@@ -30,8 +32,10 @@ compares them with each build).
 
 | path | holds |
 |---|---|
-| `src/` | the generator: `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `ngspice.rs` (batch runner and reader) |
-| `signoff/` | configurations (`cf.toml`), the locked `*.limits.toml` (the specification) and `pending` |
-| `benches/cf/` | the follower's ngspice decks: op, ac, psr, thd, sat |
+| `src/` | the generator: `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
+| `signoff/` | configurations (`cf.toml`; `cf_sat.toml` for the saturation margins), the locked `*.limits.toml` (the specification) and `pending` |
+| `benches/cf/` | the follower's ngspice decks: op, ac, psr, thd (the sat deck is written by `incufo build` into `build/bench/`) |
+| `benches/tests/` | decks of known answer that test the benches' measuring lines |
+| `tests/` | unit and integration tests; `tests/faults/` holds planted faults (patches) that signoff's faults check applies to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
 | `docs/` | `cf.md` (design of the follower), `review.md` (design-review findings and their tests), `ci-budget.md` |
