@@ -1,67 +1,164 @@
 # cf1, cf2, cf3: class-AB current followers
 
-Hand sizing of the followers of the biquad (gm/ID sizing is a later stage). Generator:
-`src/circuits/cf.rs`; sizes in `Sizes::default()`, overridable with `incufo build --sizes FILE`.
-Figures name the run that made them; "schematic" is `signoff sim ... --schematic`, "extracted" is
-`signoff run signoff/cf.toml` (parasitic capacitance from the layout).
+Hand sizing of the biquad's followers (gm/ID sizing is a later stage of the plan). Generator:
+`src/circuits/cf.rs`, sizes in `Sizes::default()` (`incufo build --sizes FILE` overrides them).
+Runs named below:
+
+| run | command | netlist |
+|---|---|---|
+| S | `signoff sim signoff/cf.toml BENCH --schematic [--corner C --samples 0 --at vdd=V --at temp=T]` | schematic |
+| E | `signoff run signoff/cf.toml` (all rows, 5 corners x 9 points, 30 mismatch samples at tt) | extracted (C only) |
+| H | `make sat`: `signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40` | schematic |
+| O | run H's deck at the named point with the device table printed (`@m...[id,vgs,vds,vdsat,gm,cgg]`) | schematic |
 
 ## Circuit
 
-| block | devices | current (design) | why |
+| block | devices (W/L um) | current (design) | why |
 |---|---|---|---|
-| bias | N_B2/N_B cascoded diode at IBIAS; N_BP/NC_BP, N_BVP/NC_BVP cascoded mirrors; P_B, P_BVN | IBIAS 10 uA (5 units of 2 uA); PMOS bias 4 uA; cascode biases 2 uA each | every mirror of equal one-finger units: the kit's models pick a parameter bin by total width, and a 12-finger device carried 22 % less per finger than a 2-finger one at equal bias (tt, 27 C) |
-| PMOS pair | P_AT tail (12 units, 24 uA), P_AR (VREF), P_AX (X), W/L 40/1 | ia = 12 uA a side | drives gn |
-| NMOS pair | N_AT tail (12 units), N_AR, N_AX, W/L 20/1 | ia = 12 uA a side | drives gp |
-| gate drivers | N_L, P_L: diodes of the push-pull's own finger, 2 fingers | pd = ia - ia/3 = 8 uA | one pole from X to each gate |
-| X-side mirrors | N_LX (6 units) to N_SN (2 units); P_LX to P_SP | takes ia/3 from the VREF side | the driver diode sees both halves of the pair's signal: loop gain x 4/3 at no current; equal drain voltages, no systematic offset |
-| X stage | P_X, PC_X, NC_X, N_X (P 8/2, N 5/2, cascodes 4/0.5) | iq = 8 uA | the same cascodes and bias as every copy (DR-2) |
+| bias | N_B2/N_B cascoded diode at IBIAS (5 units of 2/2); cascoded NMOS mirror to P_B; PMOS units 4/2 | IBIAS 10 uA = 5 x 2 uA units | every mirror is built of equal one-finger units: the kit's models pick a parameter bin by total width; a 24 um, 12-finger pfet carried 1.51 uA a finger against 1.87 uA for a 4 um, 2-finger one at the same bias (tt, 27 C) |
+| cascode biases | P_VCP 0.5/4, P_VCP2 0.42/6, N_VCN 0.7/4 diodes, one 2 uA unit each; P_BVN cascoded | 6 uA | vcn does not follow AVDD |
+| PMOS pair | P_AT 8 units (16 uA); P_AR, P_AX 40/1 | 8 uA a side | drives gn. Its X-side diode N_LX is mirrored whole into gn (N_SN), so a tail change cancels at gn (tail CLM was psr_x); the gn diode's 8 uA comes from the cascoded source P_GN/PC_GN |
+| NMOS pair | N_AT 12 units (24 uA); N_AR, N_AX 20/1 with cascodes NC_AR, NC_AX (gate IBIAS) | 12 uA a side | drives gp; its X-side diode P_LX is mirrored 1:3 into gp (P_SP). The cascodes keep gpx's AVDD ripple off X through Cgd |
+| gate drivers | N_L, P_L: two fingers of the push-pull's own finger | pd = 8 uA | one pole from X to each gate |
+| X stage | P_X 8/2, PC_X 8/1, PC2_X 4/0.5, NC_X 8/1, N_X 5/2 | iq = 8 uA | the same cascodes and bias as every copy (DR-2) |
 | - output | a replica of the X stage | iq | sinks the current that flows into X |
-| + output | a replica whose drains feed crossed cascoded mirrors (PD/PDC/PO/POC, ND/NDC/NO/NOC) | 2 iq | delivers the current that flows into X |
-| cf2 dummy | P_DUM, N_DUM with their cascodes off | 0 | the gate nodes of cf2 carry cf1's load |
-| C at X | N_CX, 2 x 10/10 MOS | - | damps the loop with no load at X |
-| power-down | EN inverter; clamps pull gp, pb, vcp and the + mirrors' PMOS gates to AVDD, gn, nb, IBIAS, vcn and the + mirrors' NMOS gates to AVSS | - | DR-6: no gate floats when EN is low |
+| + output | a replica whose drains feed crossed mirrors PD/PDC/PO/POC/POC2 and ND/NDC/NO/NOC; NC2 (gate IBIAS) under gpm; PCZ 1/1 from AVDD to gnm | 3 iq | delivers the current that flows into X. PCZ cancels the AVDD charge that strays put on the output |
+| cf2 dummy | P_DUM, N_DUM, cascodes off | 0 | cf2's gate nodes carry cf1's load |
+| C at X | N_CX, 2 x 10/10 | - | damps the loop when nothing else loads X |
+| power-down | EN inverter; clamps gp, pb, vcp, vcp2, gpm_Zk to AVDD and gn, nb, IBIAS, vcn, gnm_Zk to AVSS | - | DR-6: no gate floats with EN low |
 
-Quiescent AVDD current by hand (design currents) against the schematic (tt, 27 C, 3.3 V):
-RESULT_IQ
+### Quiescent AVDD current
 
-## Loop, Rx and bandwidth
+By hand from the design currents: amplifier 16 + 24 + 8 = 48 uA, biases 10 uA, a push-pull branch
+8 uA, a + output 24 uA (copy, mirror diode, mirror output), a - output 8 uA.
 
-X is an integrating node (the cascoded push-pull is a current source), so
+| cell | hand, uA | E, tt 27 C 3.3 V, uA | E, most over corners, uA | limit, uA |
+|---|---|---|---|---|
+| cf1 (+, -) | 98 | 92.9 | 95.1 (ff, 125 C, 3.6 V) | 120 |
+| cf2 (+, dummy) | 90 | 85.6 | 87.6 (ff, 125 C, 3.6 V) | 90 |
+| cf3 (+, +, -) | 122 | 114.7 | 117.5 (ff, 125 C, 3.6 V) | 150 |
 
-    Yx(s) = s Cx + G / (1 + s/wp),   G = (1 + m)/2 (gm_AP r_N + gm_AN r_P)
-
-with m = 1/3 the X-side mirror ratio, gm_AP and gm_AN the pair devices' gm and r the replica-to-
-driver-diode gm ratio; wp is the gate nodes' pole (driver diode gm over the gate capacitance of every
-replica). Rx = 1/|Yx| at 1 MHz is 1/G while wp is well above 1 MHz. The current gain is
-G(s)/(s Cx + G(s)): a second-order low-pass with w0 = sqrt(G wp / Cx) and Q = sqrt(G / (Cx wp)).
-
-RESULT_RX
-
-**Why Rx is not met.** For Q <= 0.7 (no peaking) with the load of fixture A (no capacitor at X)
-the loop needs wp >= 2 G/Cx, and alpha_bw >= 50 MHz needs w0 = Q wp >= 2 pi 50 MHz, so wp >= 450
-Mrad/s. With 10 pF at X the peaking row holds whatever G is. Rx <= 200 ohm needs G >= 5 mS, and then
-Cx >= 2 G / wp = 22 pF inside the cell. The gate pole is gm_diode / C_gates: with four replicas of
-16 um2 PMOS on gp (cf3) C_gates is about 0.2 pF, so wp >= 450 Mrad/s needs a driver gm of 90 uS
-and G = 5 mS a pair gm of 7.5 mS: about 400 uA in the amplifier at gm/ID = 20, against a cell budget
-of 90 to 150 uA. What would close it: a two-path amplifier (a slow, high-gain path for 1 MHz beside the
-fast path that sets the damping), or Rx allowed where the biquad needs it (R1 = 20 kohm: 200 ohm is
-1 %).
+The branches run at 7.3 uA, not 8 (run O, tt 27 C 3.3 V: the driver diodes carry 7.5 to 7.9 uA),
+which accounts for the difference. cf2 has 2.4 uA of margin.
 
 ## Headroom at 3.0 V, ss, -40 C
 
-RESULT_HEADROOM
+Run O at ss, -40 C, 3.0 V, cf2 (X at 1.50 V):
 
-## Offsets from the kit's matching constants
+| stack | device | Vds, V | Vdsat, V | margin, mV |
+|---|---|---|---|---|
+| AVDD to X (PMOS) | P_X | 0.501 | 0.230 | 271 |
+| | PC_X | 0.342 | 0.170 | 172 |
+| | PC2_X | 0.654 | 0.160 | 494 |
+| X to AVSS (NMOS) | NC_X | 1.261 | 0.086 | 1175 |
+| | N_X | 0.240 | 0.157 | 83 |
+| + output mirror | ND_Z1 (diode, drain at the cascode source) | 0.239 | 0.157 | 82 |
+| PMOS pair | P_AT (tail at 2.729 V; pair Vsg 1.229 V) | 0.271 | 0.172 | 99 |
+| NMOS pair | NC_AR | 0.312 | 0.054 | 258 |
 
-Avt = 12 mV um (pfet_g5v0d10v5), 8.2 mV um (nfet_g5v0d10v5); sigma(dVt) of a pair is sqrt(2) Avt /
-sqrt(W L).
+Gate voltages there: gp 1.569 V (|Vgs| of the pfet 1.43 V), gn 1.103 V. Run H: least margin 81.9 mV,
+at ND_Z1 (the same in all three cells); at ss, 125 C, 3.0 V it is 32.7 mV at PC2_X.
 
-RESULT_OFFSET
+## Loop, Rx and bandwidth
 
-## Figures
+X is an integrating node (its push-pull is cascoded), so the admittance seen into X is
 
-RESULT_FIGURES
+    Yx(s) = s Cx + G / (1 + s/wp)
+
+G is the loop transconductance from X to the push-pull current: the PMOS pair's whole signal
+(both halves, the X-side mirror is 1:1) reaches gn, the NMOS pair's halves reach gp with the 1:3
+mirror, and each driver diode passes its current to the replica in the ratio of their gm:
+
+    G = gm_AP (gm_NX/gm_NL) + (1 + 1/3)/2 gm_AN (gm_PX/gm_PL)
+
+Rx = 1/|Yx(1 MHz)| = 1/G while wp is well above 1 MHz. The current gain is G(s)/(s Cx + G(s)):
+w0 = sqrt(G wp / Cx), Q = sqrt(G / (Cx wp)).
+
+| figure (tt, 27 C, 3.3 V) | hand | simulated |
+|---|---|---|
+| gm_AP, gm_AN; gm_NX/gm_NL; gm_PX/gm_PL (run O) | 124 uS, 186 uS; 52.5/58.6; 43.2/44.6 | - |
+| G | 111 + 120 = 231 uS | - |
+| Rx at 1 MHz | 4.33 kohm | 4.48 kohm (S), 4.48 kohm (E) |
+| wp at gp: 44.6 uS over 4 x 28.8 fF (cf3) + 28.7 fF + drains, about 155 fF | 290 Mrad/s | - |
+| wp at gn: 58.6 uS over about 120 fF | 490 Mrad/s | - |
+| Cx: N_CX 200 um2 at about 3.1 fF/um2, the pairs' gates and the stack's drains | 0.72 pF | - |
+| alpha bandwidth, fixture A: w0 = 340 Mrad/s, Q = 0.94, -3 dB at about 1.3 w0 | 70 MHz | 68.7..76.2 MHz (S); 48.3..54.8 MHz (E) |
+| peaking, fixture A (no load at X) | 1 dB | 3.5..4.7 dB (own copy of the ac deck, S) |
+
+The second-order estimate finds the bandwidth within 10 % but not the peaking: the pairs' drains
+and the cascodes add phase. Fixture A's peaking is not a row; it is the loop's phase margin with
+nothing at X, 3.2 to 5.0 dB over tt 27 C, ff -40 C 3.6 V and ss 125 C 3.0 V (S). Extraction adds 70
+to 100 fF of wiring to gp and gn and takes a quarter of the bandwidth (E: 39.2 MHz at ss, 125 C,
+3.0 V; row alpha_bw unmet).
+
+### Rx: why it is not met
+
+Rx <= 200 ohm needs |Yx(1 MHz)| >= 5 mS, 22 times G. Three ways were weighed, with numbers:
+
+1. One fast loop with G = 5 mS (model): fixture A needs wp >= w0/Q, about 350 Mrad/s for 50 MHz at
+   3 dB of peaking, and the 10 pF fixture Q = sqrt(G/(C wp)) <= 0.8, wp >= 740 Mrad/s, 2.5 times
+   today's gate pole, with 22 times the pair gm: about 550 uA a pair against budgets of 90 to 150 uA.
+2. Two paths (model): a slow integrator K/s with K = 31 kS/s gives 200 ohm at 1 MHz; the 10 pF fixture
+   then peaks 9.8, 2.1, 1.15 and 0.79 dB at a fast-path G of 0.2, 0.8, 1.2 and 1.5 mS, so the fast
+   path needs about 1.35 mS, about 9 times today's gm at the same gate capacitance (about 400 uA).
+3. Capacitive feed-forward from X to the gates: at most gm_PX + gm_NX, about 90 uS, of fast path;
+   without the driver diodes the loop is a pure integrator that rings with Cx.
+
+What would close it: a two-path amplifier with about 1.35 mS of fast transconductance, which the
+present current budgets do not allow, or gate nodes several times lighter (gm/ID sizing, stage 3).
+
+## Current gain matching (row alpha_mc)
+
+A copy's gain error is its devices' gm mismatch: dgm/gm = dVt/Vov_eff with Vov_eff = 2 Id/gm,
+Avt = 12 mV um (pfet), 8.2 mV um (nfet); the P and N halves carry 0.45 and 0.55 of the signal.
+
+| figure (tt, 27 C, 3.3 V) | hand | E, 30 samples |
+|---|---|---|
+| sigma(Vt): P_X 16 um2, N_X 10 um2 | 3.0 mV, 2.6 mV | - |
+| Vov_eff: P, N (run O) | 0.34 V, 0.28 V | - |
+| sigma(alpha), - output: sqrt(2) x sqrt((0.45 x 3.0/337)^2 + (0.55 x 2.6/277)^2) | 0.92 % | 0.77 %, 0.95 % |
+| sigma(alpha), + output (the mirror adds as much again) | 1.3 % | 1.05 %, 1.35 %, 1.56 %, 1.24 % |
+
+180 values within 0.98..1.02 need sigma of about 0.55 %. Higher-overdrive copies (P 1.4/3, N 0.84/3.5,
+Vov_eff near 0.8 V) reach 0.6 to 0.7 % on the schematic (S, tt, 30 samples), but at 3.0 V they leave no room for the second
+PMOS cascode and the pair cascodes that carry psr_x and psr_z: with both, devices fall out of
+saturation at ss, 3.0 V (-203 mV at -40 C, -527 mV at 125 C, run H) and thd reaches 2.4 % (S, ss 125 C 3.0 V).
+This design keeps supply rejection and leaves alpha_mc unmet.
+
+## Offsets from the kit's matching constants (DR-9)
+
+| figure (tt, 27 C, 3.3 V) | hand | E, 30 samples (rms of the printed magnitudes) |
+|---|---|---|
+| Iz offset, - output: sqrt(2 (gm_P sVt_P)^2 + 2 (gm_N sVt_N)^2), 43.2 uS x 3.0 mV, 52.5 uS x 2.6 mV | 0.27 uA | 0.35, 0.28 uA |
+| Iz offset, + output (mirror as much again) | 0.38 uA | 0.38, 0.39, 0.28, 0.37 uA |
+| X offset: pairs (40 and 20 um2: 2.7 and 2.6 mV, weighted 0.48/0.52) 1.9 mV; push-pull imbalance 0.27 uA / G = 1.2 mV; loads about 1.4 mV | 2.6 mV | 3.7, 3.6, 2.9 mV |
+
+Row iz_offset_mc (1.5 uA) holds with 1.11 uA most, vx_offset_mc (10 mV) with 8.1 mV most (E).
+
+## Supply rejection
+
+Paths found by moving groups of devices onto a ripple-free copy of AVDD (scratch decks, tt, -40 C,
+3.0 V, on the netlist before the unit mirrors):
+
+| path | psr_x, mV/V | psr_z +, nA/V | psr_z -, nA/V | cure |
+|---|---|---|---|---|
+| all, before | 6.84 | 61.9 | 8.3 | |
+| PMOS tail CLM reaching gn (X-side mirror took 1/3) | 6.81 | about 4 | 4.4 | 1:1 X-side mirror, gn current from a cascoded source |
+| + output: NMOS stack draining into gpm, which follows AVDD | - | about 30 | - | second NMOS cascode NC2 |
+| + output: PO stack across AVDD - Z | - | about 30 | - | second PMOS cascode in every PMOS stack |
+| N_AX Cgd from gpx into X | - | about 4 | about 4 | NMOS pair cascodes |
+| vcn from an uncascoded mirror | 0.06 | about 1 | - | cascoded P_BVN |
+| stray capacitance | - | about 2.5 | about 0.5 | PCZ from AVDD to gnm |
+
+Now (E): psr_x 0.17 to 0.27 mV/V (limit 1), met. psr_z 1.4 to 15.1 nA/V (limit 3) against 0.26 to
+3.2 nA/V on the schematic (S): the extracted remainder is capacitive, from routing that runs wires following AVDD (gpm_Zk, pb, vcp, vcp2) beside quiet high-impedance
+nets (X, Zk, gnm_Zk): in the study's cf3 layout, gpm_Z1 to gnm_Z2 9.5 fF, Z3 to pb 5.5 fF, and
+0.3 to 2.4 nA/V left at 10 kHz.
 
 ## Weaknesses left
 
-RESULT_WEAK
+- Rows unmet after extraction: rx, alpha_mc, alpha_bw, psr_z (pending, with figures).
+- Fixture A (nothing at X) peaks 3 to 5 dB: phase margin about 35 to 40 degrees.
+- Layout: rows of devices in order of the netlist, one gate contact per device, no common centroid,
+  no dummies, no guard ring; the channel routing puts noisy and quiet tracks side by side.
+- At 3.0 V the least saturation margin is 33 to 82 mV: the stacks have no room left.

@@ -1,0 +1,52 @@
+# CI budget (design review DR-10)
+
+Budget: 120 min for CI; the plan's target 75 min on 2 cores (`taskset -c 0,1 bash .ci/run`).
+
+## Seconds per run, measured
+
+One `signoff sim` run at one point (tt, 27 C, 3.3 V, extracted netlists of all three cells, one
+ngspice thread), wall time including signoff's own work, with another job on the machine:
+
+| bench | what it holds | s a run |
+|---|---|---|
+| op | 6 instances, one operating point | 10.5 |
+| ac | 12 instances, 1 kHz to 2 GHz, 20 points a decade | 18.1 |
+| psr | 6 instances, ac | 14.1 |
+| thd | 3 instances, 5 periods at TMAX 20 ns | 22.7 |
+
+The same decks on the stand-in cells of the first sketch (about 40 devices a cell) took 1.2 to 2.0 s:
+the time now goes into expanding the kit's device subcircuits (about 150 instances a cell, the bias
+mirrors as one-finger units) and into the operating point, which needs gmin stepping.
+
+## Runs of `signoff run signoff/cf.toml`
+
+| check | runs | CPU s (from the table) |
+|---|---|---|
+| spec: op 45 + 30 samples, ac 45 + 30, psr 45, thd 45 | 240 | 3790 |
+| faults: cf1_z1_wrong_sense re-runs row alpha (ac, 45 points) on the faulty copy and on a clean copy, plus a rebuild | 90 | 1630 + build |
+| drc, lvs, pex, lef, lock, rebuilt | - | about 30 |
+| total | 330 | about 5450 (91 CPU-min; 46 min on 2 cores) |
+
+Three decks a point (op, ac, psr), not one as DR-10 asks: the locked rows name their figures by
+bench (op.iq_cf1_ua, ac.alpha, psr.x_mv_per_v), so one bench cannot print all three.
+
+## Wall time of CI, measured
+
+RESULT_WALL
+
+## Projection for the four configurations
+
+At the measured 10 to 23 s a run (mean about 16 s), with the run counts of the plan (section 6):
+
+| configuration | runs | CPU-min at 16 s |
+|---|---|---|
+| cf (measured above) | 330 | 91 |
+| biquad | 210 | 56 (its decks hold three followers each: expect more a run) |
+| frontend | 165 | 44 |
+| afe | 210 | 56 |
+| faults of the later stages | 90 | 24 |
+| total | 1005 | 271 CPU-min: about 136 min on 2 cores, over the 120 min budget |
+
+What would bring it under: the op and psr benches folded into one deck a point if the rows allow it
+(saves about 45 x 14 s), fewer ac points (10 a decade), a fault that re-runs one corner rather than
+45 points, and the start-up and THD runs kept to the rows' corners.
