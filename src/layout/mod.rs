@@ -8,6 +8,7 @@
 //! any netlist routes. A net in several rows has a vertical met3 strap at the right that
 //! joins its tracks through via2.
 
+pub mod classes;
 mod gds;
 pub mod geom;
 mod lef;
@@ -150,6 +151,7 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         used += slot(i);
     }
 
+    let noisy = classes::supply_following(c);
     let mut shapes: Vec<Shape> = Vec::new();
     let mut wells: Vec<Rect> = Vec::new();
     let mut channels: Vec<(Vec<Terminal>, i64)> = Vec::new();
@@ -163,7 +165,7 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         } = draw_row(c, row, &key, base)?;
         shapes.extend(sh);
         wells.extend(w);
-        let n_nets = row_nets(c, &terms, channels.is_empty()).len() as i64;
+        let n_nets = row_nets(c, &terms, channels.is_empty(), &noisy).len() as i64;
         let ch0 = top + CHANNEL_GAP;
         base = ch0 + n_nets * (TRACK_W + TRACK_SPACE) + ROW_GAP;
         channels.push((terms, ch0));
@@ -175,12 +177,13 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         net: None,
     });
 
-    // Channels: one track for each net of the row, ports first; a port that no device
-    // names has its track in the first row
+    // Channels: one track for each net of the row, the supply-following nets apart from the
+    // quiet ones with a substrate track between; a port that no device names has its track in
+    // the first row
     let right = shapes.iter().map(|s| s.rect.x1).max().unwrap();
     let mut in_rows: Vec<(String, Vec<i64>)> = Vec::new();
     for (r, (terms, ch0)) in channels.iter().enumerate() {
-        for (k, net) in row_nets(c, terms, r == 0).iter().enumerate() {
+        for (k, net) in row_nets(c, terms, r == 0, &noisy).iter().enumerate() {
             let cy = ch0 + TRACK_W / 2 + k as i64 * (TRACK_W + TRACK_SPACE);
             match in_rows.iter_mut().find(|(n, _)| n == net) {
                 Some((_, ys)) => ys.push(cy),
@@ -188,16 +191,24 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             }
         }
     }
+    // Straps in the same order: supply-following, the supply, the substrate, quiet; so the
+    // substrate strap shields the quiet ones from the rest
+    let mut straps: Vec<&String> = in_rows
+        .iter()
+        .filter(|(_, ys)| ys.len() > 1)
+        .map(|(n, _)| n)
+        .collect();
+    straps.sort_by_key(|n| strap_rank(n, &noisy));
     let strap_x = |net: &str| {
-        let k = in_rows
-            .iter()
-            .filter(|(_, ys)| ys.len() > 1)
-            .position(|(n, _)| n == net)?;
+        let k = straps.iter().position(|n| *n == net)?;
         Some(right + 1000 + STRAP_W / 2 + k as i64 * (STRAP_W + STRAP_SPACE))
     };
+    let reach = VIA1 / 2 + M2_ENC_VIA_END + 40;
     let mut labels = Vec::new();
     for (r, (terms, ch0)) in channels.iter().enumerate() {
-        for (k, net) in row_nets(c, terms, r == 0).iter().enumerate() {
+        let nets = row_nets(c, terms, r == 0, &noisy);
+        let mut tracks: Vec<(String, i64, i64, i64)> = Vec::new();
+        for (k, net) in nets.iter().enumerate() {
             let cy = ch0 + TRACK_W / 2 + k as i64 * (TRACK_W + TRACK_SPACE);
             let mine: Vec<&Terminal> = terms.iter().filter(|t| &t.net == net).collect();
             for t in &mine {
@@ -218,7 +229,6 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
                     net: None,
                 });
             }
-            let reach = VIA1 / 2 + M2_ENC_VIA_END + 40;
             let (mut tx0, mut tx1) = match (
                 mine.iter().map(|t| t.cx).min(),
                 mine.iter().map(|t| t.cx).max(),
@@ -235,15 +245,33 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
                     net: None,
                 });
             }
-            let tx1 = tx1.max(tx0 + 400);
+            tracks.push((net.clone(), cy, tx0, tx1.max(tx0 + 400)));
+        }
+        // The shield runs the channel's full length, under other nets' straps too (met2
+        // under met3), so that no quiet track sees a supply-following one past its end
+        let (lo, hi) = tracks
+            .iter()
+            .fold((i64::MAX, i64::MIN), |(a, b), t| (a.min(t.2), b.max(t.3)));
+        let split = nets.iter().any(|n| noisy.iter().skip(1).any(|m| m == n))
+            && nets.iter().any(|n| !noisy.contains(n) && n != SUBSTRATE_NET);
+        if std::env::var_os("INCUFO_TRACKS").is_some() {
+            eprintln!("{} row {r}: {}", c.name, nets.join(" "));
+        }
+        for (net, cy, tx0, tx1) in tracks {
+            let shield = net == SUBSTRATE_NET || Some(&net) == noisy.first();
+            let (tx0, tx1) = if split && shield {
+                (tx0.min(lo), tx1.max(hi))
+            } else {
+                (tx0, tx1)
+            };
             let track = Rect::new(tx0, cy - TRACK_W / 2, tx1, cy + TRACK_W / 2);
             shapes.push(Shape {
                 layer: L::MET2,
                 rect: track,
                 net: Some(net.clone()),
             });
-            if (o.label_inner || c.ports.contains(net))
-                && !labels.iter().any(|l: &Label| &l.text == net)
+            if (o.label_inner || c.ports.contains(&net))
+                && !labels.iter().any(|l: &Label| l.text == net)
             {
                 labels.push(Label {
                     text: net.clone(),
@@ -289,20 +317,54 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
     })
 }
 
-/// The nets that a row's channel carries, ports first; with `orphans`, also the ports that
-/// no device names.
-fn row_nets(c: &Subckt, terms: &[Terminal], orphans: bool) -> Vec<String> {
+/// The nets that a row's channel carries, from the devices up. Ports first, then first
+/// appearance, within two groups: the class that has more of the row's terminals next to
+/// the devices, then its shield (the substrate for quiet nets, the supply for the others),
+/// then the other shield, then the other class.
+/// Both shields are added to any row that carries both classes. With `orphans`, also the
+/// ports that no device names.
+fn row_nets(c: &Subckt, terms: &[Terminal], orphans: bool, noisy: &[String]) -> Vec<String> {
     let named = |n: &String| {
         c.devices
             .iter()
             .any(|d| [&d.d, &d.g, &d.s, &d.b].contains(&n))
     };
-    c.nets()
+    let mut nets: Vec<String> = c
+        .nets()
         .into_iter()
         .filter(|n| {
             (orphans && c.ports.contains(n) && !named(n)) || terms.iter().any(|t| &t.net == n)
         })
-        .collect()
+        .collect();
+    let is_noisy = |n: &String| noisy.contains(n);
+    let quiet = |n: &String| !is_noisy(n) && n != SUBSTRATE_NET;
+    // A supply-following net that sees the substrate is loaded and lags the supply, as a
+    // quiet net that sees the supply picks it up: two shields, each facing its own class
+    if nets.iter().any(|n| noisy.iter().skip(1).any(|m| m == n)) && nets.iter().any(quiet) {
+        for shield in [SUBSTRATE_NET, noisy[0].as_str()] {
+            if !nets.iter().any(|n| n == shield) {
+                nets.push(shield.to_string());
+            }
+        }
+    }
+    let n_noisy = terms.iter().filter(|t| is_noisy(&t.net)).count();
+    let n_quiet = terms.iter().filter(|t| quiet(&t.net)).count();
+    let rank = |n: &String| {
+        let r = strap_rank(n, noisy);
+        if n_noisy > n_quiet { r } else { 3 - r }
+    };
+    nets.sort_by_key(rank);
+    nets
+}
+
+/// Order of the groups: supply-following nets, the supply, the substrate, quiet nets.
+fn strap_rank(n: &str, noisy: &[String]) -> u8 {
+    match noisy.iter().position(|m| m == n) {
+        Some(0) => 1,
+        Some(_) => 0,
+        None if n == SUBSTRATE_NET => 2,
+        None => 3,
+    }
 }
 
 /// A row's devices and taps, before routing.
