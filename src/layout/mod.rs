@@ -191,18 +191,54 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             }
         }
     }
-    // Straps in the same order: supply-following, the supply, the substrate, quiet; so the
-    // substrate strap shields the quiet ones from the rest
-    let mut straps: Vec<&String> = in_rows
+    // A net in several rows gets its met3 strap over its own devices, where the tracks
+    // would run anyway, so that no track runs the row's length to reach a strap at the
+    // side: the strap goes at the x that adds the least track, on a grid of strap pitches,
+    // and a supply-following strap keeps a free pitch from a quiet one.
+    let pitch = STRAP_W + STRAP_SPACE;
+    let spans: Vec<(String, Vec<(i64, i64)>)> = in_rows
         .iter()
         .filter(|(_, ys)| ys.len() > 1)
-        .map(|(n, _)| n)
+        .map(|(net, _)| {
+            let sp = channels
+                .iter()
+                .filter_map(|(terms, _)| {
+                    let xs: Vec<i64> =
+                        terms.iter().filter(|t| &t.net == net).map(|t| t.cx).collect();
+                    Some((*xs.iter().min()?, *xs.iter().max()?))
+                })
+                .collect();
+            (net.clone(), sp)
+        })
         .collect();
-    straps.sort_by_key(|n| strap_rank(n, &noisy));
-    let strap_x = |net: &str| {
-        let k = straps.iter().position(|n| *n == net)?;
-        Some(right + 1000 + STRAP_W / 2 + k as i64 * (STRAP_W + STRAP_SPACE))
-    };
+    let mut slots: Vec<(i64, bool)> = Vec::new();
+    let mut strap_at: Vec<(String, i64)> = Vec::new();
+    for (net, sp) in &spans {
+        let extra = |x: i64| -> i64 {
+            sp.iter()
+                .map(|&(a, b)| (a - x).max(0) + (x - b).max(0))
+                .sum()
+        };
+        let ideal = sp
+            .iter()
+            .flat_map(|&(a, b)| [a, b])
+            .min_by_key(|&x| extra(x))
+            .unwrap_or(right + 1000);
+        let class = noisy.iter().skip(1).any(|m| m == net);
+        let home = ideal.div_euclid(pitch);
+        let free = |k: i64| {
+            !slots.iter().any(|&(j, c)| {
+                j == k || ((j - k).abs() == 1 && c != class && (c || class))
+            })
+        };
+        let k = (0..)
+            .flat_map(|d| [home + d, home - d])
+            .find(|&k| free(k))
+            .unwrap();
+        slots.push((k, class));
+        strap_at.push((net.clone(), k * pitch + pitch / 2));
+    }
+    let strap_x = |net: &str| strap_at.iter().find(|(n, _)| n == net).map(|s| s.1);
     let reach = VIA1 / 2 + M2_ENC_VIA_END + 40;
     let mut labels = Vec::new();
     for (r, (terms, ch0)) in channels.iter().enumerate() {
@@ -237,8 +273,8 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
                 _ => (0, 1000),
             };
             if let Some(sx) = strap_x(net) {
-                tx1 = sx + VIA2 / 2 + VIA2_END;
-                tx0 = tx0.min(sx);
+                tx0 = tx0.min(sx - VIA2 / 2 - VIA2_END);
+                tx1 = tx1.max(sx + VIA2 / 2 + VIA2_END);
                 shapes.push(Shape {
                     layer: L::VIA2,
                     rect: Rect::centered(sx, cy, VIA2, VIA2),
