@@ -13,6 +13,7 @@ mod gds;
 pub mod geom;
 mod lef;
 pub mod mos;
+mod place;
 pub mod samples;
 pub mod taps;
 
@@ -61,6 +62,9 @@ pub struct Options {
     /// Within each body group, place devices by finger width, widest first, so that a row
     /// holds devices of like height. Off, devices keep the netlist's order.
     pub by_height: bool,
+    /// Within each body group, place devices that share nets side by side (unless
+    /// `by_height`). Off, devices keep the netlist's order.
+    pub cluster: bool,
 }
 
 impl Default for Options {
@@ -69,6 +73,7 @@ impl Default for Options {
             max_row_um: 160.0,
             label_inner: true,
             by_height: false,
+            cluster: true,
         }
     }
 }
@@ -118,6 +123,7 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         }
     }
     bodies.sort_by_key(|b| b.0);
+    let noisy = classes::supply_following(c);
     let height = |i: usize| mos::sizes(&c.devices[i]).map(|s| s.0).unwrap_or(0);
     let order: Vec<usize> = bodies
         .iter()
@@ -125,6 +131,11 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             let mut g: Vec<usize> = (0..c.devices.len()).filter(|&i| key(i) == *b).collect();
             if o.by_height {
                 g.sort_by_key(|&i| std::cmp::Reverse(height(i)));
+            } else if o.cluster {
+                let supplies: Vec<&str> = std::iter::once(SUBSTRATE_NET)
+                    .chain(noisy.first().map(|s| s.as_str()))
+                    .collect();
+                g = place::cluster(c, &g, &supplies);
             }
             g
         })
@@ -151,7 +162,6 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         used += slot(i);
     }
 
-    let noisy = classes::supply_following(c);
     let mut shapes: Vec<Shape> = Vec::new();
     let mut wells: Vec<Rect> = Vec::new();
     let mut channels: Vec<(Vec<Terminal>, i64)> = Vec::new();
@@ -300,6 +310,9 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             } else {
                 (tx0, tx1)
             };
+            if std::env::var_os("INCUFO_TRACKS").is_some() {
+                eprintln!("  {net} {:.1} um", (tx1 - tx0) as f64 / 1000.0);
+            }
             let track = Rect::new(tx0, cy - TRACK_W / 2, tx1, cy + TRACK_W / 2);
             shapes.push(Shape {
                 layer: L::MET2,
