@@ -175,17 +175,23 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         } = draw_row(c, row, &key, base)?;
         shapes.extend(sh);
         wells.extend(w);
-        let n_nets = row_nets(c, &terms, channels.is_empty(), &noisy).len() as i64;
-        let ch0 = top + CHANNEL_GAP;
-        base = ch0 + n_nets * (TRACK_W + TRACK_SPACE) + ROW_GAP;
+        let nets = row_nets(c, &terms, channels.is_empty(), &noisy);
+        let pitch = TRACK_W + TRACK_SPACE;
+        let mut ch0 = top + CHANNEL_GAP;
+        // The supply well under the supply-following tracks keeps nwell.8 from the row's
+        // wells below and the next row's above
+        let band = well_band(&nets, &noisy);
+        if let Some((k0, _)) = band {
+            let y0 = ch0 + k0 as i64 * pitch - BAND_EXT;
+            ch0 += (NWELL_HV_SPACE - (y0 - top)).max(0);
+        }
+        base = ch0 + nets.len() as i64 * pitch + ROW_GAP;
+        if let Some((_, k1)) = band {
+            let y1 = ch0 + k1 as i64 * pitch + TRACK_W + BAND_EXT;
+            base = base.max(y1 + NWELL_HV_SPACE + NWELL_ENC);
+        }
         channels.push((terms, ch0));
     }
-    let hv = wells.iter().fold(wells[0], |a, r| a.union(r)).grow(HVI_ENC);
-    shapes.push(Shape {
-        layer: L::HVI,
-        rect: hv,
-        net: None,
-    });
 
     // Channels: one track for each net of the row, the supply-following nets apart from the
     // quiet ones with a substrate track between; a port that no device names has its track in
@@ -303,9 +309,68 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
         if std::env::var_os("INCUFO_TRACKS").is_some() {
             eprintln!("{} row {r}: {}", c.name, nets.join(" "));
         }
+        // An nwell on the supply under the supply-following tracks: their capacitance to
+        // what lies below then goes to the supply, which they follow, and not to the
+        // substrate, which would make them lag it. Same capacitance, so no slower; tied
+        // by one n+ tap column left of the channel.
+        let tie = lo - 1000;
+        let tie_r = hi + 1000;
+        let banded = well_band(&nets, &noisy).is_some();
+        if let Some((k0, k1)) = well_band(&nets, &noisy) {
+            let supply_cy = tracks
+                .iter()
+                .find(|t| noisy.first() == Some(&t.0))
+                .unwrap()
+                .1;
+            let pitch = TRACK_W + TRACK_SPACE;
+            let y0 = ch0 + k0 as i64 * pitch - BAND_EXT;
+            let y1 = ch0 + k1 as i64 * pitch + TRACK_W + BAND_EXT;
+            // A tap at each end: Magic's nwell.4 flags well farther than it reaches from a
+            // tap, and a long channel outruns one tap
+            for x in [tie, tie_r] {
+                let tx = x - TAP_W / 2;
+                let ld = taps::ladder(&[tx], y0 + NWELL_ENC, y1 - NWELL_ENC, true, &noisy[0]);
+                shapes.extend(ld.shapes);
+                let cx = ld.body.cx;
+                let m1 = Rect::new(
+                    cx - STUB_W / 2,
+                    ld.body.y0.min(supply_cy - VIA1 / 2 - M1_ENC_VIA_END),
+                    cx + STUB_W / 2,
+                    (y1 - NWELL_ENC).max(supply_cy + VIA1 / 2 + M1_ENC_VIA_END),
+                );
+                for (layer, rect) in [
+                    (L::MET1, m1),
+                    (L::VIA, Rect::centered(cx, supply_cy, VIA1, VIA1)),
+                ] {
+                    shapes.push(Shape {
+                        layer,
+                        rect,
+                        net: None,
+                    });
+                }
+            }
+            let well = Rect::new(
+                tie - TAP_W / 2 - NWELL_ENC,
+                y0,
+                tie_r + TAP_W / 2 + NWELL_ENC,
+                y1,
+            );
+            shapes.push(Shape {
+                layer: L::NWELL,
+                rect: well,
+                net: None,
+            });
+            wells.push(well);
+        }
         for (net, cy, tx0, tx1) in tracks {
-            let shield = net == SUBSTRATE_NET || Some(&net) == noisy.first();
-            let (tx0, tx1) = if split && shield {
+            let supply = Some(&net) == noisy.first();
+            let shield = net == SUBSTRATE_NET || supply;
+            let (tx0, tx1) = if banded && supply {
+                (
+                    tx0.min(tie - VIA1 / 2 - M2_ENC_VIA_END),
+                    tx1.max(tie_r + VIA1 / 2 + M2_ENC_VIA_END),
+                )
+            } else if split && shield {
                 (tx0.min(lo), tx1.max(hi))
             } else {
                 (tx0, tx1)
@@ -346,6 +411,13 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             net: Some(net.clone()),
         });
     }
+
+    let hv = wells.iter().fold(wells[0], |a, r| a.union(r)).grow(HVI_ENC);
+    shapes.push(Shape {
+        layer: L::HVI,
+        rect: hv,
+        net: None,
+    });
 
     // Lower left corner of the bounding box to the origin
     let bb = shapes.iter().fold(shapes[0].rect, |a, s| a.union(&s.rect));
@@ -404,6 +476,26 @@ fn row_nets(c: &Subckt, terms: &[Terminal], orphans: bool, noisy: &[String]) -> 
     };
     nets.sort_by_key(rank);
     nets
+}
+
+/// How far the supply well under a channel reaches past its outer tracks.
+const BAND_EXT: i64 = 250;
+/// nwell.8 between thick-oxide wells, with a little margin.
+const NWELL_HV_SPACE: i64 = 2050;
+
+/// The first and last index in a row's nets of the supply-following group with its supply
+/// shield, when the row also carries quiet nets and the group is tall enough to hold a
+/// tap in a well.
+fn well_band(nets: &[String], noisy: &[String]) -> Option<(usize, usize)> {
+    let split = nets.iter().any(|n| noisy.iter().skip(1).any(|m| m == n))
+        && nets.iter().any(|n| !noisy.contains(n) && n != SUBSTRATE_NET);
+    if !split {
+        return None;
+    }
+    let ks: Vec<usize> = (0..nets.len()).filter(|&k| noisy.contains(&nets[k])).collect();
+    let (k0, k1) = (*ks.first()?, *ks.last()?);
+    let h = (k1 - k0) as i64 * (TRACK_W + TRACK_SPACE) + TRACK_W + 2 * BAND_EXT;
+    (h >= 2 * NWELL_ENC + TAP_W + 2 * TAP_ENC_LICON).then_some((k0, k1))
 }
 
 /// Order of the groups: supply-following nets, the supply, the substrate, quiet nets.
