@@ -210,7 +210,7 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
     // A net in several rows gets its met3 strap over its own devices, where the tracks
     // would run anyway, so that no track runs the row's length to reach a strap at the
     // side: the strap goes at the x that adds the least track, on a grid of strap pitches,
-    // and a supply-following strap keeps a free pitch from a quiet one.
+    // and a supply-following strap keeps STRAP_GUARD pitches from a quiet one.
     let pitch = STRAP_W + STRAP_SPACE;
     let spans: Vec<(String, Vec<(i64, i64)>)> = in_rows
         .iter()
@@ -219,13 +219,21 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             let sp = channels
                 .iter()
                 .filter_map(|(terms, _)| {
-                    let xs: Vec<i64> =
-                        terms.iter().filter(|t| &t.net == net).map(|t| t.cx).collect();
+                    let xs: Vec<i64> = terms
+                        .iter()
+                        .filter(|t| &t.net == net)
+                        .map(|t| t.cx)
+                        .collect();
                     Some((*xs.iter().min()?, *xs.iter().max()?))
                 })
                 .collect();
             (net.clone(), sp)
         })
+        .collect();
+    let nwells: Vec<Rect> = shapes
+        .iter()
+        .filter(|s| s.layer == L::NWELL)
+        .map(|s| s.rect)
         .collect();
     let mut slots: Vec<(i64, bool)> = Vec::new();
     let mut strap_at: Vec<(String, i64)> = Vec::new();
@@ -235,17 +243,35 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
                 .map(|&(a, b)| (a - x).max(0) + (x - b).max(0))
                 .sum()
         };
+        let class = noisy.iter().skip(1).any(|m| m == net);
+        // The strap's length over the wrong ground counts as much as track: over the
+        // substrate for a supply-following net, over an AVDD-side well for a quiet one
+        let ys = &in_rows.iter().find(|(n, _)| n == net).unwrap().1;
+        let (sy0, sy1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        let crossed: Vec<Rect> = nwells
+            .iter()
+            .filter(|w| w.y1 > sy0 && w.y0 < sy1)
+            .copied()
+            .collect();
+        let wrong = |x: i64| -> i64 {
+            let over: i64 = crossed
+                .iter()
+                .filter(|w| w.x0 <= x && x <= w.x1)
+                .map(|w| w.y1.min(sy1) - w.y0.max(sy0))
+                .sum();
+            if class { sy1 - sy0 - over } else { over }
+        };
         let ideal = sp
             .iter()
             .flat_map(|&(a, b)| [a, b])
-            .min_by_key(|&x| extra(x))
+            .chain(crossed.iter().flat_map(|w| [w.x0 + 1000, w.x1 - 1000]))
+            .min_by_key(|&x| extra(x) + wrong(x))
             .unwrap_or(right + 1000);
-        let class = noisy.iter().skip(1).any(|m| m == net);
         let home = ideal.div_euclid(pitch);
         let free = |k: i64| {
-            !slots.iter().any(|&(j, c)| {
-                j == k || ((j - k).abs() == 1 && c != class && (c || class))
-            })
+            !slots
+                .iter()
+                .any(|&(j, c)| j == k || ((j - k).abs() <= STRAP_GUARD && c != class))
         };
         let k = (0..)
             .flat_map(|d| [home + d, home - d])
@@ -305,10 +331,9 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             .iter()
             .fold((i64::MAX, i64::MIN), |(a, b), t| (a.min(t.2), b.max(t.3)));
         let split = nets.iter().any(|n| noisy.iter().skip(1).any(|m| m == n))
-            && nets.iter().any(|n| !noisy.contains(n) && n != SUBSTRATE_NET);
-        if std::env::var_os("INCUFO_TRACKS").is_some() {
-            eprintln!("{} row {r}: {}", c.name, nets.join(" "));
-        }
+            && nets
+                .iter()
+                .any(|n| !noisy.contains(n) && n != SUBSTRATE_NET);
         // An nwell on the supply under the supply-following tracks: their capacitance to
         // what lies below then goes to the supply, which they follow, and not to the
         // substrate, which would make them lag it. Same capacitance, so no slower; tied
@@ -375,9 +400,6 @@ pub fn draw_with(c: &Subckt, o: &Options) -> Result<Drawn> {
             } else {
                 (tx0, tx1)
             };
-            if std::env::var_os("INCUFO_TRACKS").is_some() {
-                eprintln!("  {net} {:.1} um", (tx1 - tx0) as f64 / 1000.0);
-            }
             let track = Rect::new(tx0, cy - TRACK_W / 2, tx1, cy + TRACK_W / 2);
             shapes.push(Shape {
                 layer: L::MET2,
@@ -478,6 +500,10 @@ fn row_nets(c: &Subckt, terms: &[Terminal], orphans: bool, noisy: &[String]) -> 
     nets
 }
 
+/// Strap pitches between a supply-following strap and a quiet one: a strap runs the height
+/// of the cell, and met3 side by side at 1 um still couples a few fF.
+const STRAP_GUARD: i64 = 4;
+
 /// How far the supply well under a channel reaches past its outer tracks.
 const BAND_EXT: i64 = 250;
 /// nwell.8 between thick-oxide wells, with a little margin.
@@ -488,11 +514,15 @@ const NWELL_HV_SPACE: i64 = 2050;
 /// tap in a well.
 fn well_band(nets: &[String], noisy: &[String]) -> Option<(usize, usize)> {
     let split = nets.iter().any(|n| noisy.iter().skip(1).any(|m| m == n))
-        && nets.iter().any(|n| !noisy.contains(n) && n != SUBSTRATE_NET);
+        && nets
+            .iter()
+            .any(|n| !noisy.contains(n) && n != SUBSTRATE_NET);
     if !split {
         return None;
     }
-    let ks: Vec<usize> = (0..nets.len()).filter(|&k| noisy.contains(&nets[k])).collect();
+    let ks: Vec<usize> = (0..nets.len())
+        .filter(|&k| noisy.contains(&nets[k]))
+        .collect();
     let (k0, k1) = (*ks.first()?, *ks.last()?);
     let h = (k1 - k0) as i64 * (TRACK_W + TRACK_SPACE) + TRACK_W + 2 * BAND_EXT;
     (h >= 2 * NWELL_ENC + TAP_W + 2 * TAP_ENC_LICON).then_some((k0, k1))
@@ -544,11 +574,13 @@ fn draw_row(
         let mut columns = vec![x];
         x += TAP_W + DIFF_TAP_SPACE;
         let mut col_top = yb;
+        let mut gate_top = yb;
         for &i in &group {
             let m = mos::draw_mos(&c.devices[i], x, yb)?;
             shapes.extend(m.shapes);
             terms.extend(m.terminals);
             top = top.max(m.top);
+            gate_top = gate_top.max(m.top);
             col_top = col_top.max(m.diff.y1);
             x = m.diff.x1 + DIFF_TAP_SPACE;
             columns.push(x);
@@ -557,8 +589,11 @@ fn draw_row(
         let ld = taps::ladder(&columns, base, col_top, p, &body);
         shapes.extend(ld.shapes);
         terms.insert(0, ld.body);
+        // The well also covers the gate bars and contacts above the diffusion: a PMOS gate
+        // often follows the body, and over the substrate its wiring would load it.
         let w = if p {
-            ld.outline.grow(NWELL_ENC)
+            let w = ld.outline.grow(NWELL_ENC);
+            Rect::new(w.x0, w.y0, w.x1, w.y1.max(gate_top + NWELL_ENC))
         } else {
             ld.outline
         };
