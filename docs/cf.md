@@ -78,18 +78,21 @@ w0 = sqrt(G wp / Cx), Q = sqrt(G / (Cx wp)).
 |---|---|---|
 | gm_AP, gm_AN; gm_NX/gm_NL; gm_PX/gm_PL (run O) | 124 uS, 186 uS; 52.5/58.6; 43.2/44.6 | - |
 | G | 111 + 120 = 231 uS | - |
-| Rx at 1 MHz | 4.33 kohm | 4.48 kohm (S), 4.48 kohm (E) |
+| Rx at 1 MHz | 4.33 kohm | 4.48 kohm (S and E) |
 | wp at gp: 44.6 uS over 4 x 28.8 fF (cf3) + 28.7 fF + drains, about 155 fF | 290 Mrad/s | - |
 | wp at gn: 58.6 uS over about 120 fF | 490 Mrad/s | - |
 | Cx: N_CX 200 um2 at about 3.1 fF/um2, the pairs' gates and the stack's drains | 0.72 pF | - |
-| alpha bandwidth, fixture A: w0 = 340 Mrad/s, Q = 0.94, -3 dB at about 1.3 w0 | 70 MHz | 68.7..76.2 MHz (S); 48.3..54.8 MHz (E) |
+| alpha bandwidth, fixture A: w0 = 340 Mrad/s, Q = 0.94, -3 dB at about 1.3 w0 | 70 MHz | 68.7..76.2 MHz (S) |
 | peaking, fixture A (no load at X) | 1 dB | 3.5..4.7 dB (own copy of the ac deck, S) |
 
 The second-order estimate finds the bandwidth within 10 % but not the peaking: the pairs' drains
 and the cascodes add phase. Fixture A's peaking is not a row; it is the loop's phase margin with
-nothing at X, 3.2 to 5.0 dB over tt 27 C, ff -40 C 3.6 V and ss 125 C 3.0 V (S). Extraction adds 70
-to 100 fF of wiring to gp and gn and takes a quarter of the bandwidth (E: 39.2 MHz at ss, 125 C,
-3.0 V; row alpha_bw unmet).
+nothing at X, 3.2 to 5.0 dB over tt 27 C, ff -40 C 3.6 V and ss 125 C 3.0 V (S). Extraction adds
+wiring to gp, gn and X and takes a fifth of the bandwidth (E: 44.3 MHz at ss, 125 C, 3.0 V; row
+alpha_bw unmet). With every wiring capacitor taken out of the extracted netlist the cells give 55.2
+MHz; taking out all of one net's adds 3.7 MHz for gn, 2.6 for gp, 1.8 for X, 1.0 for gnx (one-point
+runs on edited extracted netlists, ss 125 C 3.0 V). Half the wiring of these nets would meet the
+row: each output's devices stacked so that gp and gn become short vertical runs.
 
 ### Rx: why it is not met
 
@@ -119,6 +122,9 @@ Avt = 12 mV um (pfet), 8.2 mV um (nfet); the P and N halves carry 0.45 and 0.55 
 | sigma(alpha), - output: sqrt(2) x sqrt((0.45 x 3.0/337)^2 + (0.55 x 2.6/277)^2) | 0.92 % | 0.77 %, 0.95 % |
 | sigma(alpha), + output (the mirror adds as much again) | 1.3 % | 1.05 %, 1.35 %, 1.56 %, 1.24 % |
 
+The E column is the run before the layout's last change (signoff run of commit 75d767c); the final
+run (E) gives 0.964..1.026 over the 180 values, 12 outside.
+
 180 values within 0.98..1.02 need sigma of about 0.55 %. Higher-overdrive copies (P 1.4/3, N 0.84/3.5,
 Vov_eff near 0.8 V) reach 0.6 to 0.7 % on the schematic (S, tt, 30 samples), but at 3.0 V they leave no room for the second
 PMOS cascode and the pair cascodes that carry psr_x and psr_z: with both, devices fall out of
@@ -133,7 +139,8 @@ This design keeps supply rejection and leaves alpha_mc unmet.
 | Iz offset, + output (mirror as much again) | 0.38 uA | 0.38, 0.39, 0.28, 0.37 uA |
 | X offset: pairs (40 and 20 um2: 2.7 and 2.6 mV, weighted 0.48/0.52) 1.9 mV; push-pull imbalance 0.27 uA / G = 1.2 mV; loads about 1.4 mV | 2.6 mV | 3.7, 3.6, 2.9 mV |
 
-Row iz_offset_mc (1.5 uA) holds with 1.11 uA most, vx_offset_mc (10 mV) with 8.1 mV most (E).
+The E column is from the run of commit 75d767c. Final run (E): row iz_offset_mc (1.5 uA) holds with
+1.14 uA most, vx_offset_mc (10 mV) with 8.3 mV most.
 
 ## Supply rejection
 
@@ -150,15 +157,30 @@ Paths found by moving groups of devices onto a ripple-free copy of AVDD (scratch
 | vcn from an uncascoded mirror | 0.06 | about 1 | - | cascoded P_BVN |
 | stray capacitance | - | about 2.5 | about 0.5 | PCZ from AVDD to gnm |
 
-Now (E): psr_x 0.17 to 0.27 mV/V (limit 1), met. psr_z 1.4 to 15.1 nA/V (limit 3) against 0.26 to
-3.2 nA/V on the schematic (S): the extracted remainder is capacitive, from routing that runs wires following AVDD (gpm_Zk, pb, vcp, vcp2) beside quiet high-impedance
-nets (X, Zk, gnm_Zk): in the study's cf3 layout, gpm_Z1 to gnm_Z2 9.5 fF, Z3 to pb 5.5 fF, and
-0.3 to 2.4 nA/V left at 10 kHz.
+Now (E): psr_x 0.08 to 0.22 mV/V (limit 1), met. psr_z 0.13 to 9.9 nA/V (limit 3) against 0.26 to
+3.2 nA/V on the schematic (S). The router now sorts each channel's tracks into nets that follow AVDD
+(found from the devices: PMOS diodes on AVDD and what hangs on them) and quiet nets, with an AVDD
+track and an nwell under the first group and an AVSS track facing the second; that took the worst
+from 15.1 to 9.9 nA/V (ss, 125 C, 3.0 V). What is left, cf2 Z1 at that point (one-point runs on the
+extracted netlist with one capacitor removed):
+
+| coupling | extracted, fF | psr_z drop if removed, nA/V |
+|---|---|---|
+| gpm_Z1 to AVSS | 5.1 | 3.1 |
+| X to AVDD | 3.0 | 1.8 |
+| Z1 to AVDD | 1.6 | 1.0 |
+| EN to gpm_Z1 (clamp gate beside its drain) | 1.35 | 0.8 |
+| X, Z1 to vcp2 | 1.4, 1.2 | 0.8, 0.7 |
+
+With no wiring capacitance at all the extracted cells still give 3.74 nA/V (junction areas, which
+the schematic lacks); the AVDD-to-gnm capacitor PCZ is sized for the schematic, and re-sizing it
+against one layout's strays would hold for that layout only.
 
 ## Weaknesses left
 
 - Rows unmet after extraction: rx, alpha_mc, alpha_bw, psr_z (pending, with figures).
+- iq_cf2 is 87.6 uA at most against 90 (ff, 125 C, 3.6 V).
 - Fixture A (nothing at X) peaks 3 to 5 dB: phase margin about 35 to 40 degrees.
-- Layout: rows of devices in order of the netlist, one gate contact per device, no common centroid,
-  no dummies, no guard ring; the channel routing puts noisy and quiet tracks side by side.
+- Layout: rows of devices placed by shared nets, one gate contact per device, no common centroid, no
+  dummies, no guard ring; the gate nets run one met2 track per row across the cell.
 - At 3.0 V the least saturation margin is 33 to 82 mV: the stacks have no room left.

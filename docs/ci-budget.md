@@ -32,7 +32,10 @@ bench (op.iq_cf1_ua, ac.alpha, psr.x_mv_per_v), so one bench cannot print all th
 
 ## Wall time of CI, measured
 
-RESULT_WALL
+| run | commit | wall, s | of which spec, s | faults, s | conditions |
+|---|---|---|---|---|---|
+| `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | c08b4af | 1842 (30.7 min) | 1368 | not read | another design job on the other cores |
+| the same | FINAL_COMMIT | FINAL_WALL | FINAL_SPEC | FINAL_FAULTS | alone on the machine |
 
 ## Projection for the four configurations
 
