@@ -239,9 +239,9 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     b.p("P_INV", "enb", "EN", "AVDD", "AVDD", 1.0, 0.5, 1, "EN inverter");
     b.n("N_INV", "enb", "EN", "AVSS", 0.42, 0.5, 1, "EN inverter");
 
-    // IBIAS sees a cascoded diode; every NMOS mirror is cascoded from it except the tail and the
-    // X-side mirrors, whose drains sit near the diode's own Vds, and the vcp sink: vcp sits low
-    // enough for push-pull PMOS of high overdrive, below what a cascode there would leave.
+    // IBIAS sees a cascoded diode; every NMOS mirror is cascoded from it except the tails and the
+    // X-side mirrors, whose drains sit near the diode's own Vds, and the vcp and vcp2 sinks: at 3 V
+    // those nodes sit too low for a cascode under them.
     b.units(N, "N_B2", "IBIAS", "IBIAS", "nb", nb, z.nb_nf, "bias cascode diode");
     b.units(N, "N_B", "nb", "nb", "AVSS", nb, z.nb_nf, "bias diode");
     b.units(N, "N_BP", "sbp", "nb", "AVSS", nb, z.pb_nf, "bias mirror");
