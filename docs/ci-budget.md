@@ -20,12 +20,12 @@ mirrors as one-finger units) and into the operating point, which needs gmin step
 
 ## Runs of `signoff run signoff/cf.toml`
 
-| check | runs | CPU s (from the table) |
+| check | runs | CPU s (from the one-point figures) |
 |---|---|---|
 | spec: op 45 + 30 samples, ac 45 + 30, psr 45, thd 45 | 240 | 3790 |
 | faults: cf1_z1_wrong_sense re-runs row alpha (ac, 45 points) on the faulty copy and on a clean copy, plus a rebuild | 90 | 1630 + build |
 | drc, lvs, pex, lef, lock, rebuilt | - | about 30 |
-| total | 330 | about 5450 (91 CPU-min; 46 min on 2 cores) |
+| total | 330 | about 5450 from the one-point figures (91 CPU-min); measured in CI: 1297 s of wall on 2 cores, below |
 
 Three decks a point (op, ac, psr), not one as DR-10 asks: the locked rows name their figures by
 bench (op.iq_cf1_ua, ac.alpha, psr.x_mv_per_v), so one bench cannot print all three.
@@ -35,21 +35,26 @@ bench (op.iq_cf1_ua, ac.alpha, psr.x_mv_per_v), so one bench cannot print all th
 | run | commit | wall, s | of which spec, s | faults, s | conditions |
 |---|---|---|---|---|---|
 | `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | c08b4af | 1842 (30.7 min) | 1368 | not read | another design job on the other cores |
-| the same | FINAL_COMMIT | FINAL_WALL | FINAL_SPEC | FINAL_FAULTS | alone on the machine |
+| the same | 7146bb6 | 1351 (22.5 min) | 1052 | 245 | alone on the machine |
+
+In the CI run alone on the machine the spec check's 240 runs took 1052 s on 2 cores: 8.8 s a run,
+less than the one-point figures above (which carry signoff's set-up and another job). The faults
+check (rebuild, then row alpha at 45 points on the faulty and on a clean copy) took 245 s.
 
 ## Projection for the four configurations
 
-At the measured 10 to 23 s a run (mean about 16 s), with the run counts of the plan (section 6):
+At the measured 8.8 s a run on 2 cores (4.4 s of wall a run), with the run counts of the plan
+(section 6), and cf as measured:
 
-| configuration | runs | CPU-min at 16 s |
+| configuration | runs | wall on 2 cores, min |
 |---|---|---|
-| cf (measured above) | 330 | 91 |
-| biquad | 210 | 56 (its decks hold three followers each: expect more a run) |
-| frontend | 165 | 44 |
-| afe | 210 | 56 |
-| faults of the later stages | 90 | 24 |
-| total | 1005 | 271 CPU-min: about 136 min on 2 cores, over the 120 min budget |
+| cf (measured: build, tests, signoff run, faults) | 330 | 22.5 |
+| biquad (its decks hold three followers: expect more a run) | 210 | 15 |
+| frontend | 165 | 12 |
+| afe | 210 | 15 |
+| faults of the later stages | 90 | 7 |
+| total | 1005 | about 72, under the 75 min plan and the 120 min budget |
 
-What would bring it under: the op and psr benches folded into one deck a point if the rows allow it
-(saves about 45 x 14 s), fewer ac points (10 a decade), a fault that re-runs one corner rather than
-45 points, and the start-up and THD runs kept to the rows' corners.
+The margin is small: a biquad run holds three followers and their passives, so its runs will be
+slower than cf's. What would win time back: fewer ac points (10 a decade), a fault that re-runs one
+corner rather than 45 points, the THD run at the rows' corners only.

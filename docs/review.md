@@ -17,7 +17,7 @@ order of work) that will show it.
 | DR-7 | r2_poly_short too small a cut | not yet: stage 7 (planted faults) | - |
 | DR-8 | f0 from the BP peak errs by 1% | not yet: stage 2 (ideal-follower run) | - |
 | DR-9 | output offset and headroom of large copies | cf op bench: iz_offset_mc over 30 samples; sat bench: least saturation margin at ss, -40 C, 3.0 V | least margin 81.9 mV at ND_Z1, every cell (`make sat`; ss, -40 C, 3.0 V; schematic); iz_offset_mc at most 1.14 uA over 180 values, limit 1.5 uA, met (extracted, `signoff run signoff/cf.toml`). The margin is a deck of its own, not in the op deck: it reads device internals, which extraction renames |
-| DR-10 | CI over its budget | seconds per signoff run and the wall time of `taskset -c 0,1 bash .ci/run`: CI budget notes | RESULT_DR10 |
+| DR-10 | CI over its budget | seconds per signoff run and the wall time of `taskset -c 0,1 bash .ci/run`: CI budget notes | seconds a run: op 10.5, ac 18.1, psr 14.1, thd 22.7 s at one point (extracted, tt 27 C 3.3 V); 8.8 s a run in CI. `taskset -c 0,1 bash .ci/run` on a clean clone: 1351 s (22.5 min), spec 1052 s, faults 245 s; projection for all four configurations about 72 min (CI budget notes). Three decks a point, not one: the locked rows name their figures by bench |
 | DR-11 | f0 centring is the only lever | not yet: stage 5 (sizing report, f0_corners) | - |
 | DR-12 | noise stretch too tight; stretch rows in pending | not yet: stage 5 (noise bench) | - |
 | DR-13 | layout rule check must not count the substrate | not yet: stage 7 (layout rule check) | - |
