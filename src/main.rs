@@ -44,7 +44,8 @@ fn build(out: &Path, sizes: Option<&Path>, netlist_only: bool) -> Result<()> {
         None => incufo::circuits::cf::Sizes::default(),
         Some(p) => {
             let text = std::fs::read_to_string(p).with_context(|| format!("reading {}", p.display()))?;
-            toml::from_str(&text).with_context(|| format!("{}: not a table of follower sizes", p.display()))?
+            incufo::circuits::cf::Sizes::from_toml(&text)
+                .with_context(|| format!("{}: not a table of follower sizes", p.display()))?
         }
     };
     let mut wrote = Vec::new();

@@ -40,8 +40,6 @@ pub struct Sizes {
     /// cascodes of the NMOS pair, gates on IBIAS: the pair's drains follow AVDD (PMOS diodes), and
     /// without them the X-side device's Cgd couples AVDD into X
     pub anc: (f64, f64, u32),
-    /// a cascode on the vcn bias source (P_BVN), so that vcn does not follow AVDD
-    pub bvn_cascode: bool,
     /// push-pull PMOS and NMOS (finger width, length, fingers), copied to every output
     pub p: (f64, f64, u32),
     pub n: (f64, f64, u32),
@@ -67,13 +65,10 @@ pub struct Sizes {
     pub nc2: (f64, f64, u32),
     /// MOS capacitor at X (finger width, length, fingers)
     pub cx: (f64, f64, u32),
-    /// + outputs: PMOS capacitor from AVDD to gnm (finger width, length, fingers; 0 fingers: none).
+    /// + outputs: PMOS capacitor from AVDD to gnm (finger width, length, fingers).
     /// AVDD ripple reaches a + output through the stray capacitance at X, at Z and at gpm; charge put
     /// on gnm comes out of Z with the opposite sign, so this one cancels them.
     pub cz: (f64, f64, u32),
-    /// - outputs: PMOS capacitor from AVDD to Z (0 fingers: none); a - output carries the difference
-    /// of the stray AVDD capacitance at Z and at X
-    pub czm: (f64, f64, u32),
     /// power-down switches
     pub sw: (f64, f64),
 }
@@ -93,7 +88,6 @@ impl Default for Sizes {
             a: (10.0, 1.0, 4),
             an: (10.0, 1.0, 2),
             anc: (10.0, 0.5, 2),
-            bvn_cascode: true,
             p: (4.0, 2.0, 2),
             n: (2.5, 2.0, 2),
             pm: (4.0, 2.0, 2),
@@ -108,13 +102,17 @@ impl Default for Sizes {
             nc2: (4.0, 1.0, 1),
             cx: (10.0, 10.0, 2),
             cz: (1.0, 1.0, 1),
-            czm: (1.0, 1.0, 0),
             sw: (0.42, 0.5),
         }
     }
 }
 
 impl Sizes {
+    /// The built-in sizes with the keys of a TOML table put over them; an unknown key or a value
+    /// of the wrong shape is an error.
+    pub fn from_toml(text: &str) -> Result<Sizes> {
+        Ok(toml::from_str(text)?)
+    }
     /// Bias unit current, uA.
     pub fn unit(&self) -> f64 {
         self.ib / self.nb_nf as f64
@@ -209,13 +207,9 @@ impl Builder {
         self.p(&format!("P_{tag}"), &sp, "gp", "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "push-pull PMOS");
         // Every PMOS stack carries AVDD ripple across it; the X copy cancels it in a copy only as far
         // as their drains sit alike, which a + output's (at gnm) does not: a second cascode makes the
-        // stack's own conductance small instead, where the headroom allows one.
-        if z.pc2.2 > 0 {
-            self.p(&format!("PC_{tag}"), &sp2, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
-            self.p(&format!("PC2_{tag}"), dp, "vcp2", &sp2, "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "PMOS second cascode");
-        } else {
-            self.p(&format!("PC_{tag}"), dp, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
-        }
+        // stack's own conductance small instead.
+        self.p(&format!("PC_{tag}"), &sp2, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
+        self.p(&format!("PC2_{tag}"), dp, "vcp2", &sp2, "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "PMOS second cascode");
         self.n(&format!("NC_{tag}"), dn, "vcn", &sn, z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "NMOS cascode");
         self.n(&format!("N_{tag}"), &sn, "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "push-pull NMOS");
     }
@@ -247,19 +241,13 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     b.units(N, "N_BP", "sbp", "nb", "AVSS", nb, z.pb_nf, "bias mirror");
     b.units(N, "NC_BP", "pb", "IBIAS", "sbp", nb, z.pb_nf, "bias mirror cascode");
     b.units(N, "N_BVP", "vcp", "nb", "AVSS", nb, 1, "bias mirror");
-    if z.pc2.2 > 0 {
-        b.units(N, "N_BVP2", "vcp2", "nb", "AVSS", nb, 1, "bias mirror");
-        b.p("P_VCP2", "vcp2", "vcp2", "AVDD", "AVDD", z.vcp2.0, z.vcp2.1, 1, "PMOS second-cascode bias diode");
-    }
+    b.units(N, "N_BVP2", "vcp2", "nb", "AVSS", nb, 1, "bias mirror");
+    b.p("P_VCP2", "vcp2", "vcp2", "AVDD", "AVDD", z.vcp2.0, z.vcp2.1, 1, "PMOS second-cascode bias diode");
     b.units(P, "P_B", "pb", "pb", "AVDD", pb, z.pb_nf, "PMOS bias diode");
     b.p("P_VCP", "vcp", "vcp", "AVDD", "AVDD", z.vcp.0, z.vcp.1, 1, "PMOS cascode bias diode");
     // cascoded, so that vcn does not follow AVDD through the mirror's channel-length modulation
-    if z.bvn_cascode {
-        b.units(P, "P_BVN", "sbvn", "pb", "AVDD", pb, 1, "bias mirror");
-        b.p("PC_BVN", "vcn", "vcp", "sbvn", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "bias mirror cascode");
-    } else {
-        b.units(P, "P_BVN", "vcn", "pb", "AVDD", pb, 1, "bias mirror");
-    }
+    b.units(P, "P_BVN", "sbvn", "pb", "AVDD", pb, 1, "bias mirror");
+    b.p("PC_BVN", "vcn", "vcp", "sbvn", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "bias mirror cascode");
     b.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn.0, z.vcn.1, 1, "NMOS cascode bias diode");
 
     // Two complementary pairs, each driving one push-pull gate from its VREF side through a diode,
@@ -281,15 +269,10 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     b.p("PC_GN", "gn", "vcp", "sp_GN", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "gn driver diode source cascode");
 
     b.units(N, "N_AT", "ntail", "nb", "AVSS", nb, z.tail_nf, "NMOS pair tail");
-    if z.anc.2 > 0 {
-        b.n("N_AR", "dar", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-        b.n("N_AX", "dax", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-        b.n("NC_AR", "gp", "IBIAS", "dar", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
-        b.n("NC_AX", "gpx", "IBIAS", "dax", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
-    } else {
-        b.n("N_AR", "gp", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-        b.n("N_AX", "gpx", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-    }
+    b.n("N_AR", "dar", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+    b.n("N_AX", "dax", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
+    b.n("NC_AR", "gp", "IBIAS", "dar", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
+    b.n("NC_AX", "gpx", "IBIAS", "dax", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
     b.p("P_L", "gp", "gp", "AVDD", "AVDD", dpw, z.p.1, z.diode_nf, "gp driver diode");
     b.units(P, "P_LX", "gpx", "gpx", "AVDD", pb, half, "NMOS pair X-side diode");
     b.units(P, "P_SP", "gp", "gpx", "AVDD", pb, z.src_nf, "NMOS pair X-side mirror");
@@ -300,38 +283,23 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     for (i, pol) in outputs.iter().enumerate() {
         let zn = format!("Z{}", i + 1);
         match pol {
-            Polarity::Minus => {
-                b.push_pull(z, &zn, &zn, &zn);
-                if z.czm.2 > 0 {
-                    b.p(&format!("PCZ_{zn}"), "AVDD", &zn, "AVDD", "AVDD", z.czm.0 * z.czm.2 as f64, z.czm.1, z.czm.2, "- output ripple-cancelling MOS capacitor");
-                }
-            }
+            Polarity::Minus => b.push_pull(z, &zn, &zn, &zn),
             Polarity::Plus => {
                 let (gpm, gnm) = (format!("gpm_{zn}"), format!("gnm_{zn}"));
-                if z.nc2.2 > 0 {
-                    let snc = format!("snc_{zn}");
-                    b.push_pull(z, &zn, &gnm, &snc);
-                    b.n(&format!("NC2_{zn}"), &gpm, "IBIAS", &snc, z.nc2.0 * z.nc2.2 as f64, z.nc2.1, z.nc2.2, "+ output NMOS second cascode");
-                } else {
-                    b.push_pull(z, &zn, &gnm, &gpm);
-                }
+                let snc = format!("snc_{zn}");
+                b.push_pull(z, &zn, &gnm, &snc);
+                b.n(&format!("NC2_{zn}"), &gpm, "IBIAS", &snc, z.nc2.0 * z.nc2.2 as f64, z.nc2.1, z.nc2.2, "+ output NMOS second cascode");
                 let t = |s: &str| format!("{s}_{zn}");
                 b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror diode");
                 b.p(&t("PDC"), &gpm, "vcp", &t("spd"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS mirror cascode");
                 b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror");
-                if z.pc2.2 > 0 {
-                    b.p(&t("POC"), &t("spo2"), "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
-                    b.p(&t("POC2"), &zn, "vcp2", &t("spo2"), "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "+ output PMOS second cascode");
-                } else {
-                    b.p(&t("POC"), &zn, "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
-                }
+                b.p(&t("POC"), &t("spo2"), "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
+                b.p(&t("POC2"), &zn, "vcp2", &t("spo2"), "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "+ output PMOS second cascode");
                 b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror diode");
                 b.n(&t("NDC"), &gnm, "vcn", &t("snd"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS mirror cascode");
                 b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror");
                 b.n(&t("NOC"), &zn, "vcn", &t("sno"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS cascode");
-                if z.cz.2 > 0 {
-                    b.p(&t("PCZ"), "AVDD", &gnm, "AVDD", "AVDD", z.cz.0 * z.cz.2 as f64, z.cz.1, z.cz.2, "+ output ripple-cancelling MOS capacitor");
-                }
+                b.p(&t("PCZ"), "AVDD", &gnm, "AVDD", "AVDD", z.cz.0 * z.cz.2 as f64, z.cz.1, z.cz.2, "+ output ripple-cancelling MOS capacitor");
             }
         }
     }
@@ -341,10 +309,7 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
         b.n("NC_DUM", "AVSS", "AVSS", "sn_DUM", z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "dummy copy cascode, off");
         b.n("N_DUM", "sn_DUM", "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "dummy copy");
     }
-    let mut pclamp = vec!["gp".to_string(), "pb".into(), "vcp".into()];
-    if z.pc2.2 > 0 {
-        pclamp.push("vcp2".into());
-    }
+    let mut pclamp = vec!["gp".to_string(), "pb".into(), "vcp".into(), "vcp2".into()];
     let mut nclamp = vec!["gn".to_string(), "nb".into(), "IBIAS".into(), "vcn".into()];
     for (i, pol) in outputs.iter().enumerate() {
         if *pol == Polarity::Plus {
@@ -377,4 +342,28 @@ pub fn cells(z: &Sizes) -> Result<Vec<Cell>> {
         follower("cf2", &[Plus], true, z)?,
         follower("cf3", &[Plus, Plus, Minus], false, z)?,
     ])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sizes_file_overrides_and_refuses_what_it_does_not_know() {
+        let z = Sizes::from_toml("p = [4.0, 3.0, 2]\ncx = [10.0, 10.0, 1]\n").unwrap();
+        assert_eq!((z.p, z.cx.2, z.n), ((4.0, 3.0, 2), 1, Sizes::default().n));
+        assert!(Sizes::from_toml("q = [4.0, 0.5, 1]\n").is_err(), "an unknown key");
+        assert!(Sizes::from_toml("p = [4.0, 3.0]\n").is_err(), "a tuple of the wrong length");
+        assert!(Sizes::from_toml("p = [4.0, 3.0, 2\n").is_err(), "garbled TOML");
+    }
+
+    #[test]
+    fn polarity_sets_the_output_structure() {
+        let cells = cells(&Sizes::default()).unwrap();
+        let has = |c: &Cell, dev: &str| c.subckt.devices.iter().any(|d| d.name == dev);
+        // cf1: Z1 + goes through crossed mirrors, Z2 - is the straight copy
+        assert!(has(&cells[0], "MPO_Z1") && has(&cells[0], "MNO_Z1"));
+        assert!(!has(&cells[0], "MPO_Z2") && has(&cells[0], "MP_Z2"));
+        assert!(has(&cells[1], "MP_DUM") && !has(&cells[0], "MP_DUM"));
+    }
 }
