@@ -30,7 +30,9 @@ pending:
 	@echo "== signoff/pending: every unmet row and unbuilt part"
 	@cat signoff/pending
 
-test: unit build sat signoff-cf pending
+# The open items are printed also when signoff fails; make test then exits with signoff's status.
+test: unit build sat
+	@rc=0; signoff run signoff/cf.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
 	rm -rf build

@@ -28,6 +28,6 @@ fn mirror() -> Subckt {
 
 #[test]
 fn writer_matches_fixture() {
-    let want = std::fs::read_to_string("tests/fixtures/netlist_writer.spice").unwrap();
+    let want = std::fs::read_to_string("tests/cases/netlist_writer.spice").unwrap();
     assert_eq!(write_spice(&mirror()), want);
 }

@@ -1,141 +1,179 @@
-cf ac: current gain, its bandwidth and peaking, Rx and Rz of cf1, cf2, cf3
+cf ac: operating point, power-down, current gain, Rx, Rz and supply rejection of cf1, cf2, cf3
 * signoff supplies models, temperature, seed, {vdd} and the cells.
-* Each instance has its own AVDD and IBIAS sources; every output is held at 1.5 V by its own source,
-* whose branch current is the current delivered out of Z (it flows into the source's + node).
-* Fixture A (XAn): AC current 1 A into X. alpha = polarity x Re(Iz/Ix) at 100 kHz, not |Iz/Ix|, so that
-*   an output of the wrong sense prints about -1 and fails the row (issue "Cases from a second review",
-*   case 3); alpha_bw_mhz = where |Iz/Ix| falls to 0.7071 of its 100 kHz value (a gain that never falls
-*   within the sweep fails the measure, and so the row); rx_ohm = |V(X)| at 1 MHz (1 A in, so V = ohm).
-* Fixture B (XBn): as A with 10 pF from X to AVSS; alpha_peak_db = 20 log10(max |Iz/Ix| / |Iz/Ix| at 100 kHz).
-* Fixture C (XCnk): X open, only output k's holding source carries ac 1; rz_mohm = 1/|Iz| at 100 kHz.
-* Polarity: cf1 Z1 +, Z2 -; cf2 Z1 +; cf3 Z1 +, Z2 +, Z3 -.
+* One instance a cell, on its own AVDD and IBIAS sources; the fixtures are states of that instance, set
+* by alter between analyses. IBIAS is pushed in from ground by an ideal source, so the reference current
+* is not in the AVDD figure. Every output is held at 1.5 V by its own source, whose branch current is the
+* current delivered out of Z (it flows into the source's + node). X is open at DC (IX carries ac only).
+* op: iq_cfN_ua = AVDD current; vx_offset_mv = |V(X) - VREF|; iz_offset_ua = |Iz| of every output.
+* signal, 1 A ac into X: alpha = sense x Re(Iz/Ix) at 100 kHz, so that an output of the wrong sense prints
+*   about -1 and fails the row; alpha_bw_mhz = where |Iz/Ix| falls to 0.7071 of its 100 kHz value (a gain
+*   that never falls within the sweep fails the measure, and so the row); rx_ohm = |V(X)| at 1 MHz.
+* the same with 10 pF from X to AVSS: alpha_peak_db = 20 log10(max |Iz/Ix| / |Iz/Ix| at 100 kHz).
+* X open, ac 1 on the holding source of output k alone: rz_mohm = 1/|Iz| at 100 kHz.
+* X open, 1 V ac on AVDD: z_na_per_v = |Iz| x 1e9 at 100 kHz.
+* X fed by 20 kohm from VREF (R1 of the biquad), 1 V ac on AVDD: x_mv_per_v = |V(X)| x 1000 at 100 kHz.
+* EN low: pd_iq_ua = AVDD current (pA values are real, not a unit slip).
+* Sense: cf1 Z1 +, Z2 -; cf2 Z1 +; cf3 Z1 +, Z2 +, Z3 -.
 .param ibias=10u
 
 VREF vref 0 1.5
 VEN en 0 {vdd}
 
-* fixture A
-VDD_A1 avdd_a1 0 {vdd}
-IB_A1 0 ibias_a1 {ibias}
-IX_A1 0 x_a1 dc 0 ac 1
-XA1 avdd_a1 0 en ibias_a1 vref x_a1 z1_a1 z2_a1 cf1
-VZ1_A1 z1_a1 0 1.5
-VZ2_A1 z2_a1 0 1.5
+VDD_1 avdd_1 0 dc {vdd} ac 0
+IB_1 0 ibias_1 {ibias}
+IX_1 0 x_1 dc 0 ac 0
+CX_1 x_1 0 0
+RX_1 vref x_1 1e15
+X1 avdd_1 0 en ibias_1 vref x_1 z1_1 z2_1 cf1
+VZ1_1 z1_1 0 dc 1.5 ac 0
+VZ2_1 z2_1 0 dc 1.5 ac 0
 
-VDD_A2 avdd_a2 0 {vdd}
-IB_A2 0 ibias_a2 {ibias}
-IX_A2 0 x_a2 dc 0 ac 1
-XA2 avdd_a2 0 en ibias_a2 vref x_a2 z1_a2 cf2
-VZ1_A2 z1_a2 0 1.5
+VDD_2 avdd_2 0 dc {vdd} ac 0
+IB_2 0 ibias_2 {ibias}
+IX_2 0 x_2 dc 0 ac 0
+CX_2 x_2 0 0
+RX_2 vref x_2 1e15
+X2 avdd_2 0 en ibias_2 vref x_2 z1_2 cf2
+VZ1_2 z1_2 0 dc 1.5 ac 0
 
-VDD_A3 avdd_a3 0 {vdd}
-IB_A3 0 ibias_a3 {ibias}
-IX_A3 0 x_a3 dc 0 ac 1
-XA3 avdd_a3 0 en ibias_a3 vref x_a3 z1_a3 z2_a3 z3_a3 cf3
-VZ1_A3 z1_a3 0 1.5
-VZ2_A3 z2_a3 0 1.5
-VZ3_A3 z3_a3 0 1.5
-
-* fixture B: 10 pF at X
-VDD_B1 avdd_b1 0 {vdd}
-IB_B1 0 ibias_b1 {ibias}
-IX_B1 0 x_b1 dc 0 ac 1
-CX_B1 x_b1 0 10p
-XB1 avdd_b1 0 en ibias_b1 vref x_b1 z1_b1 z2_b1 cf1
-VZ1_B1 z1_b1 0 1.5
-VZ2_B1 z2_b1 0 1.5
-
-VDD_B2 avdd_b2 0 {vdd}
-IB_B2 0 ibias_b2 {ibias}
-IX_B2 0 x_b2 dc 0 ac 1
-CX_B2 x_b2 0 10p
-XB2 avdd_b2 0 en ibias_b2 vref x_b2 z1_b2 cf2
-VZ1_B2 z1_b2 0 1.5
-
-VDD_B3 avdd_b3 0 {vdd}
-IB_B3 0 ibias_b3 {ibias}
-IX_B3 0 x_b3 dc 0 ac 1
-CX_B3 x_b3 0 10p
-XB3 avdd_b3 0 en ibias_b3 vref x_b3 z1_b3 z2_b3 z3_b3 cf3
-VZ1_B3 z1_b3 0 1.5
-VZ2_B3 z2_b3 0 1.5
-VZ3_B3 z3_b3 0 1.5
-
-* fixture C: X open, ac 1 on one output's holding source
-VDD_C11 avdd_c11 0 {vdd}
-IB_C11 0 ibias_c11 {ibias}
-XC11 avdd_c11 0 en ibias_c11 vref x_c11 z1_c11 z2_c11 cf1
-VZ1_C11 z1_c11 0 dc 1.5 ac 1
-VZ2_C11 z2_c11 0 1.5
-
-VDD_C12 avdd_c12 0 {vdd}
-IB_C12 0 ibias_c12 {ibias}
-XC12 avdd_c12 0 en ibias_c12 vref x_c12 z1_c12 z2_c12 cf1
-VZ1_C12 z1_c12 0 1.5
-VZ2_C12 z2_c12 0 dc 1.5 ac 1
-
-VDD_C21 avdd_c21 0 {vdd}
-IB_C21 0 ibias_c21 {ibias}
-XC21 avdd_c21 0 en ibias_c21 vref x_c21 z1_c21 cf2
-VZ1_C21 z1_c21 0 dc 1.5 ac 1
-
-VDD_C31 avdd_c31 0 {vdd}
-IB_C31 0 ibias_c31 {ibias}
-XC31 avdd_c31 0 en ibias_c31 vref x_c31 z1_c31 z2_c31 z3_c31 cf3
-VZ1_C31 z1_c31 0 dc 1.5 ac 1
-VZ2_C31 z2_c31 0 1.5
-VZ3_C31 z3_c31 0 1.5
-
-VDD_C32 avdd_c32 0 {vdd}
-IB_C32 0 ibias_c32 {ibias}
-XC32 avdd_c32 0 en ibias_c32 vref x_c32 z1_c32 z2_c32 z3_c32 cf3
-VZ1_C32 z1_c32 0 1.5
-VZ2_C32 z2_c32 0 dc 1.5 ac 1
-VZ3_C32 z3_c32 0 1.5
-
-VDD_C33 avdd_c33 0 {vdd}
-IB_C33 0 ibias_c33 {ibias}
-XC33 avdd_c33 0 en ibias_c33 vref x_c33 z1_c33 z2_c33 z3_c33 cf3
-VZ1_C33 z1_c33 0 1.5
-VZ2_C33 z2_c33 0 1.5
-VZ3_C33 z3_c33 0 dc 1.5 ac 1
+VDD_3 avdd_3 0 dc {vdd} ac 0
+IB_3 0 ibias_3 {ibias}
+IX_3 0 x_3 dc 0 ac 0
+CX_3 x_3 0 0
+RX_3 vref x_3 1e15
+X3 avdd_3 0 en ibias_3 vref x_3 z1_3 z2_3 z3_3 cf3
+VZ1_3 z1_3 0 dc 1.5 ac 0
+VZ2_3 z2_3 0 dc 1.5 ac 0
+VZ3_3 z3_3 0 dc 1.5 ac 0
 
 .control
 set num_threads=1
+set outputs = ( vz1_1 vz2_1 vz1_2 vz1_3 vz2_3 vz3_3 )
+set sense = ( 1 -1 1 1 1 -1 )
+
+* OPERATING POINT
+op
+* a source's branch current flows into its + node, so the current drawn from AVDD is -i(VDD)
+let iq_cf1_ua = -i(vdd_1)*1e6
+print iq_cf1_ua
+let iq_cf2_ua = -i(vdd_2)*1e6
+print iq_cf2_ua
+let iq_cf3_ua = -i(vdd_3)*1e6
+print iq_cf3_ua
+foreach n 1 2 3
+  let vx_offset_mv = abs(v(x_$n) - v(vref))*1000
+  print vx_offset_mv
+end
+foreach src $outputs
+  let iz_offset_ua = abs(i($src))*1e6
+  print iz_offset_ua
+end
+
+* CURRENT GAIN, X UNLOADED
+alter @ix_1[acmag] = 1
+alter @ix_2[acmag] = 1
+alter @ix_3[acmag] = 1
 ac dec 20 1k 2g
 let fmhz = real(frequency)/1e6
-* Ix = 1, so Iz/Ix is the holding source's current; sense: + 1, - -1, in the order of the outputs
-set sense = ( 1 -1 1 1 1 -1 )
 let k = 0
-foreach src vz1_a1 vz2_a1 vz1_a2 vz1_a3 vz2_a3 vz3_a3
+foreach src $outputs
   let k = k + 1
   let gain_re = $sense[$&k]*real(i($src))
   meas ac alpha find gain_re at=100k
 end
 * One meas line for all outputs: signoff voids the whole run if a failed measure's name occurs twice
 * in the deck, so this keeps a failure to alpha_bw_mhz (its values turn nan, the row fails).
-foreach src vz1_a1 vz2_a1 vz1_a2 vz1_a3 vz2_a3 vz3_a3
+foreach src $outputs
   let gain_mag = abs(i($src))
   meas ac gain_100k find gain_mag at=100k
   let gain_3db = 0.7071*gain_100k
   meas ac alpha_bw_mhz find fmhz when gain_mag=gain_3db fall=1
 end
 foreach n 1 2 3
-  let vx_mag = abs(v(x_a$n))
+  let vx_mag = abs(v(x_$n))
   meas ac rx_ohm find vx_mag at=1meg
 end
-foreach src vz1_b1 vz2_b1 vz1_b2 vz1_b3 vz2_b3 vz3_b3
+
+* CURRENT GAIN, 10 PF AT X
+alter @cx_1[capacitance] = 10p
+alter @cx_2[capacitance] = 10p
+alter @cx_3[capacitance] = 10p
+ac dec 20 1k 2g
+foreach src $outputs
   let gain_mag = abs(i($src))
   meas ac gain_max max gain_mag
   meas ac gain_100k find gain_mag at=100k
   let alpha_peak_db = 20*log10(gain_max/gain_100k)
   print alpha_peak_db
 end
-foreach src vz1_c11 vz2_c12 vz1_c21 vz1_c31 vz2_c32 vz3_c33
-  let iz_mag = abs(i($src))
-  meas ac iz_100k find iz_mag at=100k
-  let rz_mohm = 1e-6/iz_100k
-  print rz_mohm
+
+* OUTPUT RESISTANCE, X OPEN, ONE OUTPUT AT A TIME
+alter @cx_1[capacitance] = 0
+alter @cx_2[capacitance] = 0
+alter @cx_3[capacitance] = 0
+alter @ix_1[acmag] = 0
+alter @ix_2[acmag] = 0
+alter @ix_3[acmag] = 0
+alter @vz1_1[acmag] = 1
+ac lin 1 100k 100k
+let rz_mohm = 1e-6/abs(i(vz1_1))
+print rz_mohm
+alter @vz1_1[acmag] = 0
+alter @vz2_1[acmag] = 1
+ac lin 1 100k 100k
+let rz_mohm = 1e-6/abs(i(vz2_1))
+print rz_mohm
+alter @vz2_1[acmag] = 0
+alter @vz1_2[acmag] = 1
+ac lin 1 100k 100k
+let rz_mohm = 1e-6/abs(i(vz1_2))
+print rz_mohm
+alter @vz1_2[acmag] = 0
+alter @vz1_3[acmag] = 1
+ac lin 1 100k 100k
+let rz_mohm = 1e-6/abs(i(vz1_3))
+print rz_mohm
+alter @vz1_3[acmag] = 0
+alter @vz2_3[acmag] = 1
+ac lin 1 100k 100k
+let rz_mohm = 1e-6/abs(i(vz2_3))
+print rz_mohm
+alter @vz2_3[acmag] = 0
+alter @vz3_3[acmag] = 1
+ac lin 1 100k 100k
+let rz_mohm = 1e-6/abs(i(vz3_3))
+print rz_mohm
+alter @vz3_3[acmag] = 0
+
+* SUPPLY INJECTION, X OPEN
+alter @vdd_1[acmag] = 1
+alter @vdd_2[acmag] = 1
+alter @vdd_3[acmag] = 1
+ac lin 1 100k 100k
+foreach src $outputs
+  let z_na_per_v = abs(i($src))*1e9
+  print z_na_per_v
+end
+
+* SUPPLY INJECTION, 20 KOHM FROM VREF TO X
+alter @rx_1[resistance] = 20k
+alter @rx_2[resistance] = 20k
+alter @rx_3[resistance] = 20k
+ac lin 1 100k 100k
+foreach n 1 2 3
+  let x_mv_per_v = abs(v(x_$n))*1000
+  print x_mv_per_v
+end
+
+* POWER-DOWN
+alter @rx_1[resistance] = 1e15
+alter @rx_2[resistance] = 1e15
+alter @rx_3[resistance] = 1e15
+alter @ven[dc] = 0
+op
+foreach n 1 2 3
+  let pd_iq_ua = abs(i(vdd_$n))*1e6
+  print pd_iq_ua
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-cf thd: harmonic distortion of every output of cf1, cf2, cf3, 10 uA amplitude at 100 kHz into X
+cf tran: harmonic distortion of every output of cf1, cf2, cf3, 10 uA amplitude at 100 kHz into X
 * signoff supplies models, temperature, seed, {vdd} and the cells.
 * Each instance has its own AVDD and IBIAS sources; every output is held at 1.5 V by its own source,
 * whose current is the output current. 5 periods after the operating point, TMAX 20 ns; ngspice's

@@ -11,7 +11,7 @@ Senani and Gupta).
 | command | what it does |
 |---|---|
 | `make build` | the main job: `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths |
-| `make test` | what CI runs: unit and integration tests, the build, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` |
+| `make test` | what CI runs: unit and integration tests, the build, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
 
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
 compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
@@ -34,8 +34,8 @@ and `make sat` prints each follower's least saturation margin at ss, -40 C, 3.0 
 |---|---|
 | `src/` | the generator: `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
 | `signoff/` | configurations (`cf.toml`; `cf_sat.toml` for the saturation margins), the locked `*.limits.toml` (the specification) and `pending` |
-| `benches/cf/` | the follower's ngspice decks: op, ac, psr, thd (the sat deck is written by `incufo build` into `build/bench/`) |
+| `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD); the sat deck is written by `incufo build` into `build/bench/` |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
-| `tests/` | unit and integration tests; `tests/faults/` holds planted faults (patches) that signoff's faults check applies to a copy |
+| `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
-| `docs/` | `cf.md` (design of the follower), `review.md` (design-review findings and their tests), `ci-budget.md` |
+| `doc/` | `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |
