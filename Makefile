@@ -5,7 +5,7 @@ CARGO   ?= cargo
 INCUFO  := target/release/incufo
 CELLS   := cf1 cf2 cf3
 
-.PHONY: build test unit views signoff-cf pending clean sat
+.PHONY: build test unit views signoff-cf pending clean sat bias
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -31,7 +31,7 @@ pending:
 	@cat signoff/pending
 
 # The open items are printed also when signoff fails; make test then exits with signoff's status.
-test: unit build sat
+test: unit build sat bias
 	@rc=0; signoff run signoff/cf.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
@@ -40,3 +40,7 @@ clean:
 # Least saturation margin of each follower's devices at the plan's headroom point (no row reads it).
 sat: build
 	signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40
+
+# Quiescent current of every biased device against its design current (tt, 27 C, 3.3 V, schematic).
+bias: build
+	$(INCUFO) bias --netlists build/netlist --work build/bias

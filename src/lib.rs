@@ -1,4 +1,5 @@
 pub mod benches;
+pub mod bias;
 pub mod circuits;
 pub mod layout;
 pub mod netlist;

@@ -1,6 +1,3 @@
-//! The layout's views read back: port labels on metal, devices from the GDS geometry,
-//! and the generator's refusals.
-
 use gds21::{GdsElement, GdsLibrary};
 use incufo::layout::{draw, samples};
 use incufo::netlist::{Mos, MosKind, Subckt};
@@ -151,6 +148,7 @@ fn one(kind: MosKind, b: &str, w: f64, l: f64, nf: u32) -> Subckt {
             l,
             nf,
             role: "test".into(),
+            id_ua: None,
         }],
     }
 }

@@ -1,5 +1,3 @@
-//! The netlist writer against a committed fixture: a change in what it writes shows here first.
-
 use incufo::netlist::{Mos, MosKind, Subckt, write_spice};
 
 fn mirror() -> Subckt {
@@ -14,6 +12,7 @@ fn mirror() -> Subckt {
         l,
         nf,
         role: "mirror".into(),
+        id_ua: None,
     };
     Subckt {
         name: "mirror".into(),

@@ -1,8 +1,3 @@
-//! The saturation-margin deck (src/benches.rs) run by ngspice with the kit's tt models on a test cell
-//! of two devices with known margins: a diode (about +0.7 V) and a device whose drain is open (its
-//! Vds about 0, so its margin is -Vdsat, about -0.46 V). The least must be the open one, named, whichever
-//! comes first; a device the netlist lacks must fail the run.
-
 use incufo::benches::sat_deck;
 use incufo::circuits::cf::{Cell, Polarity};
 use incufo::netlist::{Mos, MosKind, Subckt, write_spice};
@@ -21,6 +16,7 @@ fn mos(name: &str, d: &str, g: &str) -> Mos {
         l: 1.0,
         nf: 1,
         role: "test device".into(),
+        id_ua: None,
     }
 }
 

@@ -1,7 +1,3 @@
-//! The THD lines of the tran bench, run by ngspice on a current of known distortion
-//! (benches/tests/thd_check.sp): 1 % at 2f and 0.5 % at 3f give 1.1180 %; counting the 0.4 %
-//! 10th harmonic would give 1.1874 %, losing the 2nd or the 3rd 0.5 % or 1.0 %.
-
 use incufo::ngspice::{require, run};
 use std::path::PathBuf;
 

@@ -1,8 +1,3 @@
-//! The class-AB current follower: an error amplifier holds X at VREF and drives the
-//! push-pull at X through two gate drivers; the push-pull, with its low-voltage cascodes,
-//! is copied to every Z. A + output takes its copy through crossed cascoded mirrors,
-//! a - output is the straight copy. cf1, cf2 and cf3 come from this one description.
-
 use crate::netlist::{Mos, MosKind, Subckt};
 use anyhow::{Result, bail};
 
@@ -152,12 +147,14 @@ impl Cell {
 struct Builder {
     devices: Vec<Mos>,
     err: Vec<String>,
+    unit: f64, // every bias unit's current, uA
 }
 
 impl Builder {
     #[allow(clippy::too_many_arguments)]
-    /// `w` is the total width of `nf` equal fingers.
-    fn add(&mut self, name: &str, kind: MosKind, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) {
+    /// `w` is the total width of `nf` equal fingers. The device gets no design current; the caller
+    /// sets one on the device returned.
+    fn add(&mut self, name: &str, kind: MosKind, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) -> &mut Mos {
         // 5 nm is the drawing grid of one finger.
         let step = 0.005 * nf as f64;
         let w = (w / step).round() * step;
@@ -179,15 +176,18 @@ impl Builder {
             l,
             nf,
             role: role.into(),
+            id_ua: None,
         });
+        self.devices.last_mut().unwrap()
     }
-    fn n(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, nf: u32, role: &str) {
-        self.add(name, MosKind::Nfet5, d, g, s, "AVSS", w, l, nf, role);
+    fn n(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, nf: u32, role: &str) -> &mut Mos {
+        self.add(name, MosKind::Nfet5, d, g, s, "AVSS", w, l, nf, role)
     }
-    fn p(&mut self, name: &str, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) {
-        self.add(name, MosKind::Pfet5, d, g, s, b, w, l, nf, role);
+    fn p(&mut self, name: &str, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) -> &mut Mos {
+        self.add(name, MosKind::Pfet5, d, g, s, b, w, l, nf, role)
     }
-    /// `count` parallel one-finger devices of the unit `f` (width, length). The kit's models pick
+    /// `count` parallel one-finger devices of the unit `f` (width, length), each carrying the bias
+    /// unit current. The kit's models pick
     /// their parameter bin by a device's total width, so a mirror of one wide many-finger device
     /// and one narrow device is off by some 20 %; equal units in parallel match.
     #[allow(clippy::too_many_arguments)]
@@ -195,23 +195,26 @@ impl Builder {
         let b = if kind == MosKind::Nfet5 { "AVSS" } else { "AVDD" };
         for k in 1..=count {
             let n = if count == 1 { name.to_string() } else { format!("{name}_{k}") };
-            self.add(&n, kind, d, g, s, b, f.0, f.1, 1, role);
+            let unit = self.unit;
+            self.add(&n, kind, d, g, s, b, f.0, f.1, 1, role).id_ua = Some(unit);
         }
         if count == 0 {
             self.err.push(format!("M{name}: no units"));
         }
     }
-    /// One push-pull replica: PMOS and NMOS with their cascodes, drains at dp and dn.
+    /// One push-pull replica: PMOS and NMOS with their cascodes, drains at dp and dn, each
+    /// carrying the quiescent current.
     fn push_pull(&mut self, z: &Sizes, tag: &str, dp: &str, dn: &str) {
         let (sp, sp2, sn) = (format!("sp_{tag}"), format!("sp2_{tag}"), format!("sn_{tag}"));
-        self.p(&format!("P_{tag}"), &sp, "gp", "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "push-pull PMOS");
+        let iq = Some(z.iq());
+        self.p(&format!("P_{tag}"), &sp, "gp", "AVDD", "AVDD", z.p.0 * z.p.2 as f64, z.p.1, z.p.2, "push-pull PMOS").id_ua = iq;
         // Every PMOS stack carries AVDD ripple across it; the X copy cancels it in a copy only as far
         // as their drains sit alike, which a + output's (at gnm) does not: a second cascode makes the
         // stack's own conductance small instead.
-        self.p(&format!("PC_{tag}"), &sp2, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode");
-        self.p(&format!("PC2_{tag}"), dp, "vcp2", &sp2, "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "PMOS second cascode");
-        self.n(&format!("NC_{tag}"), dn, "vcn", &sn, z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "NMOS cascode");
-        self.n(&format!("N_{tag}"), &sn, "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "push-pull NMOS");
+        self.p(&format!("PC_{tag}"), &sp2, "vcp", &sp, "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "PMOS cascode").id_ua = iq;
+        self.p(&format!("PC2_{tag}"), dp, "vcp2", &sp2, "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "PMOS second cascode").id_ua = iq;
+        self.n(&format!("NC_{tag}"), dn, "vcn", &sn, z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "NMOS cascode").id_ua = iq;
+        self.n(&format!("N_{tag}"), &sn, "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "push-pull NMOS").id_ua = iq;
     }
 }
 
@@ -223,11 +226,12 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     }
     let mut ports: Vec<String> = ["AVDD", "AVSS", "EN", "IBIAS", "VREF", "X"].iter().map(|s| s.to_string()).collect();
     ports.extend((1..=outputs.len()).map(|i| format!("Z{i}")));
-    let mut b = Builder { devices: vec![], err: vec![] };
+    let mut b = Builder { devices: vec![], err: vec![], unit: z.unit() };
     if z.pd() <= 0.0 {
         bail!("{name}: the driver diodes need a positive current, not {} uA", z.pd());
     }
     let (nb, pb) = (z.nb, z.pb);
+    let (unit, ia, pd, iq) = (Some(z.unit()), Some(z.ia()), Some(z.pd()), Some(z.iq()));
     use MosKind::{Nfet5 as N, Pfet5 as P};
 
     b.p("P_INV", "enb", "EN", "AVDD", "AVDD", 1.0, 0.5, 1, "EN inverter");
@@ -242,13 +246,13 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     b.units(N, "NC_BP", "pb", "IBIAS", "sbp", nb, z.pb_nf, "bias mirror cascode");
     b.units(N, "N_BVP", "vcp", "nb", "AVSS", nb, 1, "bias mirror");
     b.units(N, "N_BVP2", "vcp2", "nb", "AVSS", nb, 1, "bias mirror");
-    b.p("P_VCP2", "vcp2", "vcp2", "AVDD", "AVDD", z.vcp2.0, z.vcp2.1, 1, "PMOS second-cascode bias diode");
+    b.p("P_VCP2", "vcp2", "vcp2", "AVDD", "AVDD", z.vcp2.0, z.vcp2.1, 1, "PMOS second-cascode bias diode").id_ua = unit;
     b.units(P, "P_B", "pb", "pb", "AVDD", pb, z.pb_nf, "PMOS bias diode");
-    b.p("P_VCP", "vcp", "vcp", "AVDD", "AVDD", z.vcp.0, z.vcp.1, 1, "PMOS cascode bias diode");
+    b.p("P_VCP", "vcp", "vcp", "AVDD", "AVDD", z.vcp.0, z.vcp.1, 1, "PMOS cascode bias diode").id_ua = unit;
     // cascoded, so that vcn does not follow AVDD through the mirror's channel-length modulation
     b.units(P, "P_BVN", "sbvn", "pb", "AVDD", pb, 1, "bias mirror");
-    b.p("PC_BVN", "vcn", "vcp", "sbvn", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "bias mirror cascode");
-    b.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn.0, z.vcn.1, 1, "NMOS cascode bias diode");
+    b.p("PC_BVN", "vcn", "vcp", "sbvn", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "bias mirror cascode").id_ua = unit;
+    b.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn.0, z.vcn.1, 1, "NMOS cascode bias diode").id_ua = unit;
 
     // Two complementary pairs, each driving one push-pull gate from its VREF side through a diode,
     // so that each gate is one pole from X. The X side of each pair is a diode of bias units whose
@@ -259,21 +263,22 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     let (dpw, dnw) = (z.p.0 * z.diode_nf as f64, z.n.0 * z.diode_nf as f64);
     let half = z.tail_nf / 2;
     let phalf = z.ptail_nf / 2;
+    let ipair = Some(z.unit() * phalf as f64);
     b.units(P, "P_AT", "tail", "pb", "AVDD", pb, z.ptail_nf, "PMOS pair tail");
-    b.p("P_AR", "gn", "VREF", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
-    b.p("P_AX", "gnx", "X", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair");
-    b.n("N_L", "gn", "gn", "AVSS", dnw, z.n.1, z.diode_nf, "gn driver diode");
+    b.p("P_AR", "gn", "VREF", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair").id_ua = ipair;
+    b.p("P_AX", "gnx", "X", "tail", "tail", z.a.0 * z.a.2 as f64, z.a.1, z.a.2, "PMOS pair").id_ua = ipair;
+    b.n("N_L", "gn", "gn", "AVSS", dnw, z.n.1, z.diode_nf, "gn driver diode").id_ua = pd;
     b.units(N, "N_LX", "gnx", "gnx", "AVSS", nb, phalf, "PMOS pair X-side diode");
     b.units(N, "N_SN", "gn", "gnx", "AVSS", nb, phalf, "PMOS pair X-side mirror");
     b.units(P, "P_GN", "sp_GN", "pb", "AVDD", pb, half - z.src_nf, "gn driver diode source");
-    b.p("PC_GN", "gn", "vcp", "sp_GN", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "gn driver diode source cascode");
+    b.p("PC_GN", "gn", "vcp", "sp_GN", "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "gn driver diode source cascode").id_ua = pd;
 
     b.units(N, "N_AT", "ntail", "nb", "AVSS", nb, z.tail_nf, "NMOS pair tail");
-    b.n("N_AR", "dar", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-    b.n("N_AX", "dax", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair");
-    b.n("NC_AR", "gp", "IBIAS", "dar", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
-    b.n("NC_AX", "gpx", "IBIAS", "dax", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode");
-    b.p("P_L", "gp", "gp", "AVDD", "AVDD", dpw, z.p.1, z.diode_nf, "gp driver diode");
+    b.n("N_AR", "dar", "VREF", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair").id_ua = ia;
+    b.n("N_AX", "dax", "X", "ntail", z.an.0 * z.an.2 as f64, z.an.1, z.an.2, "NMOS pair").id_ua = ia;
+    b.n("NC_AR", "gp", "IBIAS", "dar", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode").id_ua = ia;
+    b.n("NC_AX", "gpx", "IBIAS", "dax", z.anc.0 * z.anc.2 as f64, z.anc.1, z.anc.2, "NMOS pair cascode").id_ua = ia;
+    b.p("P_L", "gp", "gp", "AVDD", "AVDD", dpw, z.p.1, z.diode_nf, "gp driver diode").id_ua = pd;
     b.units(P, "P_LX", "gpx", "gpx", "AVDD", pb, half, "NMOS pair X-side diode");
     b.units(P, "P_SP", "gp", "gpx", "AVDD", pb, z.src_nf, "NMOS pair X-side mirror");
 
@@ -288,17 +293,17 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
                 let (gpm, gnm) = (format!("gpm_{zn}"), format!("gnm_{zn}"));
                 let snc = format!("snc_{zn}");
                 b.push_pull(z, &zn, &gnm, &snc);
-                b.n(&format!("NC2_{zn}"), &gpm, "IBIAS", &snc, z.nc2.0 * z.nc2.2 as f64, z.nc2.1, z.nc2.2, "+ output NMOS second cascode");
+                b.n(&format!("NC2_{zn}"), &gpm, "IBIAS", &snc, z.nc2.0 * z.nc2.2 as f64, z.nc2.1, z.nc2.2, "+ output NMOS second cascode").id_ua = iq;
                 let t = |s: &str| format!("{s}_{zn}");
-                b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror diode");
-                b.p(&t("PDC"), &gpm, "vcp", &t("spd"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS mirror cascode");
-                b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror");
-                b.p(&t("POC"), &t("spo2"), "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode");
-                b.p(&t("POC2"), &zn, "vcp2", &t("spo2"), "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "+ output PMOS second cascode");
-                b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror diode");
-                b.n(&t("NDC"), &gnm, "vcn", &t("snd"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS mirror cascode");
-                b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror");
-                b.n(&t("NOC"), &zn, "vcn", &t("sno"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS cascode");
+                b.p(&t("PD"), &t("spd"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror diode").id_ua = iq;
+                b.p(&t("PDC"), &gpm, "vcp", &t("spd"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS mirror cascode").id_ua = iq;
+                b.p(&t("PO"), &t("spo"), &gpm, "AVDD", "AVDD", z.pm.0 * z.pm.2 as f64, z.pm.1, z.pm.2, "+ output PMOS mirror").id_ua = iq;
+                b.p(&t("POC"), &t("spo2"), "vcp", &t("spo"), "AVDD", z.pc.0 * z.pc.2 as f64, z.pc.1, z.pc.2, "+ output PMOS cascode").id_ua = iq;
+                b.p(&t("POC2"), &zn, "vcp2", &t("spo2"), "AVDD", z.pc2.0 * z.pc2.2 as f64, z.pc2.1, z.pc2.2, "+ output PMOS second cascode").id_ua = iq;
+                b.n(&t("ND"), &t("snd"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror diode").id_ua = iq;
+                b.n(&t("NDC"), &gnm, "vcn", &t("snd"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS mirror cascode").id_ua = iq;
+                b.n(&t("NO"), &t("sno"), &gnm, "AVSS", z.nm.0 * z.nm.2 as f64, z.nm.1, z.nm.2, "+ output NMOS mirror").id_ua = iq;
+                b.n(&t("NOC"), &zn, "vcn", &t("sno"), z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "+ output NMOS cascode").id_ua = iq;
                 b.p(&t("PCZ"), "AVDD", &gnm, "AVDD", "AVDD", z.cz.0 * z.cz.2 as f64, z.cz.1, z.cz.2, "+ output ripple-cancelling MOS capacitor");
             }
         }
@@ -365,5 +370,22 @@ mod tests {
         assert!(has(&cells[0], "MPO_Z1") && has(&cells[0], "MNO_Z1"));
         assert!(!has(&cells[0], "MPO_Z2") && has(&cells[0], "MP_Z2"));
         assert!(has(&cells[1], "MP_DUM") && !has(&cells[0], "MP_DUM"));
+    }
+
+    #[test]
+    fn design_currents_balance_at_the_driver_gates() {
+        let z = Sizes::default();
+        for cell in cells(&z).unwrap() {
+            let sum = |prefix: &str| -> f64 {
+                let of = |d: &&Mos| d.name == prefix || d.name.strip_prefix(prefix).is_some_and(|r| r.starts_with('_') && r[1..].parse::<u32>().is_ok());
+                cell.subckt.devices.iter().filter(of).map(|d| d.id_ua.unwrap()).sum()
+            };
+            assert_eq!(sum("MN_L"), sum("MP_AR") + sum("MPC_GN") - sum("MN_SN"), "{}: gn", cell.subckt.name);
+            assert_eq!(sum("MP_L"), sum("MNC_AR") - sum("MP_SP"), "{}: gp", cell.subckt.name);
+            assert_eq!(sum("MN_AR") + sum("MN_AX"), sum("MN_AT"), "{}: NMOS tail", cell.subckt.name);
+            assert_eq!(sum("MP_AR") + sum("MP_AX"), sum("MP_AT"), "{}: PMOS tail", cell.subckt.name);
+            assert_eq!(sum("MN_B"), z.ib, "{}: IBIAS", cell.subckt.name);
+            assert_eq!(sum("MP_X"), z.iq());
+        }
     }
 }

@@ -1,18 +1,16 @@
-//! Net classes for the router: which nets follow the positive supply at AC.
-//!
-//! A ripple on AVDD reaches a quiet high-impedance net (X, an output, an NMOS mirror gate)
-//! through wiring capacitance from any net that moves with AVDD. Such nets are found from
-//! the devices alone, so that no cell names them:
-//! - the positive supply: a port that is the body of a PMOS;
-//! - the gate of a PMOS whose source follows, when that gate is also its drain, directly or
-//!   through PMOS cascodes whose gates follow (a PMOS diode, plain or cascoded);
-//! - the source of a PMOS whose gate follows (a cascode's source rides on its gate).
-//!
-//! Drains of current sources and cascodes stay quiet: they are the high-impedance nodes.
-
 use crate::netlist::Subckt;
 
-/// The nets that follow the positive supply, the supply first.
+/// The nets that follow the positive supply at AC, the supply first.
+///
+/// A ripple on AVDD reaches a quiet high-impedance net (X, an output, an NMOS mirror gate)
+/// through wiring capacitance from any net that moves with AVDD. Such nets are found from
+/// the devices alone, so that no cell names them:
+/// - the positive supply: a port that is the body of a PMOS;
+/// - the gate of a PMOS whose source follows, when that gate is also its drain, directly or
+///   through PMOS cascodes whose gates follow (a PMOS diode, plain or cascoded);
+/// - the source of a PMOS whose gate follows (a cascode's source rides on its gate).
+///
+/// Drains of current sources and cascodes stay quiet: they are the high-impedance nodes.
 pub fn supply_following(c: &Subckt) -> Vec<String> {
     let pmos: Vec<_> = c.devices.iter().filter(|d| d.kind.is_p()).collect();
     let mut out: Vec<String> = Vec::new();
@@ -77,6 +75,7 @@ mod tests {
             l: 1.0,
             nf: 1,
             role: String::new(),
+            id_ua: None,
         }
     }
 

@@ -1,5 +1,3 @@
-//! Test cells for the generator: single devices, a cascoded mirror pair, a 30-device cell.
-
 use crate::netlist::{Mos, MosKind, Subckt};
 
 #[allow(clippy::too_many_arguments)]
@@ -25,6 +23,7 @@ fn mos(
         l,
         nf,
         role: "test".into(),
+        id_ua: None,
     }
 }
 

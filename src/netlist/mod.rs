@@ -1,6 +1,3 @@
-//! Typed SPICE: devices, subcircuits and the writer. Only kit devices appear here;
-//! ideal sources live in benches, never in a cell.
-
 use std::fmt::Write;
 
 /// The two thick-oxide devices that the followers use.
@@ -39,6 +36,8 @@ pub struct Mos {
     pub nf: u32,
     /// What the device is for (mirror, cascode, pair, switch...), for the design table.
     pub role: String,
+    /// Design drain current in uA; none for switches, capacitors and devices meant to be off.
+    pub id_ua: Option<f64>,
 }
 
 impl Mos {

@@ -1,0 +1,364 @@
+===================
+Design review table
+===================
+
+This table is the project's record of the design reviews of the plan. Every finding has one row,
+which gives the failing case, its severity, the fix adopted in the plan and the test or run that
+shows it handled. A row is closed when that test or run has passed on the built block and its
+figure is entered here together with the run that made it. Where the block is not built yet, the
+result reads "not yet" and names the stage of the plan's order of work (the plan, section 8) that
+will show it.
+
+The follower's operating point, power-down and supply injection are fixtures of the one ``ac``
+deck a point (``benches/cf/ac.sp``), and its THD is measured in the ``tran`` deck
+(``benches/cf/tran.sp``). The follower figures below were first entered from the former op, ac
+and psr decks. The merged decks were run over the same 45 points and 30 samples
+(``signoff run signoff/cf.toml`` in CI at 811f581), and every row's worst figure came out the
+same, except rz, whose least moved from 46.449 to 46.450 Mohm.
+
+Severity is ``high`` where a binding row or the sign-off would be wrong or a block would fail in
+use, ``medium`` where a figure or budget is off but a later stage would catch it, and ``low`` where
+only cost or record-keeping is affected.
+
+Round 1
+=======
+
+The findings are those of the plan's design review, round 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-1
+     - Supply ripple reaches the BP and HP outputs through VREF, through X2 - X1 across C1 and
+       through the Z copies, and no follower row guarded any of these paths.
+     - high
+     - Window 2 is allocated path by path at 125 C, the followers get rows psr_x and psr_z, VREF
+       is ground-referenced, and cf1 and cf2 share one amplifier design.
+     - cf ac bench, supply injection fixtures at 45 points. The biquad's supply rows with each
+       path printed at 125 C.
+     - psr_x 0.084..0.22 mV/V over 135 values, met. psr_z 0.13..9.9 nA/V over 270 values, unmet
+       (extracted strays, pending). Extracted, ``signoff run signoff/cf.toml``.
+       The biquad's paths are not yet run (stage 6 on the schematic, stage 7 after extraction).
+   * - DR-2
+     - With cascodes on the copies only, the X-side push-pull runs at a different Vds, so the
+       current gain is off by several percent and bypassing the Z cascodes would improve the
+       supply rejection instead of failing.
+     - high
+     - The X side carries the same low-voltage cascodes and bias as every copy, and the planted
+       fault bypasses the Z side only.
+     - cf ac bench with the X side cascoded as every copy (rows alpha and psr_z). The
+       output_cascode_bypassed fault run with its predicted figure.
+     - alpha 0.99928..0.99997 (all outputs, 45 points), met. psr_z as DR-1. Extracted,
+       ``signoff run signoff/cf.toml``.
+       The fault run is not yet built (stage 8).
+   * - DR-3
+     - The closed forms of the paper's Appendix A, as printed, disagree with the circuit on BP
+       and HP because of swapped elements, a misplaced term and a missing sign.
+     - medium
+     - The non-ideal model solves the follower macromodel nodally, and the corrected closed forms
+       are tested against it with unequal parasitics.
+     - Unit test of the closed forms against the nodal solution. The model against ngspice .ac
+       on LP, BP and HP.
+     - Not yet: stage 4.
+   * - DR-4
+     - The front end's rows equal the biquad's, although the input stage's errors in supply
+       rejection, distortion, gain and bandwidth add to those of the biquad.
+     - medium
+     - The input-stage rows are tightened, and the biquad's own targets inside the front end are
+       stated.
+     - afe rows at 45 points and 30 samples.
+     - Not yet: stage 9 for the input-stage rows, stage 10 for the afe rows.
+   * - DR-5
+     - A settle band taken relative to an output's final current falls below the simulator's
+       resolution when that current is only an offset, so the measure fails or reports noise.
+     - high
+     - Absolute bands on every output and on VREF, "final" taken as the mean over a late window,
+       and both events in one run.
+     - Start-up fixture of the biquad's tran deck. A test of the settle measure on a synthetic
+       waveform with a known settle time.
+     - Not yet: stage 6.
+   * - DR-6
+     - With EN low only IBIAS and VREF are removed, so the push-pull gates float and the PMOS
+       copies conduct into the outputs, or the operating point fails.
+     - high
+     - An EN pin on every follower, every gate clamped to its rail in power-down, and a new
+       follower row pd_iq.
+     - cf ac bench, power-down fixture (EN low) at 45 points. The biquad's pd_idd.
+     - pd_iq at most 0.0044 uA (sf, 125 C, 3.6 V) over 135 values, limit 0.3 uA, met. Extracted,
+       ``signoff run signoff/cf.toml``.
+       The biquad's pd_idd is not yet run (stage 6).
+   * - DR-7
+     - With f0 centred low in its band, the r2_poly_short cut moves f0 too little to leave
+       f0_typ, so the planted fault would be missed.
+     - medium
+     - Every R2 segment is drawn shorter in the fault, which moves f0 well outside the band.
+     - The fault run, printing f0 under the fault.
+     - Not yet: stage 8.
+   * - DR-8
+     - The BP peak is so flat near f0 that reading f0 from it on a practical sweep errs by 1%.
+     - high
+     - f0 is taken as the geometric mean of the BP -3 dB frequencies, which is exact for a
+       second-order band-pass.
+     - Ideal-follower run, measured f0 against the equation.
+     - Not yet: stage 2.
+   * - DR-9
+     - The follower's output-offset allocation needs copies too large for the supply, and devices
+       that large leave no headroom between the push-pull gates at low supply and cut the
+       bandwidth.
+     - medium
+     - The allocation is relaxed to 1.5 uA (iz_offset_mc), copies are sized from the offset
+       first, and separate gate drives are used where a class-AB cell has no headroom.
+     - cf ac bench, operating-point fixture over 30 samples (iz_offset_mc). Saturation deck at
+       ss, -40 C, 3.0 V. The gm/ID prediction of sigma(Iz) before simulation.
+     - iz_offset_mc at most 1.14 uA over 180 values, limit 1.5 uA, met (extracted,
+       ``signoff run signoff/cf.toml``). Least margin 81.9 mV at ND_Z1, every cell
+       (``make sat``, ss, -40 C, 3.0 V, schematic).
+       The margin comes from a deck of its own rather than the ac deck, because it reads device
+       internals that extraction renames.
+       The gm/ID prediction is not yet built (stage 3).
+   * - DR-10
+     - Loading the models on every sign-off run would take CI over its time cap on two cores.
+     - low
+     - One deck a point, both start-up events in one run, VSET swept inside the deck and a
+       shorter THD transient.
+     - Seconds per signoff run and the wall time of ``taskset -c 0,1 bash .ci/run``, in the CI
+       budget notes.
+     - Closed for the followers. One ``ac`` deck a point and one ``tran`` deck, the fault on
+       alpha_typ (one point): CI on 2 cores 1265 s before, 527 s after (``taskset -c 0,1 bash
+       .ci/run`` on clean clones of 59e6cef and 811f581). Projection for the four
+       configurations about 53 min of 60 (the CI budget notes).
+   * - DR-11
+     - Temperature compensation through the current gains was named as a fallback although row
+       alpha caps that lever, and the R/C corner row spans more than any untrimmed design can
+       meet, so it would block every release.
+     - medium
+     - Centring f0 at tt, 27 C is the only lever, with every other shift held to a stated band.
+       f0_rc is no longer a row and is reported in the datasheet.
+     - The sizing report prints the centring. Row f0_corners at 125 C and -40 C.
+     - Not yet: stage 6, where the resistor level is fixed and the whole biquad is run.
+   * - DR-12
+     - The stretch noise target lies below what R2 and the copies alone contribute, and a pending
+       row for a stretch row would be refused because stretch rows never fail sign-off.
+     - low
+     - The noise stretch target is relaxed, and stretch rows stand in pending under the project's
+       key stretch:NAME:ROW.
+     - Noise of the biquad at 45 points. Pending rows removed only when met.
+     - The pending list holds stretch:biquad:noise, stretch:frontend:noise and stretch:afe:noise
+       under that key (read, not run).
+       The noise figure is not yet run (stage 6).
+   * - DR-13
+     - If the layout rule check treats the p-substrate as a conductor, AVSS and DVSS merge on
+       every correct layout and the check always fails.
+     - high
+     - The check follows drawn conductors only.
+     - Its test. A correct layout with both substrate taps passes, and one with a metal strap
+       between AVSS and DVSS fails.
+     - Not yet: stage 8.
+
+Second review of the plan
+=========================
+
+The second review read the plan and the specification and raised four cases, all of which were
+held for the plan. They are entered here because this table is the project's review record. The
+arithmetic of case 2 was checked when the case was entered (fn = 20 MHz, Q = 6.3, against the
+review's Q of about 6 at 200 uS and 126 MHz GBW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - case 1
+     - A self-biased bias cell can stay in its dead state, and a start-up row that compares each
+       signal with its own late mean passes a block that never started.
+     - high
+     - The run is void unless final VREF is within 15 mV and final supply current within 10 % of
+       the enabled operating point.
+     - Start-up fixtures of the biquad, frontend and afe tran decks.
+     - Not yet: stage 6 (bias cell and biquad), stage 9 (input stage) and stage 10 (front end).
+       Open, listed in the pending rows biquad, frontend and afe startup.
+   * - case 2
+     - With 10 pF at SENSOR the regulated-cascode stage becomes a second-order loop that peaks
+       by 16 dB, while its rows, benched without that capacitance, pass.
+     - high
+     - 10 pF at SENSOR in every rgc and afe bench, and a 0.5 dB peaking limit in the rgc ac
+       bench.
+     - rgc ac bench and the afe benches.
+     - Not yet: stage 9 (rgc) and stage 10 (afe). Open, listed in the pending rows frontend bw
+       and afe hp_gain.
+   * - case 3
+     - Copying both push-pull devices to Z gives an output of the wrong sense, and a row that
+       reads alpha as a magnitude passes it.
+     - high
+     - The + outputs are built through crossed cascoded mirrors, the ac bench prints signed
+       alpha = sense x Re(Iz/Ix), and fault cf1_z1_wrong_sense (Z1 of cf1 built as -) is
+       planted in the cf configuration. The biquad's ac bench prints signed gains.
+     - ``signoff run signoff/cf.toml``, faults. The biquad's ac bench.
+     - Fixed for the followers. Fault cf1_z1_wrong_sense was caught by row alpha at -0.99997
+       (ss, -40 C, 3.6 V), 45 of 267 values outside (``signoff run signoff/cf.toml``, faults).
+       The fault now names row alpha_typ, and no run against that row is recorded yet.
+       The biquad's part is not yet built (stage 6, pending row biquad hp_gain).
+   * - case 4
+     - When VSET is swept at the operating point only, the input stage can clip at
+       VSET = 1.2 V with every row passing.
+     - high
+     - Every rgc and afe bench runs VSET = 0.8, 1.0 and 1.2 V.
+     - Every rgc and afe bench.
+     - Not yet: stage 9 (rgc) and stage 10 (afe). Open, listed in the pending rows frontend
+       gain, bw, zout, thd, psr and startup.
+
+Round 2
+=======
+
+The findings are those of the plan's design review, round 2, which read the changed plan and the
+figures of the landed followers. Apart from the followers nothing is built yet, so each row names
+the stage that will show it and, where the follower's design notes record a related run, what
+that run covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-14
+     - Window 5 set CF2's Rx against the resistor at 27 C, but Rx is largest and R smallest at
+       ss, 125 C, 3.0 V, where the landed follower costs the HP gain far more than the budget.
+     - medium
+     - The budget is stated at the Rx-worst corner with that corner's resistor, and the sizing
+       evaluates window 5 at all 45 points with R(T).
+     - Resistor table at the 45 points (stage 4). Rx of CF2 at ss, 125 C, 3.0 V against the
+       bound (stage 5).
+     - Not yet: stages 4 and 5. The follower's design notes, section "Loop, Rx and bandwidth",
+       record Rx at tt, 27 C, 3.3 V only, which does not cover this corner.
+   * - DR-15
+     - The terms of the afe hp_gain row (input-stage pole and gain, CF2's alpha bandwidth and
+       window 5) add up past its limit, and the input stage's output capacitance adds to node A.
+     - medium
+     - One chain from the sensor to IHP is set out in the plan, section 7, with a design target
+       for each term inside the rows.
+     - afe hp_gain at 45 points. The chain's terms printed by the stage 4 model for the afe.
+     - Not yet: stage 4 (the chain's terms) and stage 10 (afe hp_gain). One term is measured on
+       the followers: alpha bandwidth 68.7..76.2 MHz at tt, 27 C, 3.3 V on the schematic (run S)
+       and 44.3 MHz after extraction at ss, 125 C, 3.0 V, so row alpha_bw is unmet (the
+       follower's design notes, section "Loop, Rx and bandwidth").
+   * - DR-16
+     - Node B swings with R2 and the signal current, and at the largest R and -40 C it goes
+       past the outputs' compliance at 3.0 V.
+     - medium
+     - R is bounded by the swing in the sizing tool and chosen after the follower's redesign,
+       with V_top measured again on the redesigned follower.
+     - thd_lp at -40 C, 3.0 V. The compliance sweep of the follower's outputs at 3.0 V on all
+       five processes.
+     - Not yet: stage 4 tabulates the swing over R, the compliance sweep runs on the follower
+       redesigned at stage 5, and stage 6 fixes R and runs thd_lp. The follower's design notes,
+       section "Headroom at 3.0 V, ss, -40 C", give saturation margins with X at 1.50 V only,
+       not the output compliance.
+   * - DR-17
+     - Raising the loop transconductance at the same X capacitance and gate-node pole raises the
+       Q of the unloaded loop, so the follower peaks where row alpha_peak (10 pF at X) does not
+       look and the biquad's X nodes are light.
+     - high
+     - The gate-node pole must rise with G (driver current or a fast second path), and the ratio
+       route alone is ruled out. Peaking with X unloaded and with the biquad's X loads is held by
+       rows of the cf configuration. The extra current goes to cf2 alone and into the idd
+       projection.
+     - Stage 5 attempts print both peakings, the X impedance of CF2 at the hp_gain frequency and the
+       biquad's idd projection.
+     - Not yet: stage 5. The landed loop peaks 3.5..4.7 dB with nothing at X (own copy of the ac
+       deck, run S), and this peaking is not a row yet (the follower's design notes, section
+       "Loop, Rx and bandwidth").
+   * - DR-18
+     - When THD and start-up share one transient, a sine placed last leaves no quiet window for
+       "final" and a sine placed first makes the supply ramp start from a charged circuit.
+     - high
+     - THD and start-up are two fixtures of the tran deck, each on its own supplies and bias, so
+       the start-up fixture ramps from zero and keeps a quiet tail.
+     - A test case in which the start-up fixture never starts must fail the tran deck's start-up
+       figure.
+     - Not yet: stage 6. The follower's tran deck carries THD only.
+
+Mutations let through by the met rows
+=====================================
+
+The nine mutations of the review's mutation score and the check that closes each are listed below.
+Every one is a single change to a built netlist whose effect stays inside every limit, so no
+specification row can catch it. They are caught by the bias check (``make bias``, run by
+``make test``), which simulates the built netlists at tt, 27 C, 3.3 V and holds the drain current
+of every biased device within a band of its design current: 10 % for bias units, tails, pairs and
+driver diodes, and 15 % for the push-pull copies and the + output mirrors that carry their current.
+The copies run with about 0.7 V less across them than their driver diodes, so they carry about
+9 % less than the design value (worst -9.17 % at MPO_Z1, every cell). On the design the worst unit is MN_LX_1 at -3.49 %.
+
+Each mutation is a patch in ``tests/mutants``, applied to fresh netlists by the test
+``every_mutant_fails_naming_its_device_and_the_design_passes`` (``tests/bias_mutants.rs``), which
+must see the check fail naming the mutated device and pass on the design. The deviations below
+were printed by ``incufo bias`` on the mutated netlists of that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 30 14
+
+   * - mutation
+     - effect on the met rows (review)
+     - bias check
+     - result
+   * - cf1_nmos_tail_unit_missing: MN_AT_2 removed
+     - iq_cf1 92.9 to 89.5 uA
+     - MN_AT_2 missing from the netlist, and 12 more devices outside (the NMOS pair's X-side
+       diode units MP_LX at -12.1 %)
+     - caught
+   * - cf3_x_mirror_unit_wide: MP_LX_5 4 to 5.2 um
+     - vx_offset 1.56 to 2.15 mV
+     - MP_LX_5 at +16.0 %
+     - caught
+   * - cf3_gn_mirror_unit_wide: MN_SN_4 2 to 2.6 um
+     - vx_offset 1.56 to 3.87 mV
+     - MN_SN_4 at +25.0 %
+     - caught
+   * - cf3_tail_unit_gate_on_output_node: MN_AT_4 gate on sno_Z2
+     - iq_cf3 114.7 to 110.4 uA
+     - MN_AT_4 at -100 %, and 12 more devices outside
+     - caught
+   * - cf1_tail_unit_long: MN_AT_7 2 to 4 um long
+     - iq_cf1 92.9 to 91.1 uA
+     - MN_AT_7 at -54.2 %
+     - caught
+   * - cf3_bias_diode_unit_narrow: MN_B_3 2 to 1.4 um
+     - iq_cf3 114.7 to 122.6 uA
+     - MN_B_3 at -27.1 %
+     - caught
+   * - cf2_x_mirror_unit_wide: MP_LX_3 4 to 5.2 um
+     - vx_offset 1.56 to 2.15 mV
+     - MP_LX_3 at +16.0 %
+     - caught
+   * - cf1_ptail_unit_wide: MP_AT_2 4 to 5.2 um
+     - iq_cf1 92.9 to 93.3 uA
+     - MP_AT_2 at +19.2 %
+     - caught
+   * - cf1_bias_diode_unit_missing: MN_B_5 removed
+     - iq_cf1 92.9 to 116.3 uA
+     - MN_B_5 missing from the netlist, and 66 more devices outside (MN_BVP at +26.0 %)
+     - caught
+
+The check reads device currents, which only the schematic names, so it runs on the netlists as
+built and not after extraction. LVS holds the extracted devices to the same sizes and nets. The
+design currents come from the sizes, not from the netlist, so a change in the generator that
+reaches both views is caught where it moves a current away from the value the sizes give.
+

@@ -16,7 +16,9 @@ Senani and Gupta).
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
 compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
 netlists with the follower's sizes overridden by a TOML file (keys of `Sizes` in `src/circuits/cf.rs`),
-and `make sat` prints each follower's least saturation margin at ss, -40 C, 3.0 V.
+`make sat` prints each follower's least saturation margin at ss, -40 C, 3.0 V, and `make bias`
+(part of `make test`) holds the quiescent current of every biased device of the built netlists within
+a band of its design current at tt, 27 C, 3.3 V.
 
 ## Tools the project needs
 

@@ -1,60 +1,84 @@
-# CI budget (design review DR-10)
+# CI budget
 
-Budget: 120 min for CI; the plan's target 75 min on 2 cores (`taskset -c 0,1 bash .ci/run`).
+The specification gives CI 60 minutes on 2 cores, measured as
+`git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`.
+We project the whole of CI for the four configurations (cf, biquad, frontend, afe) from seconds a
+run measured at each stage, and we keep the projection under that figure by making runs cheaper,
+never by dropping rows, points or samples.
 
-## Seconds per run, measured
+## Where the time of a run goes
 
-One `signoff sim` run at one point (tt, 27 C, 3.3 V, extracted netlists of all three cells, one
-ngspice thread), wall time including signoff's own work, with another job on the machine:
+A signoff run is one ngspice process on one point or sample. Its time is spent in three places:
 
-| bench | what it holds | s a run |
+- expanding the kit's device subcircuits. Each nfet_g5v0d10v5 and pfet_g5v0d10v5 instance carries
+  its own copies of the binned models, and ngspice's expansion time grows faster than the device
+  count (measured on the follower decks, one core, tt, 27 C, 3.3 V, extracted: 6 instances of the
+  followers 8.4 s, 12 instances 23.5 s, 21 instances 119.3 s, from `rusage everything`);
+- the operating point, about 0.2 s a follower instance with gmin stepping;
+- the analyses (ac points, transient steps), which grow linearly with the circuit.
+
+So a deck pays most for the number of instances it holds. The follower's `ac` deck therefore holds
+one instance of each cell and applies its fixtures one after the other with `alter` (X driven, X
+loaded with 10 pF, each output driven alone, AVDD driven, 20 kohm at X, EN low). A deck with every
+fixture on its own instance and its own AVDD source, one ac sweep carrying signal and supply
+responses side by side, was built first and took 182 s a run against 7 s, because it held 21
+instances.
+
+## Seconds a run
+
+One point (tt, 27 C, 3.3 V, extracted cf1, cf2 and cf3), `ngspice -b` alone on one core with one
+thread:
+
+| deck | instances | s a run |
 |---|---|---|
-| op | 6 instances, one operating point | 10.5 |
-| ac | 12 instances, 1 kHz to 2 GHz, 20 points a decade | 18.1 |
-| psr | 6 instances, ac | 14.1 |
-| thd | 3 instances, 5 periods at TMAX 20 ns | 22.7 |
+| `ac` (operating point, power-down, alpha, bandwidth, peaking, Rx, Rz, X and Z supply injection) | 3 | 7.1 |
+| `tran` (THD, 5 periods at TMAX 20 ns) | 3 | 9.1 |
+| replaced: `op` + `ac` + `psr` of the three-deck set | 6 + 12 + 6 | 6.5 + 20.1 + 6.9 = 33.5 |
+| first merged `ac`, every fixture its own instance | 21 | 182 |
 
-The same decks on the stand-in cells of the first sketch (about 40 devices a cell) took 1.2 to 2.0 s:
-the time now goes into expanding the kit's device subcircuits (about 150 instances a cell, the bias
-mirrors as one-finger units) and into the operating point, which needs gmin stepping.
+Inside CI, with two runs at a time on the two cores, the run folders give 6.75 s a run for `ac`
+(76 runs, 4.6 to 8.3 s) and 8.5 s for `tran` (45 runs), against 3.8 + 11.3 + 4.0 s for the three
+decks they replace and 11.8 s for the former `thd` deck (run folders of the two CI runs below).
 
-## Runs of `signoff run signoff/cf.toml`
-
-| check | runs | CPU s (from the one-point figures) |
-|---|---|---|
-| spec: op 45 + 30 samples, ac 45 + 30, psr 45, thd 45 | 240 | 3790 |
-| faults: cf1_z1_wrong_sense re-runs row alpha (ac, 45 points) on the faulty copy and on a clean copy, plus a rebuild | 90 | 1630 + build |
-| drc, lvs, pex, lef, lock, rebuilt | - | about 30 |
-| total | 330 | about 5450 from the one-point figures (91 CPU-min); measured in CI: 1297 s of wall on 2 cores, below |
-
-Three decks a point (op, ac, psr), not one as DR-10 asks: the locked rows name their figures by
-bench (op.iq_cf1_ua, ac.alpha, psr.x_mv_per_v), so one bench cannot print all three.
+The merged deck prints what the three decks printed. At tt, 27 C, 3.3 V every figure agrees to the
+printed digits but two, whose operating point is solved in a different circuit (one instance a cell,
+with X tied to VREF through 1e15 ohm and a 0 F capacitor for the later fixtures), so that Newton
+stops at a slightly different point inside ngspice's tolerances: pd_iq moves by at most 8.4 fA
+(6.86381e-05 to 6.86465e-05 uA, under the 1 pA abstol) and one rz_mohm by 1e-5 relative (58.732
+to 58.733 Mohm). Over the 45 points and 30 samples of the sign-off, every row's worst figure is the
+same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 
 ## Wall time of CI, measured
 
-| run | commit | wall, s | of which spec, s | faults, s | conditions |
+| run | commit | wall, s | spec, s | faults, s | result |
 |---|---|---|---|---|---|
-| `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | c08b4af | 1842 (30.7 min) | 1368 | not read | another design job on the other cores |
-| the same | 7146bb6 | 1351 (22.5 min) | 1052 | 245 | alone on the machine |
+| before this stage | 59e6cef | 1265 (21.1 min) | 950 | 255 | make stopped at the lock check (the lock had changed), pending not printed |
+| one `ac` deck a point, `tran`, fault on alpha_typ | 811f581 | 527 (8.8 min) | 465 | 16 | SIGNOFF OPEN, 15 of 19 spec items met |
 
-In the CI run alone on the machine the spec check's 240 runs took 1052 s on 2 cores: 8.8 s a run,
-less than the one-point figures above (which carry signoff's set-up and another job). The faults
-check (rebuild, then row alpha at 45 points on the faulty and on a clean copy) took 245 s.
+Both runs shared the machine with other jobs on other cores. The fault re-runs one point of the
+`ac` deck on the faulty and on a clean copy (row alpha_typ), where it ran row alpha at 45 points
+before.
 
 ## Projection for the four configurations
 
-At the measured 8.8 s a run on 2 cores (4.4 s of wall a run), with the run counts of the plan
-(section 6), and cf as measured:
+Each configuration runs its `ac` deck at 45 points and 30 samples (75 runs) and its `tran` deck at
+45 points, plus 30 samples where a tran row has an `_mc` twin (biquad and afe). The biquad's and the
+front end's seconds a run are estimates, scaled from the follower's measured runs by their device
+counts, and must be replaced by measured figures as each deck is built.
 
-| configuration | runs | wall on 2 cores, min |
-|---|---|---|
-| cf (measured: build, tests, signoff run, faults) | 330 | 22.5 |
-| biquad (its decks hold three followers: expect more a run) | 210 | 15 |
-| frontend | 165 | 12 |
-| afe | 210 | 15 |
-| faults of the later stages | 90 | 7 |
-| total | 1005 | about 72, under the 75 min plan and the 120 min budget |
+| configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
+|---|---|---|---|---|
+| cf (measured, whole `.ci/run` at 811f581) | 75 x 6.75 | 45 x 8.5 | 890 | 8.8 |
+| biquad (one instance, about 550 kit devices) | 75 x 10 | 75 x 16 | 1950 | 17 |
+| frontend (rgc, VSET swept inside the deck) | 75 x 3 | 45 x 5 | 450 | 4 |
+| afe (rgc and biquad) | 75 x 11 | 75 x 17 | 2100 | 18 |
+| biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 5 |
+| total | | | | about 53 |
 
-The margin is small: a biquad run holds three followers and their passives, so its runs will be
-slower than cf's. What would win time back: fewer ac points (10 a decade), a fault that re-runs one
-corner rather than 45 points, the THD run at the rows' corners only.
+The biquad estimate assumes what the follower decks showed: its `ac` deck holds one biquad
+instance and takes its fixtures in turn, and its `tran` deck runs the start-up and the THD fixtures
+as two transients of one instance, each from its own sources set by `alter` (the start-up transient
+ramps AVDD from zero and keeps its quiet tail, the THD transient starts from a fresh operating
+point). Two biquad instances in one deck would cost about three times the expansion time of one.
+The margin is 7 minutes. What would win time back, in order: 10 ac points a decade where no
+measure needs 20, and THD over fewer periods after the operating point.
