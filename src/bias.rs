@@ -286,9 +286,9 @@ pub fn deck(cells: &[Cell], sizes: &Sizes, model_lib: &Path, netlists: &[PathBuf
     o
 }
 
-/// The kit's root folder: $PDK_ROOT, or /opt/pdk.
-pub fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT").map_or_else(|| PathBuf::from("/opt/pdk"), PathBuf::from)
+/// The kit's root folder, from $PDK_ROOT.
+pub fn pdk_root() -> Result<PathBuf> {
+    std::env::var_os("PDK_ROOT").map(PathBuf::from).context("PDK_ROOT is not set: it must name the folder that holds sky130A")
 }
 
 /// Fails when `work` holds a file no bias run writes: ngspice::run empties the folder first.
@@ -327,7 +327,7 @@ pub fn check(cells: &[Cell], sizes: &Sizes, netlists: &Path, work: &Path) -> Res
 
     // OPERATING POINT
     refuse_foreign(work)?;
-    let lib = pdk_root().join(MODEL_LIB);
+    let lib = pdk_root()?.join(MODEL_LIB);
     if !lib.is_file() {
         bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
     }
