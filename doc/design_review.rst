@@ -206,9 +206,10 @@ review's Q of about 6 at 200 uS and 126 MHz GBW).
        alpha = sense x Re(Iz/Ix), and fault cf1_z1_wrong_sense (Z1 of cf1 built as -) is
        planted in the cf configuration. The biquad's ac bench prints signed gains.
      - ``signoff run signoff/cf.toml``, faults. The biquad's ac bench.
-     - Fixed for the followers. Fault cf1_z1_wrong_sense was caught by row alpha at -0.99997
-       (ss, -40 C, 3.6 V), 45 of 267 values outside (``signoff run signoff/cf.toml``, faults).
-       The fault now names row alpha_typ, and no run against that row is recorded yet.
+     - Fixed for the followers. Fault cf1_z1_wrong_sense is caught by row alpha_typ at
+       -0.99996 (tt, 27 C, 3.3 V, one point, 1 of 6 outputs outside; ``signoff run
+       signoff/cf.toml`` in CI at 811f581, faults). It was caught by row alpha at 45 points
+       before (-0.99997 at ss, -40 C, 3.6 V).
        The biquad's part is not yet built (stage 6, pending row biquad hp_gain).
    * - case 4
      - When VSET is swept at the operating point only, the input stage can clip at
