@@ -267,16 +267,7 @@ pub fn deck(cells: &[Cell], sizes: &Sizes, model_lib: &Path, netlists: &[PathBuf
     for n in netlists {
         writeln!(o, ".include {}", n.display()).unwrap();
     }
-    writeln!(o, "VREF vref 0 1.5\nVEN en 0 3.3").unwrap();
-    for (k, cell) in cells.iter().enumerate() {
-        let k = k + 1;
-        let zs: Vec<String> = (1..=cell.outputs.len()).map(|i| format!("z{i}_s{k}")).collect();
-        writeln!(o, "VDD_S{k} avdd_s{k} 0 3.3\nIB_S{k} 0 ibias_s{k} {}u", sizes.ib).unwrap();
-        writeln!(o, "XS{k} avdd_s{k} 0 en ibias_s{k} vref x_s{k} {} {}", zs.join(" "), cell.subckt.name).unwrap();
-        for (i, z) in zs.iter().enumerate() {
-            writeln!(o, "VZ{}_S{k} {z} 0 1.5", i + 1).unwrap();
-        }
-    }
+    o.push_str(&crate::benches::enabled_fixture(cells, "3.3", &format!("{}u", sizes.ib)));
     writeln!(o, ".control\nset num_threads=1\nop").unwrap();
     for d in design.iter().filter(|d| d.in_netlist) {
         let device = d.device.to_ascii_lowercase();
