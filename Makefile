@@ -5,7 +5,7 @@ CARGO   ?= cargo
 INCUFO  := target/release/incufo
 CELLS   := cf1 cf2 cf3
 
-.PHONY: build test unit views signoff-cf pending clean sat bias
+.PHONY: build test unit views signoff-cf pending clean sat bias equations
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -31,7 +31,7 @@ pending:
 	@cat signoff/pending
 
 # The open items are printed also when signoff fails; make test then exits with signoff's status.
-test: unit build sat bias
+test: unit build equations sat bias
 	@rc=0; signoff run signoff/cf.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
@@ -44,3 +44,8 @@ sat: build
 # Quiescent current of every biased device against its design current (tt, 27 C, 3.3 V, schematic).
 bias: build
 	$(INCUFO) bias --netlists build/netlist --work build/bias
+
+# The biquad's equations on both specifications, checked against an ngspice run with ideal followers.
+equations: $(INCUFO)
+	$(INCUFO) equations specs/paper_example.toml --out build
+	$(INCUFO) equations specs/onchip_1mhz.toml --out build

@@ -1,7 +1,10 @@
 pub mod benches;
 pub mod bias;
 pub mod circuits;
+pub mod files;
+pub mod filter;
 pub mod layout;
 pub mod netlist;
 pub mod ngspice;
 pub mod sky130;
+pub mod spec;

@@ -22,6 +22,18 @@ enum Cmd {
         #[arg(long)]
         netlist_only: bool,
     },
+    /// Prints f0, Q0, H0, the bandwidth and the sensitivities of a filter specification, writes
+    /// its five responses (CSV) and their Bode plot (SVG) under OUT/equations/NAME/, and checks an
+    /// ngspice run of the biquad with ideal followers against the equations.
+    Equations {
+        /// The filter specification (TOML), e.g. specs/onchip_1mhz.toml.
+        spec: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// The biquad's limits, for the f0 centring window.
+        #[arg(long, default_value = "signoff/biquad.limits.toml")]
+        limits: PathBuf,
+    },
     /// Checks the quiescent drain current of every biased device of the netlists in NETLISTS
     /// against its design current (tt, 27 C, 3.3 V); fails when any is outside its band.
     Bias {
@@ -39,18 +51,7 @@ enum Cmd {
     },
 }
 
-/// Writes through a temporary name, so that nothing half-written is left under the real one.
-fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
-    let dir = path.parent().context("a path with no folder")?;
-    std::fs::create_dir_all(dir).with_context(|| format!("making {}", dir.display()))?;
-    let tmp = dir.join(format!(
-        ".{}.part",
-        path.file_name().unwrap().to_string_lossy()
-    ));
-    std::fs::write(&tmp, text).with_context(|| format!("writing {}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("renaming to {}", path.display()))?;
-    Ok(())
-}
+use incufo::files::write_atomic;
 
 fn sizes(path: Option<&Path>) -> Result<incufo::circuits::cf::Sizes> {
     Ok(match path {
@@ -125,6 +126,14 @@ fn bias(netlists: &Path, work: &Path, sizes_file: Option<&Path>, all: bool) -> R
 
 fn main() -> Result<()> {
     match Cli::parse().command {
+        Cmd::Equations { spec, out, limits } => match incufo::filter::report::run(&spec, &out, &limits) {
+            Ok(true) => Ok(()),
+            Ok(false) => std::process::exit(1),
+            Err(e) => {
+                println!("equations: FAIL {e:#}");
+                std::process::exit(1)
+            }
+        },
         Cmd::Build { out, sizes, netlist_only } => build(&out, sizes.as_deref(), netlist_only),
         Cmd::Bias { netlists, work, sizes, all } => match bias(&netlists, &work, sizes.as_deref(), all) {
             Ok(true) => Ok(()),

@@ -1,8 +1,5 @@
-//! Runs ngspice in batch mode in a folder of its own, one thread, and reads the
-//! `name = value` lines that a deck prints. Any error line, a missing figure or an
-//! unparsed value fails: a run that can't be read is never a pass.
-
 use anyhow::{Context, Result, bail};
+use num_complex::Complex64;
 use std::collections::BTreeMap;
 use std::path::Path;
 use std::process::Command;
@@ -64,6 +61,52 @@ pub fn require(values: &BTreeMap<String, Vec<f64>>, names: &[&str]) -> Result<Ve
         .collect()
 }
 
+/// Complex vectors written by `wrdata` with `wr_singlescale` and `wr_vecnames` set: the frequencies
+/// and one vector per name, in the order asked. The header must name exactly those vectors (each
+/// twice, real and imaginary part), every row must hold finite numbers, and the frequencies must rise.
+pub fn parse_wrdata(text: &str, names: &[&str]) -> Result<(Vec<f64>, Vec<Vec<Complex64>>)> {
+    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
+    let (_, header) = lines.next().context("wrdata: empty file")?;
+    let mut want = vec!["frequency".to_string()];
+    for n in names {
+        want.push(n.to_ascii_lowercase());
+        want.push(n.to_ascii_lowercase());
+    }
+    let got: Vec<String> = header.split_whitespace().map(|w| w.to_ascii_lowercase()).collect();
+    if got != want {
+        bail!("wrdata: header {:?}, expected {:?}", got, want);
+    }
+    let mut freq = Vec::new();
+    let mut vectors = vec![Vec::new(); names.len()];
+    for (n, line) in lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != want.len() {
+            bail!("wrdata line {}: {} columns, expected {}", n + 1, words.len(), want.len());
+        }
+        let mut v = Vec::with_capacity(words.len());
+        for w in &words {
+            let x: f64 = w.parse().with_context(|| format!("wrdata line {}: {w:?} is not a number", n + 1))?;
+            if !x.is_finite() {
+                bail!("wrdata line {}: {w} is not finite", n + 1);
+            }
+            v.push(x);
+        }
+        if let Some(&last) = freq.last() {
+            if !(v[0] > last) {
+                bail!("wrdata line {}: frequency {} does not rise", n + 1, v[0]);
+            }
+        }
+        freq.push(v[0]);
+        for (k, vec) in vectors.iter_mut().enumerate() {
+            vec.push(Complex64::new(v[1 + 2 * k], v[2 + 2 * k]));
+        }
+    }
+    if freq.len() < 2 {
+        bail!("wrdata: {} rows, expected a sweep", freq.len());
+    }
+    Ok((freq, vectors))
+}
+
 /// Writes `deck` into `dir` (made anew), runs `ngspice -b` there with one thread,
 /// and returns the parsed values. `dir` holds the deck, .spiceinit and run.log afterwards.
 pub fn run(dir: &Path, deck: &str) -> Result<BTreeMap<String, Vec<f64>>> {
@@ -115,6 +158,30 @@ mod tests {
     fn error_line_fails() {
         assert!(parse_values("Error: no such vector v(x)\ngain = 1\n").is_err());
         assert!(parse_values("meas ac gain find ... failed!\n").is_err());
+    }
+
+    const WRDATA: &str = " frequency i(va) i(va) i(vb) i(vb) \n 1.0e+03 1.0 -2.0 3.0 4.0 \n 2.0e+03 0.5 0.0 -1.0 1e-3 \n";
+
+    #[test]
+    fn reads_wrdata() {
+        let (f, v) = parse_wrdata(WRDATA, &["i(va)", "i(vb)"]).unwrap();
+        assert_eq!(f, vec![1e3, 2e3]);
+        assert_eq!(v[0][0], Complex64::new(1.0, -2.0));
+        assert_eq!(v[1][1], Complex64::new(-1.0, 1e-3));
+    }
+
+    #[test]
+    fn garbled_wrdata_fails() {
+        let names = ["i(va)", "i(vb)"];
+        assert!(parse_wrdata("", &names).is_err());
+        assert!(parse_wrdata(WRDATA, &["i(vb)", "i(va)"]).is_err());
+        assert!(parse_wrdata(WRDATA, &["i(va)"]).is_err());
+        assert!(parse_wrdata(&WRDATA.replace("0.5 0.0", "0.5"), &names).is_err());
+        assert!(parse_wrdata(&WRDATA.replace("-1.0 1e-3", "-1.0 nan"), &names).is_err());
+        assert!(parse_wrdata(&WRDATA.replace("-1.0 1e-3", "-1.0 1e-3x"), &names).is_err());
+        assert!(parse_wrdata(&WRDATA.replace("2.0e+03", "1.0e+03"), &names).is_err());
+        let one_row: String = WRDATA.lines().take(2).collect::<Vec<_>>().join("\n");
+        assert!(parse_wrdata(&one_row, &names).is_err());
     }
 
     #[test]

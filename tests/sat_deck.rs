@@ -28,22 +28,7 @@ fn cell(devices: Vec<Mos>) -> Cell {
 /// The sat deck as signoff runs it: its title, the kit's tt models, the cell, the rest.
 fn deck(c: &Cell) -> String {
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
-    let lib = format!("{pdk}/sky130A/libs.tech/combined");
-    let mut head = String::from(".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");
-    for f in [
-        "continuous/parameters_fet_tt.spice",
-        "continuous/parameters_res_nom.spice",
-        "continuous/parameters_cap_nom.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        "corners/tt.spice",
-        "rescap/res_typical__cap_typical.spice",
-    ] {
-        head.push_str(&format!(".include {lib}/{f}\n"));
-    }
+    let mut head = incufo::sky130::combined_tt(&pdk);
     head.push_str(".temp 27\n.param vdd=3.3\n");
     let text = sat_deck(std::slice::from_ref(c));
     let (title, rest) = text.split_once('\n').unwrap();

@@ -1,7 +1,30 @@
 //! Kit facts: device names, GDS layers and the rules the generators draw to.
+pub mod resistor;
 
 pub const NFET5: &str = "sky130_fd_pr__nfet_g5v0d10v5";
 pub const PFET5: &str = "sky130_fd_pr__pfet_g5v0d10v5";
+
+/// The head of a deck that loads the kit's combined library at tt with nominal resistors and
+/// capacitors, the files that signoff's runs include, for decks that tests run on their own.
+pub fn combined_tt(pdk_root: &str) -> String {
+    let lib = format!("{pdk_root}/sky130A/libs.tech/combined");
+    let mut head = String::from(".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");
+    for f in [
+        "continuous/parameters_fet_tt.spice",
+        "continuous/parameters_res_nom.spice",
+        "continuous/parameters_cap_nom.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        "corners/tt.spice",
+        "rescap/res_typical__cap_typical.spice",
+    ] {
+        head.push_str(&format!(".include {lib}/{f}\n"));
+    }
+    head
+}
 
 /// The net that the p-substrate is: every NMOS body, every p+ tap.
 pub const SUBSTRATE_NET: &str = "AVSS";

@@ -11,7 +11,8 @@ Senani and Gupta).
 | command | what it does |
 |---|---|
 | `make build` | the main job: `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths |
-| `make test` | what CI runs: unit and integration tests, the build, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
+| `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
+| `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
 compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
@@ -34,10 +35,11 @@ a band of its design current at tt, 27 C, 3.3 V.
 
 | path | holds |
 |---|---|
-| `src/` | the generator: `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
+| `specs/` | filter specifications: the paper's example and the 1 MHz on-chip biquad |
+| `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
 | `signoff/` | configurations (`cf.toml`; `cf_sat.toml` for the saturation margins), the locked `*.limits.toml` (the specification) and `pending` |
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD); the sat deck is written by `incufo build` into `build/bench/` |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
 | `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
-| `doc/` | `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |
+| `doc/` | `equations.md` (the biquad's equations and their checks), `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |
