@@ -110,7 +110,7 @@ The findings are those of the plan's design review, round 1.
      - f0 = sqrt(f_lo f_hi) of the simulated BP at 100 points a decade is 1.000416 MHz against
        1.000351 MHz, +0.0064 % (limit 0.1 %), on both specifications. At 20 points a decade the
        same measure errs by +0.136 %. ``incufo equations specs/paper_example.toml`` and
-       ``specs/onchip_1mhz.toml`` (``make equations``), see the note on the biquad's equations,
+       ``specs/onchip_1mhz.toml`` (``make equations``, CI run of 141d786), see the note on the biquad's equations,
        section Ideal-follower run. Met for the method. The biquad's own bench is not yet built
        (stage 6).
    * - DR-9
@@ -147,8 +147,8 @@ The findings are those of the plan's design review, round 1.
      - Centring f0 at tt, 27 C is the only lever, with every other shift held to a stated band.
        f0_rc is no longer a row and is reported in the datasheet.
      - The sizing report prints the centring. Row f0_corners at 125 C and -40 C.
-     - ``incufo equations specs/onchip_1mhz.toml`` prints the window from the kit's resistor
-       coefficients. The kit holds two sets (tc1 -1.47e-3/K in the ngspice library, -2.47e-3/K on
+     - ``incufo equations specs/onchip_1mhz.toml`` (CI run of 141d786) prints the window from
+       the kit's resistor coefficients. The kit holds two sets (tc1 -1.47e-3/K in the ngspice library, -2.47e-3/K on
        the combined library's model card), and the window that serves both is 0.9645 to 1.0040
        MHz at tt, 27 C, centre 0.9842 MHz (the plan's 0.965 to 0.999 takes 2 % of other shift on
        the hot side). The combined library, which signoff loads, simulates the resistor flat over

@@ -1,5 +1,3 @@
-//! Benches written from the cells' own device lists, where a hand-kept list would go stale.
-
 use crate::circuits::cf::Cell;
 use std::fmt::Write;
 

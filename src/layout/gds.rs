@@ -1,5 +1,3 @@
-//! GDS view: one top cell named after the subcircuit, 1 nm database unit, 1 um user unit.
-
 use super::Drawn;
 use anyhow::{Context, Result};
 use gds21::{

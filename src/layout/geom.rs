@@ -1,5 +1,3 @@
-//! Rectangles in nm on the kit's layers.
-
 use crate::sky130::GdsLayer;
 use crate::sky130::rules::GRID;
 

@@ -1,6 +1,3 @@
-//! LEF view: MACRO CLASS BLOCK of the cell's size, one PIN for each port on its met2
-//! tracks and met3 strap, OBS over all other metal on every metal layer drawn.
-
 use super::Drawn;
 use super::gds::write_atomic;
 use crate::sky130::{GdsLayer, gds as L};
@@ -28,6 +25,8 @@ fn rect(r: &super::Rect) -> LefGeometry {
 }
 
 impl Drawn {
+    /// MACRO CLASS BLOCK of the cell's size, one PIN for each port on its met2 tracks and met3
+    /// strap, OBS over all other metal on every metal layer drawn.
     pub fn to_lef(&self) -> LefLibrary {
         let mut mac = LefMacro::new(self.name.clone());
         mac.class = Some(LefMacroClass::Block { tp: None });

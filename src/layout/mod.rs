@@ -1,20 +1,3 @@
-//! Layout: geometry, device generators, routing, GDS and LEF writers.
-//!
-//! Devices in order: the NMOS group on p+ tap ladders, then one PMOS group for each body
-//! net, each in its own nwell on an n+ tap ladder; within a group, devices that share nets
-//! side by side (place.rs); cut into rows of about equal width.
-//! Above each row lies a routing channel with one horizontal met2 track for each net of the
-//! row; every source, drain, gate and body rises on its own vertical met1 stub, and a via1
-//! joins it to its net's track. Stubs never cross stubs and tracks never cross tracks, so
-//! any netlist routes. A net in several rows has a vertical met3 strap over its own
-//! devices that joins its tracks through via2.
-//!
-//! Supply rejection (classes.rs): nets that follow AVDD (PMOS diodes, cascode sources) and
-//! quiet nets have their tracks in two groups, with an AVSS track facing the quiet ones and
-//! an AVDD track facing the others; an AVDD nwell lies under the AVDD-following tracks, and
-//! PMOS wells cover their gate bars, so that those nets' wiring capacitance goes to the
-//! supply they follow. Straps of the two classes keep STRAP_GUARD pitches apart.
-
 pub mod classes;
 mod gds;
 pub mod geom;

@@ -1,7 +1,3 @@
-//! One thick-oxide MOS with fingers: gates vertical, diffusion horizontal, a poly bar above
-//! the diffusion joining the gates, contacted once. Every source and drain strip is
-//! contacted full height on li and mcon; the stubs above them are drawn by the router.
-
 use super::geom::{Rect, Shape, cuts, snap_um};
 use crate::netlist::Mos;
 use crate::sky130::gds;
@@ -58,6 +54,9 @@ pub fn diff_width(nf: u32, l: i64) -> i64 {
     nf as i64 * l + (nf as i64 + 1) * SD_W
 }
 
+/// One thick-oxide MOS with fingers: gates vertical, diffusion horizontal, a poly bar above the
+/// diffusion joining the gates, contacted once. Every source and drain strip is contacted full
+/// height on li and mcon; the router draws the stubs above them.
 pub fn draw_mos(m: &Mos, x0: i64, yb: i64) -> Result<DrawnMos> {
     let (wf, l) = sizes(m)?;
     let nf = m.nf as i64;

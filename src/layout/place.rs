@@ -1,16 +1,13 @@
-//! Placement order within a body group: devices that share nets sit side by side, so that
-//! a net's track spans few devices and its gate wiring stays short.
-//!
-//! Greedy linear arrangement: start from the group's first device, then append the device
-//! most tied to those placed last. A shared net weighs 1 / (devices of the group on it), so
-//! a bias line to every device pulls less than a mirror gate or a cascode's source; ties
-//! on recently placed devices count more than on older ones. Supplies don't count.
-
 use crate::netlist::Subckt;
 
 /// How fast a placed device's pull fades with its distance from the end of the row.
 const FADE: f64 = 0.6;
 
+/// Placement order within a body group: devices that share nets sit side by side, so that a
+/// net's track spans few devices and its gate wiring stays short. Greedy: start from the group's
+/// first device, then append the device most tied to those placed last. A shared net weighs
+/// 1 / (devices of the group on it), so a bias line to every device pulls less than a mirror gate
+/// or a cascode's source, and ties to recently placed devices count more. Supplies don't count.
 pub fn cluster(c: &Subckt, group: &[usize], supplies: &[&str]) -> Vec<usize> {
     let nets = |i: usize| {
         let d = &c.devices[i];

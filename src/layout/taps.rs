@@ -1,13 +1,11 @@
-//! Body taps of a device group: a tap rail under the row and a tap column on each side of
-//! every device (a ladder), so that no diffusion lies farther than half a finger's
-//! width or half a device from a tap (LU.2, LU.3: 15 um). Joined on li; the leftmost
-//! column carries mcon and the body's met1 stub.
-
 use super::geom::{Rect, Shape, cuts};
 use super::mos::Terminal;
 use crate::sky130::gds;
 use crate::sky130::rules::*;
 
+/// Body taps of a device group: a tap rail under the row and a tap column on each side of every
+/// device, so that no diffusion lies farther than half a finger's width or half a device from a
+/// tap (LU.2, LU.3: 15 um). Joined on li; the leftmost column carries mcon and the body's met1 stub.
 pub struct Ladder {
     pub shapes: Vec<Shape>,
     pub body: Terminal,

@@ -1,4 +1,3 @@
-//! Kit facts: device names, GDS layers and the rules the generators draw to.
 pub mod resistor;
 
 pub const NFET5: &str = "sky130_fd_pr__nfet_g5v0d10v5";

@@ -176,6 +176,23 @@ With no wiring capacitance at all the extracted cells still give 3.74 nA/V (junc
 the schematic lacks); the AVDD-to-gnm capacitor PCZ is sized for the schematic, and re-sizing it
 against one layout's strays would hold for that layout only.
 
+## Layout
+
+The generator (`src/layout/`) draws the NMOS group on p+ tap ladders first, then one PMOS group
+for each body net, each in its own nwell on an n+ tap ladder. Within a group, devices that share
+nets sit side by side, and the groups are cut into rows of about equal width.
+
+- Above each row lies a routing channel with one horizontal met2 track for each net of the row.
+  Every source, drain, gate and body rises on its own vertical met1 stub, and a via1 joins it to
+  its net's track. Stubs never cross stubs and tracks never cross tracks, so any netlist routes.
+- A net in several rows has a vertical met3 strap over its own devices that joins its tracks
+  through via2.
+- For supply rejection, nets that follow AVDD (PMOS diodes, cascode sources) and quiet nets have
+  their tracks in two groups, with an AVSS track facing the quiet ones and an AVDD track facing
+  the others. An AVDD nwell lies under the AVDD-following tracks, and PMOS wells cover their gate
+  bars, so that the wiring capacitance of those nets goes to the supply they follow. Straps of the
+  two classes are kept STRAP_GUARD pitches apart.
+
 ## Weaknesses left
 
 - Rows unmet after extraction: rx, alpha_mc, alpha_bw, psr_z (pending, with figures).

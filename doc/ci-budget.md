@@ -54,8 +54,13 @@ same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 |---|---|---|---|---|---|
 | before this stage | 59e6cef | 1265 (21.1 min) | 950 | 255 | make stopped at the lock check (the lock had changed), pending not printed |
 | one `ac` deck a point, `tran`, fault on alpha_typ | 811f581 | 527 (8.8 min) | 465 | 16 | SIGNOFF OPEN, 15 of 19 spec items met |
+| the bias check in `make test` | bff0bc2 | 636 (10.6 min) | 534 | 17 | SIGNOFF OPEN, 15 of 19 spec items met |
+| stage 1: equations, ideal-follower runs, resistor tests | 141d786 | 725 (12.1 min) | 596 | 24 | SIGNOFF OPEN, 15 of 19 spec items met |
 
-Both runs shared the machine with other jobs on other cores. The fault re-runs one point of the
+The runs shared the machine with other jobs on other cores. Stage 1 adds under 2 s of its own
+(`make equations` on both specifications, about 0.05 s each, and the resistor tests, 1.6 s), and
+we put the rest of the 89 s between the last two runs, 62 s of it in the sign-off's spec runs
+whose decks did not change, down to run-to-run spread on a shared machine. The fault re-runs one point of the
 `ac` deck on the faulty and on a clean copy (row alpha_typ), where it ran row alpha at 45 points
 before.
 

@@ -56,8 +56,8 @@ entry (0.25), a swapped sign (1.0) or R1 and R2 swapped in a bandwidth or Q0 ent
 | Q0 | +1/2 | -1/2 | +1/2 | -1/2 |
 | H0 | 0 | 0 | 0 | 0 |
 
-Every entry agrees to 2.1e-12 or better on both specifications (`incufo equations` on both files,
-2026-12-24, the tree of the commit that adds this note), and within the 1e-3 tolerance on a case
+Every entry agrees to 2.1e-12 or better on both specifications (`make equations` in the CI run of
+commit 141d786, 2026-12-24), and within the 1e-3 tolerance on a case
 with R1 and R2 unequal and Q0 = 2 (unit tests in `src/filter/sensitivity.rs`).
 
 ## Ideal-follower run
@@ -79,8 +79,8 @@ minus 3.0103 dB, as the biquad bench will measure them.
 | Q0 from the LP phase slope at -90 degrees | 0.706911, -0.034 % from the bandwidth's | the same | 0.1 % |
 
 The two specifications have the same time constants, and ngspice gives the same normalised
-figures to the printed digits. Run: `incufo equations specs/paper_example.toml` and
-`specs/onchip_1mhz.toml`, 2026-12-24, the tree of the commit that adds this note, ngspice-45.
+figures to the printed digits. Run: `make equations` (`incufo equations` on both files) in the CI
+run of commit 141d786, 2026-12-24, ngspice-45.
 
 The second opinion on Q0 uses the LP phase slope at f0, where d(phase)/d(ln f) = -2 Q0 for a
 second-order lowpass. It is read from the same sweep by central differences and agrees with the
@@ -101,14 +101,15 @@ orders where the worst point is picked.
 
 The MIM capacitor has no temperature coefficient, so f0(T)/f0(27 C) = R(27 C)/R(T) of
 res_xhigh_po. The kit gives that resistor's body two different coefficients, and
-`incufo equations specs/onchip_1mhz.toml` reads both from $PDK_ROOT:
+`incufo equations specs/onchip_1mhz.toml` reads both from $PDK_ROOT (figures from the CI run of
+commit 141d786):
 
 | source | tc1 (1/K) | tc2 (1/K^2) | from | R(-40 C)/R(27 C) | R(125 C)/R(27 C) |
 |---|---|---|---|---|---|
 | ngspice library, inline on the body | -1.47e-3 | 2.7e-6 | 27 C | 1.1106 | 0.8819 |
 | combined library, body model card | -2.47e-3 (-1.47e-3 - 5e-7 x 2000 ohm) | 2.7e-6 | 25 C | 1.1778 | 0.7839 |
 
-Both are checked against ngspice (`tests/resistor_tempco.rs`). The ngspice library's resistor
+Both are checked against ngspice (`tests/resistor_tempco.rs`, same CI run). The ngspice library's resistor
 (w = 5.73 um, l = 57.3 um, 20.23 kohm at 27 C) simulates 1.11025 and 0.88173, within 0.03 % of
 the body's coefficients alone, because the heads carry a smaller coefficient. A plain resistor
 on the combined library's model card simulates exactly the card's ratios. The combined
