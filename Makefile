@@ -4,15 +4,30 @@ export CARGO_HOME
 CARGO   ?= cargo
 INCUFO  := target/release/incufo
 CELLS   := cf1 cf2 cf3
+JOBS    ?= 2
+DESIGN  := build/cf/design.toml
 
-.PHONY: build test unit views signoff-cf pending clean sat bias equations
+.PHONY: build test unit views signoff-cf pending clean sat bias equations gmid size
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
 
-# The main job: every view of every cell from its built-in specification, into build/.
-build: $(INCUFO)
-	$(INCUFO) build --out build
+# gm/ID tables of the kit's 5 V devices from ngspice sweeps, JOBS runs at a time. They depend on
+# the sweep's own code only, so a copy with its build (a planted fault's) does not sweep again.
+GMID := build/gmid/.swept
+$(GMID): src/gmid/sweep.rs src/gmid/table.rs | $(INCUFO)
+	$(INCUFO) gmid --out build/gmid --jobs $(JOBS)
+	touch $@
+
+gmid: $(GMID)
+
+# The followers sized from the tables and specs/cf_sizing.toml, with their headroom at ss, -40 C, 3.0 V.
+size: $(GMID) $(INCUFO)
+	$(INCUFO) size --out build
+
+# The main job: every view of every cell from the sized design, into build/.
+build: size
+	$(INCUFO) build --out build --sizes $(DESIGN)
 
 unit:
 	$(CARGO) test --release --locked
@@ -43,7 +58,7 @@ sat: build
 
 # Quiescent current of every biased device against its design current (tt, 27 C, 3.3 V, schematic).
 bias: build
-	$(INCUFO) bias --netlists build/netlist --work build/bias
+	$(INCUFO) bias --netlists build/netlist --work build/bias --sizes $(DESIGN)
 
 # The biquad's equations on both specifications, checked against an ngspice run with ideal followers.
 equations: $(INCUFO)

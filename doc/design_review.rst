@@ -127,7 +127,13 @@ The findings are those of the plan's design review, round 1.
        (``make sat``, ss, -40 C, 3.0 V, schematic).
        The margin comes from a deck of its own rather than the ac deck, because it reads device
        internals that extraction renames.
-       The gm/ID prediction is not yet built (stage 3).
+       The followers are now sized by ``incufo size`` from gm/ID tables, copies' length from this
+       row: sigma(Iz) of a + output predicted 0.387 uA at L = 2 um against the 0.429 uA budget
+       (0.809 uA at 1 um). On that design iz_offset_mc is 1.07 uA most over 180 values, met, and
+       the least margin is 93 mV at the push-pull NMOS (``incufo size`` at ss, -40 C, 3.0 V, and
+       ``make sat``, 93.4 mV). The single-pair 30-seed check of the prediction gives 1.18 to
+       1.45 times the predicted sigma; the pfet gain figure is a listed miss. See the follower's
+       design notes, section Sizing from gm/ID tables.
    * - DR-10
      - Loading the models on every sign-off run would take CI over its time cap on two cores.
      - low

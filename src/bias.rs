@@ -282,18 +282,6 @@ pub fn pdk_root() -> Result<PathBuf> {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).context("PDK_ROOT is not set: it must name the folder that holds sky130A")
 }
 
-/// Fails when `work` holds a file no bias run writes: ngspice::run empties the folder first.
-fn refuse_foreign(work: &Path) -> Result<()> {
-    let Ok(entries) = std::fs::read_dir(work) else { return Ok(()) };
-    for e in entries {
-        let name = e?.file_name().to_string_lossy().into_owned();
-        if ![".spiceinit", "deck.sp", "run.log", "table.txt"].contains(&name.as_str()) {
-            bail!("{} holds {name}, which no bias run writes; name a folder of its own with --work", work.display());
-        }
-    }
-    Ok(())
-}
-
 /// Runs the check on the netlists `<cell>.spice` in `netlists`, in the folder `work` (made anew).
 pub fn check(cells: &[Cell], sizes: &Sizes, netlists: &Path, work: &Path) -> Result<Verdict> {
     let mut design = designed(cells)?;
@@ -317,7 +305,7 @@ pub fn check(cells: &[Cell], sizes: &Sizes, netlists: &Path, work: &Path) -> Res
     }
 
     // OPERATING POINT
-    refuse_foreign(work)?;
+    ngspice::refuse_foreign(work, &["table.txt"], "bias run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))?;
     let lib = pdk_root()?.join(MODEL_LIB);
     if !lib.is_file() {
         bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
@@ -434,9 +422,11 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("incufo-bias-work-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         std::fs::write(dir.join("run.log"), "").unwrap();
-        assert!(refuse_foreign(&dir).is_ok());
+        std::fs::write(dir.join("table.txt"), "").unwrap();
+        let refuse = |d: &Path| ngspice::refuse_foreign(d, &["table.txt"], "bias run");
+        assert!(refuse(&dir).is_ok());
         std::fs::write(dir.join("cf1.spice"), "").unwrap();
-        assert!(refuse_foreign(&dir).unwrap_err().to_string().contains("cf1.spice"));
+        assert!(refuse(&dir).unwrap_err().to_string().contains("cf1.spice"));
         std::fs::remove_dir_all(&dir).unwrap();
     }
 

@@ -34,6 +34,27 @@ enum Cmd {
         #[arg(long, default_value = "signoff/biquad.limits.toml")]
         limits: PathBuf,
     },
+    /// Sweeps the kit's 5 V MOS devices in ngspice and writes their gm/ID tables into OUT.
+    Gmid {
+        #[arg(long, default_value = "build/gmid")]
+        out: PathBuf,
+        /// ngspice runs at a time (one thread each).
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+    },
+    /// Sizes the three followers from gm/ID targets and the tables, checks the headroom at ss,
+    /// -40 C, 3.0 V, and writes OUT/cf/design.toml, which `incufo build --sizes` reads.
+    Size {
+        #[arg(long, default_value = "specs/cf_sizing.toml")]
+        targets: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
+        /// The followers' limits, for the offset row the copies are sized from.
+        #[arg(long, default_value = "signoff/cf.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
     /// Checks the quiescent drain current of every biased device of the netlists in NETLISTS
     /// against its design current (tt, 27 C, 3.3 V); fails when any is outside its band.
     Bias {
@@ -58,7 +79,7 @@ fn sizes(path: Option<&Path>) -> Result<incufo::circuits::cf::Sizes> {
         None => incufo::circuits::cf::Sizes::default(),
         Some(p) => {
             let text = std::fs::read_to_string(p).with_context(|| format!("reading {}", p.display()))?;
-            incufo::circuits::cf::Sizes::from_toml(&text)
+            incufo::sizing::command::sizes_from_design(&text)
                 .with_context(|| format!("{}: not a table of follower sizes", p.display()))?
         }
     })
@@ -126,6 +147,16 @@ fn bias(netlists: &Path, work: &Path, sizes_file: Option<&Path>, all: bool) -> R
 
 fn main() -> Result<()> {
     match Cli::parse().command {
+        Cmd::Gmid { out, jobs } => {
+            for p in incufo::gmid::sweep::run(&out, jobs)? {
+                println!("wrote {}", p.display());
+            }
+            Ok(())
+        }
+        Cmd::Size { targets, tables, limits, out } => {
+            print!("{}", incufo::sizing::command::run(&targets, &tables, &limits, &out)?);
+            Ok(())
+        }
         Cmd::Equations { spec, out, limits } => match incufo::filter::report::run(&spec, &out, &limits) {
             Ok(true) => Ok(()),
             Ok(false) => std::process::exit(1),

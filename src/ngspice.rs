@@ -107,6 +107,19 @@ pub fn parse_wrdata(text: &str, names: &[&str]) -> Result<(Vec<f64>, Vec<Vec<Com
     Ok((freq, vectors))
 }
 
+/// Fails when `dir` holds a file other than those named: `run` empties its folder first, so a
+/// folder given by mistake must not be one that holds other work. `what` names the runs.
+pub fn refuse_foreign(dir: &Path, allowed: &[&str], what: &str) -> Result<()> {
+    let Ok(entries) = std::fs::read_dir(dir) else { return Ok(()) };
+    for e in entries {
+        let name = e?.file_name().to_string_lossy().into_owned();
+        if name != ".spiceinit" && name != "deck.sp" && name != "run.log" && !allowed.contains(&name.as_str()) {
+            bail!("{} holds {name}, which no {what} writes", dir.display());
+        }
+    }
+    Ok(())
+}
+
 /// Writes `deck` into `dir` (made anew), runs `ngspice -b` there with one thread,
 /// and returns the parsed values. `dir` holds the deck, .spiceinit and run.log afterwards.
 pub fn run(dir: &Path, deck: &str) -> Result<BTreeMap<String, Vec<f64>>> {

@@ -10,7 +10,7 @@ pub enum Polarity {
 
 /// Device sizes in um (finger width, length, fingers) and currents in uA. Every bias mirror is
 /// built of equal one-finger units, so that current ratios are unit counts.
-#[derive(Clone, Debug, serde::Deserialize)]
+#[derive(Clone, Debug, serde::Deserialize, serde::Serialize)]
 #[serde(default, deny_unknown_fields)]
 pub struct Sizes {
     /// reference current into IBIAS, uA (a bench source; the cell's bias diode takes it)

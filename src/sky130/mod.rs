@@ -1,5 +1,7 @@
 pub mod resistor;
 
+use anyhow::{Context, Result, bail};
+
 pub const NFET5: &str = "sky130_fd_pr__nfet_g5v0d10v5";
 pub const PFET5: &str = "sky130_fd_pr__pfet_g5v0d10v5";
 
@@ -148,4 +150,56 @@ pub mod rules {
     pub const STRAP_SPACE: i64 = 360;
     /// Metal past a via2 at a track's or a strap's end (via2.5: 85).
     pub const VIA2_END: i64 = 100;
+}
+
+/// The statements between `.subckt name` and `.ends`, with continuations joined and comments dropped.
+pub fn subcircuit_statements(text: &str, name: &str) -> Result<Vec<String>> {
+    let mut statements: Vec<String> = Vec::new();
+    let mut inside = false;
+    let mut found = false;
+    for raw in text.lines() {
+        let line = raw.split(';').next().unwrap_or("").trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let lower = line.to_ascii_lowercase();
+        let mut words = lower.split_whitespace();
+        let first = words.next().unwrap_or("");
+        if first == ".subckt" {
+            if inside {
+                bail!("subcircuit {name} has no .ends");
+            }
+            if words.next() == Some(name) {
+                if found {
+                    bail!("subcircuit {name} is defined twice");
+                }
+                inside = true;
+                found = true;
+                statements.push(line.to_string());
+            }
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if first == ".ends" {
+            inside = false;
+            continue;
+        }
+        if let Some(rest) = line.strip_prefix('+') {
+            let last =
+                statements.last_mut().with_context(|| format!("{name}: a continuation line has no statement"))?;
+            last.push(' ');
+            last.push_str(rest.trim());
+        } else {
+            statements.push(line.to_string());
+        }
+    }
+    if !found {
+        bail!("no subcircuit {name}");
+    }
+    if inside {
+        bail!("subcircuit {name} has no .ends");
+    }
+    Ok(statements)
 }

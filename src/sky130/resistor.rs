@@ -33,7 +33,7 @@ impl Tempco {
 
 /// Reads the tc1 and tc2 that follow the rbody and rend1 lines of the xhigh_po subcircuit.
 pub fn read(model_text: &str) -> Result<Tempco> {
-    let statements = subcircuit(model_text, XHIGH_PO)?;
+    let statements = super::subcircuit_statements(model_text, XHIGH_PO)?;
     let body = instance(&statements, "rbody")?;
     let head = instance(&statements, "rend1")?;
     Ok(Tempco {
@@ -83,7 +83,7 @@ impl ModelCard {
 
 /// The `.model resbody` statement of the xhigh_po subcircuit, as written.
 pub fn model_card_line(models_text: &str) -> Result<String> {
-    let statements = subcircuit(models_text, XHIGH_PO)?;
+    let statements = super::subcircuit_statements(models_text, XHIGH_PO)?;
     let mut hits = statements.iter().filter(|s| {
         let mut w = s.split_whitespace();
         w.next().is_some_and(|x| x.eq_ignore_ascii_case(".model")) && w.next().is_some_and(|x| x.eq_ignore_ascii_case("resbody"))
@@ -177,55 +177,6 @@ pub fn combined_from_kit() -> Result<(PathBuf, ModelCard)> {
 
 // NETLIST STATEMENTS
 
-/// The statements between `.subckt name` and `.ends`, with continuations joined.
-/// Comment lines are dropped before joining, as ngspice does, so a commented `*+ tnom` is no part of a statement.
-fn subcircuit(text: &str, name: &str) -> Result<Vec<String>> {
-    let mut statements: Vec<String> = Vec::new();
-    let mut inside = false;
-    let mut found = false;
-    for raw in text.lines() {
-        let line = raw.split(';').next().unwrap_or("").trim();
-        if line.is_empty() || line.starts_with('*') {
-            continue;
-        }
-        let lower = line.to_ascii_lowercase();
-        let mut words = lower.split_whitespace();
-        let first = words.next().unwrap_or("");
-        if first == ".subckt" {
-            if words.next() == Some(name) {
-                if found {
-                    bail!("subcircuit {name} is defined twice");
-                }
-                inside = true;
-                found = true;
-                statements.push(line.to_string());
-            }
-            continue;
-        }
-        if !inside {
-            continue;
-        }
-        if first == ".ends" {
-            inside = false;
-            continue;
-        }
-        if let Some(rest) = line.strip_prefix('+') {
-            let last =
-                statements.last_mut().with_context(|| format!("{name}: a continuation line has no statement"))?;
-            last.push(' ');
-            last.push_str(rest.trim());
-        } else {
-            statements.push(line.to_string());
-        }
-    }
-    if !found {
-        bail!("no subcircuit {name}");
-    }
-    if inside {
-        bail!("subcircuit {name} has no .ends");
-    }
-    Ok(statements)
-}
 
 fn instance<'a>(statements: &'a [String], name: &str) -> Result<&'a str> {
     let mut hits =

@@ -1,0 +1,4 @@
+pub mod lookup;
+pub mod mismatch;
+pub mod sweep;
+pub mod table;

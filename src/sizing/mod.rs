@@ -1,0 +1,4 @@
+pub mod command;
+pub mod follower;
+pub mod headroom;
+pub mod targets;

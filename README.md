@@ -10,7 +10,7 @@ Senani and Gupta).
 
 | command | what it does |
 |---|---|
-| `make build` | the main job: `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths |
+| `make build` | the main job: `incufo gmid` sweeps the kit's 5 V devices into gm/ID tables (`build/gmid/`), `incufo size` sizes the followers from them and `specs/cf_sizing.toml` (`build/cf/design.toml`, with the headroom at ss, -40 C, 3.0 V), and `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths; `JOBS=N` runs N sweeps at a time |
 | `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
 | `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
@@ -35,8 +35,8 @@ a band of its design current at tt, 27 C, 3.3 V.
 
 | path | holds |
 |---|---|
-| `specs/` | filter specifications: the paper's example and the 1 MHz on-chip biquad |
-| `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
+| `specs/` | filter specifications (the paper's example, the 1 MHz on-chip biquad) and the followers' sizing targets (`cf_sizing.toml`) |
+| `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `gmid/` (sweeps, tables, look-ups, mismatch), `sizing/` (the followers from the tables), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
 | `signoff/` | configurations (`cf.toml`; `cf_sat.toml` for the saturation margins), the locked `*.limits.toml` (the specification) and `pending` |
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD); the sat deck is written by `incufo build` into `build/bench/` |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |

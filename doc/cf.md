@@ -1,8 +1,11 @@
 # cf1, cf2, cf3: class-AB current followers
 
-Hand sizing of the biquad's followers (gm/ID sizing is a later stage of the plan). Generator:
-`src/circuits/cf.rs`, sizes in `Sizes::default()` (`incufo build --sizes FILE` overrides them).
-Runs named below:
+The followers are sized by `incufo size` from gm/ID tables of the kit's devices (section Sizing from
+gm/ID tables). The bias plan (unit current, unit counts, driver ratios), the capacitors and the
+switches are the hand design's, in `Sizes::default()`. Generator: `src/circuits/cf.rs`;
+`incufo build --sizes build/cf/design.toml` builds what the sizing wrote. The figures of the
+sections after that one are from the hand sizes, from which the table-sized design differs by a
+few percent of width (the rows of both are compared there). Runs named below:
 
 | run | command | netlist |
 |---|---|---|
@@ -10,6 +13,121 @@ Runs named below:
 | E | `signoff run signoff/cf.toml` (all rows, 5 corners x 9 points, 30 mismatch samples at tt) | extracted (C only) |
 | H | `make sat`: `signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40` | schematic |
 | O | run H's deck at the named point with the device table printed (`@m...[id,vgs,vds,vdsat,gm,cgg]`) | schematic |
+
+## Sizing from gm/ID tables
+
+`incufo gmid` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in ngspice with the kit's combined library
+(W = 10 um, one finger, L of 0.5, 0.75, 1, 2, 4 and 8 um, VGS 0 to 3.3 V in 10 mV steps, VDS 0.3 and
+1.5 V, VSB 0) at tt 27 C and at ss and ff at -40 and 125 C, and writes one table per device and
+condition into `build/gmid/`. `incufo size` reads `specs/cf_sizing.toml`, which gives every size key
+its current (from the bias plan), its L and a gm/ID target, or a Vgs target for the three cascode
+level diodes and the NMOS pair cascode, whose Vgs is what they are for. The tool then works as
+follows.
+
+- The copies (push-pull and the + output's crossed mirror) take their gm/ID from the headroom and
+  their L from the offset row. sigma(Iz) of a + output (copy and mirror) must stay under
+  iz_offset_mc's 1.5 uA over 3.5, that is 0.429 uA. With the kit's 8.2 and 12 mV um, L = 1 um gives
+  0.809 uA and L = 2 um gives 0.387 uA, so L = 2 um.
+- W is the current over the table's ID/W at the target, split into the role's fingers on a
+  0.01 um grid, never under 0.42 um.
+- The cells are then built and run at tt, 27 C, 3.3 V (gm/ID as built) and at ss, -40 C, 3.0 V
+  (Vds - Vdsat of every biased device). A device out of saturation there fails the sizing.
+
+The targets are the gm/ID that the tables give at the hand design's current densities, rounded to
+0.1 /V. The tool therefore lands within 2 % of the hand widths, except the level diodes (below).
+What it adds is the offset-first length, the headroom check and widths that follow when a current
+changes.
+
+| key | role | ID (uA) | target | L (um) | W (um) | fingers | Vdsat (V), table |
+|---|---|---|---|---|---|---|---|
+| p, pm | push-pull PMOS and its copies, + output PMOS mirror | 8 | gm/ID 5.3 | 2 (offset) | 7.96 | 2 | 0.288 |
+| n, nm | push-pull NMOS and its copies, + output NMOS mirror | 8 | gm/ID 7.0 | 2 (offset) | 4.98 | 2 | 0.198 |
+| pc | low-voltage PMOS cascode | 8 | gm/ID 8.6 | 1 | 8.00 | 1 | 0.202 |
+| nc | low-voltage NMOS cascode | 8 | gm/ID 13.2 | 1 | 8.06 | 1 | 0.113 |
+| pc2 | second PMOS cascode | 8 | gm/ID 9.9 | 0.5 | 4.02 | 1 | 0.158 |
+| nc2 | + output second NMOS cascode | 8 | gm/ID 10.1 | 1 | 3.98 | 1 | 0.151 |
+| a | PMOS input pair | 8 | gm/ID 16.0 | 1 | 40.64 | 4 | 0.097 |
+| an | NMOS input pair | 12 | gm/ID 14.9 | 1 | 20.06 | 2 | 0.096 |
+| anc | NMOS pair cascode | 12 | Vgs 0.826 V | 0.5 | 19.92 | 2 | 0.067 |
+| nb | NMOS bias unit | 2 | gm/ID 9.2 | 2 | 2.02 | 1 | 0.157 |
+| pb | PMOS bias unit | 2 | gm/ID 8.2 | 2 | 4.02 | 1 | 0.198 |
+| vcp | PMOS cascode level diode | 2 | Vsg 1.94 V | 4 | 0.58 | 1 | 0.764 |
+| vcn | NMOS cascode level diode | 2 | Vgs 1.285 V | 4 | 0.66 | 1 | 0.391 |
+| vcp2 | second PMOS cascode level diode | 2 | Vsg 2.31 V | 6 | 0.49 | 1 | 1.059 |
+
+Predicted before simulation: sigma(Iz) 0.387 uA for a + output and sigma(alpha) 0.74 % for a copy.
+Run: `make build JOBS=6` (`incufo gmid`, `incufo size`, `incufo build`) on 2026-12-24, on the tree
+of the commit that adds this section. `build/cf/design.toml` holds the same table with the devices as built.
+
+| devices as built (every cell) | W/L (um) | fingers | gm/ID at tt, 27 C | least Vds - Vdsat at ss, -40 C, 3.0 V |
+|---|---|---|---|---|
+| push-pull NMOS, + output NMOS mirror and diode | 4.98/2 | 2 | 7.25 | 93 mV |
+| PMOS pair tail | 4.02/2 | 1 | 8.12 | 100 mV |
+| PMOS cascode, + output PMOS cascode | 8/1 | 1 | 9.17 | 155 mV |
+| push-pull PMOS, + output PMOS mirror | 7.96/2 | 2 | 5.92 | 223 mV |
+| NMOS pair tail | 2.02/2 | 1 | 9.15 | 258 mV |
+| NMOS pair cascode | 19.92/0.5 | 2 | 18.83 | 258 mV |
+| gn driver diode source | 4.02/2 | 1 | 8.13 | 288 mV |
+| + output NMOS second cascode | 3.98/1 | 1 | 10.71 | 353 mV |
+| PMOS bias mirror | 4.02/2 | 1 | 8.13 | 363 mV |
+| every other biased device | | | | 442 mV or more |
+
+The least margin, 93 mV at the push-pull NMOS, agrees with `make sat` (93.4 mV, signoff's
+saturation deck at the same point, schematic). The hand sizes gave 81.9 mV there.
+
+### Rows before and after
+
+Both columns are `signoff run signoff/cf.toml` after extraction. Before is the CI run of commit
+58bd5e4 (hand sizes). After is a run on cores 2 to 7 of the tree of the commit that adds this section.
+
+| row | limit | hand sizes | table sizes |
+|---|---|---|---|
+| alpha | 0.98..1.02 | 0.99928 least | 0.99914 least |
+| alpha_mc | 0.98..1.02 | 0.964..1.026, 12 of 180 outside (sigma 1.11 %) | 0.965..1.034, 18 of 180 outside (sigma 1.20 %) |
+| alpha_bw | at least 50 MHz | 44.30 MHz | 44.38 MHz |
+| alpha_peak | at most 1 dB | 0.0048 dB | 0.0048 dB |
+| rx | at most 200 ohm | 3680..5664 ohm | 3661..5636 ohm |
+| rz | at least 5 Mohm | 46.45 Mohm | 47.81 Mohm |
+| iq_cf1, iq_cf2, iq_cf3 | 120, 90, 150 uA | 95.07, 87.58, 117.53 uA | 95.00, 87.52, 117.42 uA |
+| vx_offset, vx_offset_mc | 10 mV | 1.86, 8.33 mV | 1.67, 7.38 mV |
+| iz_offset, iz_offset_mc | 1.5 uA | 0.017, 1.14 uA | 0.016, 1.07 uA |
+| psr_x | 1 mV/V | 0.217 mV/V | 0.204 mV/V |
+| psr_z | 3 nA/V | 0.13..9.88 nA/V | 0.12..8.96 nA/V |
+| pd_iq | 0.3 uA | 0.0044 uA | 0.0044 uA |
+| thd | 0.3 % | 0.119 % | 0.114 % |
+
+The same four rows stay unmet (pending, with these figures), DRC, LVS and extraction stay clean,
+and the planted fault is still caught. alpha_mc's spread grew from 1.11 % to 1.20 %, which is
+within what 180 draws can show (about 5 % standard error) but counts six more samples outside.
+
+### What the tables do not see
+
+- The tables hold VSB = 0. The NMOS pair and the NMOS cascodes run with their source above their
+  body, whose higher threshold puts them at a higher gm/ID in the cell than the target (NMOS pair
+  14.9 /V targeted, 16.0 as built; NMOS cascode 13.2 and 13.8).
+- The tables are swept at W = 10 um. The three level diodes are 0.5 to 0.7 um wide, where the
+  threshold differs, so their widths moved by 16 %, -6 % and 17 % from the hand design for the
+  same Vgs target. The rows above include that change.
+- The mismatch prediction is low. sigma(alpha) is predicted 0.74 % and measures 1.20 % over 180
+  samples. For a single mirror pair, the 30-seed check gives a sample sigma 1.18 to 1.45 times the
+  prediction (`tests/mismatch_mc.rs`). Part of that is the seeds, and part is the kit's pfet, whose
+  gm moves more under a threshold shift than its gate-voltage slope says (the pfet gain check is a
+  listed miss in `signoff/pending`).
+
+### Checks of the tables
+
+- One sized point against an ngspice .op of that device (L = 2 um, gm/ID 8 /V, 10 uA): nfet W
+  7.44 um, ID +0.11 % and gm -0.02 % from the table. pfet W 19.03 um, ID -0.70 % and gm -0.36 %
+  (limit 3 %).
+- Square law in strong inversion (L = 8 um, VGS - VTH about 0.4 V): gm/ID is 6.5 % (nfet) and
+  4.9 % (pfet) under 2/(VGS - VTH), because the kit's mobility degradation makes ID grow slower
+  than Vov^2 (limit 25 %).
+- A slice of the tt table (nfet, VDS 1.5 V, L 1 and 2 um) is committed as
+  `tests/cases/gmid_slice.csv` and compared with every fresh sweep to 1e-6.
+- Look-ups fail outside the table: a gm/ID above the peak of the strong-inversion branch or under
+  its least, an L outside 0.5 to 8 um, a VDS other than 0.3 or 1.5 V.
+
+All from `cargo test --release --test gmid_tables` and `--test mismatch_mc`, 2026-12-24.
 
 ## Circuit
 
