@@ -19,7 +19,7 @@ const RATIO_BAND: std::ops::RangeInclusive<f64> = 0.7..=1.4;
 
 /// Comparisons that fail today and stand in signoff/pending under the given key: they are printed
 /// and kept, and they do not fail the test.
-const LISTED_MISSES: [(MosKind, &str, &str); 1] = [(MosKind::Pfet5, "gain error", "incufo:gmid:pfet_gain_mismatch")];
+const LISTED_MISSES: [(MosKind, &str, &str); 1] = [(MosKind::Pfet5, "gain error", "incufo:gmid:tables")];
 
 /// Serializes the seed sweeps, so that each gets every core the test may use.
 static SWEEP: Mutex<()> = Mutex::new(());
@@ -155,7 +155,10 @@ fn check(kind: MosKind, what: &str, simulated: f64, predicted: f64) -> Option<St
     }
     if let Some((_, _, key)) = LISTED_MISSES.iter().find(|(k, w, _)| *k == kind && *w == what) {
         let pending = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending")).expect("signoff/pending must be read");
-        assert!(pending.lines().any(|l| l.starts_with(key)), "the listed miss {key} has no row in signoff/pending");
+        assert!(
+            pending.lines().any(|l| l.starts_with(key) && l.contains(what)),
+            "the listed miss ({what}) has no row {key} in signoff/pending"
+        );
         println!("{what:>22}: MISS, ratio {ratio:.3} outside {RATIO_BAND:?}, listed in signoff/pending as {key}");
         return None;
     }

@@ -56,21 +56,21 @@ changes.
 | vcp2 | second PMOS cascode level diode | 2 | Vsg 2.31 V | 6 | 0.49 | 1 | 1.059 |
 
 Predicted before simulation: sigma(Iz) 0.387 uA for a + output and sigma(alpha) 0.74 % for a copy.
-Run: `make build JOBS=6` (`incufo gmid`, `incufo size`, `incufo build`) on 2026-12-24, on the tree
-of the commit that adds this section. `build/cf/design.toml` holds the same table with the devices as built.
+Run: `make build` (`incufo gmid`, `incufo size`, `incufo build`) in the CI run of commit d7a4c24,
+2026-12-24. `build/cf/design.toml` holds the same table with the devices as built.
 
-| devices as built (every cell) | W/L (um) | fingers | gm/ID at tt, 27 C | least Vds - Vdsat at ss, -40 C, 3.0 V |
-|---|---|---|---|---|
-| push-pull NMOS, + output NMOS mirror and diode | 4.98/2 | 2 | 7.25 | 93 mV |
-| PMOS pair tail | 4.02/2 | 1 | 8.12 | 100 mV |
-| PMOS cascode, + output PMOS cascode | 8/1 | 1 | 9.17 | 155 mV |
-| push-pull PMOS, + output PMOS mirror | 7.96/2 | 2 | 5.92 | 223 mV |
-| NMOS pair tail | 2.02/2 | 1 | 9.15 | 258 mV |
-| NMOS pair cascode | 19.92/0.5 | 2 | 18.83 | 258 mV |
-| gn driver diode source | 4.02/2 | 1 | 8.13 | 288 mV |
-| + output NMOS second cascode | 3.98/1 | 1 | 10.71 | 353 mV |
-| PMOS bias mirror | 4.02/2 | 1 | 8.13 | 363 mV |
-| every other biased device | | | | 442 mV or more |
+| devices as built (every cell) | W/L (um) | fingers | m | gm/ID at tt, 27 C | least Vds - Vdsat at ss, -40 C, 3.0 V |
+|---|---|---|---|---|---|
+| push-pull NMOS, + output NMOS mirror and diode | 4.98/2 | 2 | 1 | 7.25 | 93 mV |
+| PMOS pair tail | 4.02/2 | 1 | 1 | 8.12 | 100 mV |
+| PMOS cascode, + output PMOS cascode | 8/1 | 1 | 1 | 9.17 | 155 mV |
+| push-pull PMOS, + output PMOS mirror | 7.96/2 | 2 | 1 | 5.92 | 223 mV |
+| NMOS pair tail | 2.02/2 | 1 | 1 | 9.15 | 258 mV |
+| NMOS pair cascode | 19.92/0.5 | 2 | 1 | 18.83 | 258 mV |
+| gn driver diode source | 4.02/2 | 1 | 1 | 8.13 | 288 mV |
+| + output NMOS second cascode | 3.98/1 | 1 | 1 | 10.71 | 353 mV |
+| PMOS bias mirror | 4.02/2 | 1 | 1 | 8.13 | 363 mV |
+| every other biased device | | | 1 | | 442 mV or more |
 
 The least margin, 93 mV at the push-pull NMOS, agrees with `make sat` (93.4 mV, signoff's
 saturation deck at the same point, schematic). The hand sizes gave 81.9 mV there.
@@ -78,7 +78,9 @@ saturation deck at the same point, schematic). The hand sizes gave 81.9 mV there
 ### Rows before and after
 
 Both columns are `signoff run signoff/cf.toml` after extraction. Before is the CI run of commit
-58bd5e4 (hand sizes). After is a run on cores 2 to 7 of the tree of the commit that adds this section.
+58bd5e4 (hand sizes). After is the CI run of commit d7a4c24, whose spec rows are the same as those
+of a run on cores 2 to 7 of that tree (that CI run stopped at the lock check for a pending row,
+which was then moved under its stage's key).
 
 | row | limit | hand sizes | table sizes |
 |---|---|---|---|
@@ -127,7 +129,8 @@ within what 180 draws can show (about 5 % standard error) but counts six more sa
 - Look-ups fail outside the table: a gm/ID above the peak of the strong-inversion branch or under
   its least, an L outside 0.5 to 8 um, a VDS other than 0.3 or 1.5 V.
 
-All from `cargo test --release --test gmid_tables` and `--test mismatch_mc`, 2026-12-24.
+All from `cargo test --release --test gmid_tables` and `--test mismatch_mc`, in the CI run of
+commit d7a4c24 and by hand on 2026-12-24.
 
 ## Circuit
 

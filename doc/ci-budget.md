@@ -56,11 +56,20 @@ same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 | one `ac` deck a point, `tran`, fault on alpha_typ | 811f581 | 527 (8.8 min) | 465 | 16 | SIGNOFF OPEN, 15 of 19 spec items met |
 | the bias check in `make test` | bff0bc2 | 636 (10.6 min) | 534 | 17 | SIGNOFF OPEN, 15 of 19 spec items met |
 | stage 1: equations, ideal-follower runs, resistor tests | 141d786 | 725 (12.1 min) | 596 | 24 | SIGNOFF OPEN, 15 of 19 spec items met |
+| gm/ID tables and table-sized followers | d7a4c24 | 805 (13.4 min) | 568 | 40 | SIGNOFF FAIL at the lock check (a pending row off the locked list, moved under its stage's key after this run); spec 15 of 19 met |
 
 The runs shared the machine with other jobs on other cores. Stage 1 adds under 2 s of its own
 (`make equations` on both specifications, about 0.05 s each, and the resistor tests, 1.6 s), and
-we put the rest of the 89 s between the last two runs, 62 s of it in the sign-off's spec runs
-whose decks did not change, down to run-to-run spread on a shared machine. The fault re-runs one point of the
+we put the rest of the 89 s between those two runs, 62 s of it in the sign-off's spec runs
+whose decks did not change, down to run-to-run spread on a shared machine.
+
+The gm/ID stage adds about 80 s before the sign-off: `incufo gmid` runs 20 sweep decks in the
+build (107 s of ngspice, about 54 s on two cores, almost all of it loading the kit's library),
+`incufo size` two operating points (about 14 s), and its tests sweep the tt tables again (17 s)
+and run 62 mismatch seeds (7 s). The planted fault's copy keeps the build's tables (the sweep
+depends on its own sources only) but sizes again, so the fault check grew from 24 to 40 s. The
+next saving is to sweep both VDS values in one deck per device and condition, which halves the
+library loads (about 27 s on two cores). The fault re-runs one point of the
 `ac` deck on the faulty and on a clean copy (row alpha_typ), where it ran row alpha at 45 points
 before.
 
@@ -73,17 +82,17 @@ counts, and must be replaced by measured figures as each deck is built.
 
 | configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
 |---|---|---|---|---|
-| cf (measured, whole `.ci/run` at 811f581) | 75 x 6.75 | 45 x 8.5 | 890 | 8.8 |
+| cf (measured, whole `.ci/run` at d7a4c24, with the gm/ID stage) | 75 x 6.75 | 45 x 8.5 | 890 | 13.4 |
 | biquad (one instance, about 550 kit devices) | 75 x 10 | 75 x 16 | 1950 | 17 |
 | frontend (rgc, VSET swept inside the deck) | 75 x 3 | 45 x 5 | 450 | 4 |
 | afe (rgc and biquad) | 75 x 11 | 75 x 17 | 2100 | 18 |
 | biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 5 |
-| total | | | | about 53 |
+| total | | | | about 58 |
 
 The biquad estimate assumes what the follower decks showed: its `ac` deck holds one biquad
 instance and takes its fixtures in turn, and its `tran` deck runs the start-up and the THD fixtures
 as two transients of one instance, each from its own sources set by `alter` (the start-up transient
 ramps AVDD from zero and keeps its quiet tail, the THD transient starts from a fresh operating
 point). Two biquad instances in one deck would cost about three times the expansion time of one.
-The margin is 7 minutes. What would win time back, in order: 10 ac points a decade where no
+The margin is 2 minutes. What would win time back, in order: 10 ac points a decade where no
 measure needs 20, and THD over fewer periods after the operating point.
