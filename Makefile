@@ -7,7 +7,7 @@ CELLS   := cf1 cf2 cf3
 JOBS    ?= 2
 DESIGN  := build/cf/design.toml
 
-.PHONY: build test unit views signoff-cf pending clean sat bias equations gmid size
+.PHONY: build test unit views signoff-cf pending clean sat bias equations gmid size model core core-sim level
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -46,7 +46,7 @@ pending:
 	@cat signoff/pending
 
 # The open items are printed also when signoff fails; make test then exits with signoff's status.
-test: unit build equations sat bias
+test: build core unit equations sat bias
 	@rc=0; signoff run signoff/cf.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
@@ -64,3 +64,23 @@ bias: build
 equations: $(INCUFO)
 	$(INCUFO) equations specs/paper_example.toml --out build
 	$(INCUFO) equations specs/onchip_1mhz.toml --out build
+
+# The followers' macromodels at tt, 27 C, 3.3 V (schematic), and the biquad core drawn from
+# specs/biquad_1mhz.toml with their Rx taken off R1 and R2.
+model: build
+	$(INCUFO) model --netlists build/netlist --out build
+
+core: model
+	$(INCUFO) core --out build
+
+# The core's ac deck through signoff on the schematic at the three points of the model study. Not in
+# make test: the biquad's rows belong to the whole biquad (stage 6), and signoff sim exits 1 on a missed
+# row, so make goes on to the next point; read each run's "not measured" lines.
+core-sim: core
+	-signoff sim signoff/biquad_core.toml ac --schematic --corner tt --samples 0 --at temp=27 --at vdd=3.3
+	-signoff sim signoff/biquad_core.toml ac --schematic --corner ss --samples 0 --at temp=125 --at vdd=3.0
+	-signoff sim signoff/biquad_core.toml ac --schematic --corner ff --samples 0 --at temp=-40 --at vdd=3.6
+
+# The resistor-level study over the 45 points (45 extractions, about 430 s of ngspice: not in make test).
+level: core
+	$(INCUFO) level --build build --work build/level --jobs $(JOBS)

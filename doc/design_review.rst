@@ -66,7 +66,15 @@ The findings are those of the plan's design review, round 1.
        are tested against it with unequal parasitics.
      - Unit test of the closed forms against the nodal solution. The model against ngspice .ac
        on LP, BP and HP.
-     - Not yet: stage 4.
+     - The corrected forms agree with the nodal solution within 1.6e-14 with unequal parasitics on
+       every follower; the printed BP form is 6.91 times off at 100 kHz (unit tests in
+       ``src/nonideal/closed.rs``). A fifth printed error was found: the s^2 term of all three
+       denominators needs Rx2 (1/R1' + 1/Rz33), not Rx2 (1/R2' + 1/Rz33). The model against
+       ngspice on all five outputs at tt, 27 C, 3.3 V, ss, 125 C, 3.0 V and ff, -40 C, 3.6 V holds
+       f0 within 0.71 % and HP at 10 MHz within 0.43 dB; its one-pole current gains miss the
+       followers' peaking near 40 MHz (``tests/model_vs_ngspice.rs``, the note on the biquad
+       core, section The model against ngspice). Met for the closed forms; the model's accuracy
+       above 10 MHz is a listed weakness.
    * - DR-4
      - The front end's rows equal the biquad's, although the input stage's errors in supply
        rejection, distortion, gain and bandwidth add to those of the biquad.
@@ -264,8 +272,11 @@ that run covers.
        evaluates window 5 at all 45 points with R(T).
      - Resistor table at the 45 points (stage 4). Rx of CF2 at ss, 125 C, 3.0 V against the
        bound (stage 5).
-     - Not yet: stages 4 and 5. The follower's design notes, section "Loop, Rx and bandwidth",
-       record Rx at tt, 27 C, 3.3 V only, which does not cover this corner.
+     - Stage 4: the resistor table evaluates window 5 at the 45 points with R(T) (``make level``,
+       the note on the biquad core, section Resistor level). At ss, 125 C, 3.0 V with R1 at 0.784x
+       and 80 fF at A, CF2's X impedance at 10 MHz may be at most 0.97 kohm at 35 kohm and 1.00 kohm at
+       40 kohm. CF2 has 5.99 kohm there (Rx 5.63 kohm, ``incufo model`` at that point), and the
+       model gives HP at 10 MHz of -1.82 dB at 35 kohm. Unmet until stage 5.
    * - DR-15
      - The terms of the afe hp_gain row (input-stage pole and gain, CF2's alpha bandwidth and
        window 5) add up past its limit, and the input stage's output capacitance adds to node A.
@@ -273,10 +284,11 @@ that run covers.
      - One chain from the sensor to IHP is set out in the plan, section 7, with a design target
        for each term inside the rows.
      - afe hp_gain at 45 points. The chain's terms printed by the stage 4 model for the afe.
-     - Not yet: stage 4 (the chain's terms) and stage 10 (afe hp_gain). One term is measured on
-       the followers: alpha bandwidth 68.7..76.2 MHz at tt, 27 C, 3.3 V on the schematic (run S)
-       and 44.3 MHz after extraction at ss, 125 C, 3.0 V, so row alpha_bw is unmet (the
-       follower's design notes, section "Loop, Rx and bandwidth").
+     - Stage 4 prints the chain at 35 kohm term by term (the note on the biquad core, section
+       Resistor level): -0.761 dB on the budget against -0.8 dB, and -2.143 dB with today's cf2,
+       whose window 5 term is 24.3 % (budget 6 %) and whose gain bandwidth is 58.6 MHz at ss,
+       125 C, 3.0 V in the macromodel (target 70 MHz). afe hp_gain is not yet run (stage 10).
+       Row alpha_bw stays unmet after extraction (44.4 MHz at ss, 125 C, 3.0 V).
    * - DR-16
      - Node B swings with R2 and the signal current, and at the largest R and -40 C it goes
        past the outputs' compliance at 3.0 V.
@@ -285,10 +297,11 @@ that run covers.
        with V_top measured again on the redesigned follower.
      - thd_lp at -40 C, 3.0 V. The compliance sweep of the follower's outputs at 3.0 V on all
        five processes.
-     - Not yet: stage 4 tabulates the swing over R, the compliance sweep runs on the follower
-       redesigned at stage 5, and stage 6 fixes R and runs thd_lp. The follower's design notes,
-       section "Headroom at 3.0 V, ss, -40 C", give saturation margins with X at 1.50 V only,
-       not the output compliance.
+     - Stage 4 tabulates the swing at A and B over R at the 45 points with offsets (3 sigma of the
+       X3 current 2.23 uA): 35 kohm leaves 54 mV of the 0.55 V room at ss, -40 C, 3.0 V, and
+       40 kohm is 18 mV over, so the table favours 35 kohm (the closed form gives 37.5 kohm).
+       The compliance sweep runs on the follower redesigned at stage 5, and stage 6 fixes R and
+       runs thd_lp. V_top is still the plan's 2.1 V, not measured again.
    * - DR-17
      - Raising the loop transconductance at the same X capacitance and gate-node pole raises the
        Q of the unloaded loop, so the follower peaks where row alpha_peak (10 pF at X) does not

@@ -7,6 +7,7 @@ pub mod gmid;
 pub mod layout;
 pub mod netlist;
 pub mod ngspice;
+pub mod nonideal;
 pub mod sizing;
 pub mod sky130;
 pub mod spec;

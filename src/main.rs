@@ -55,6 +55,64 @@ enum Cmd {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Extracts each follower's macromodel (Rx with its pole and C at X, current gains, Rz, Cz) from
+    /// an ngspice run of the schematic netlists at one condition, into OUT/CELL/macromodel.toml.
+    Model {
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value_t = 27.0)]
+        temp: f64,
+        #[arg(long, default_value_t = 3.3)]
+        vdd: f64,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Compares the core's nodal model (macromodels extracted at the condition, the drawn values of
+    /// DESIGN) with an ngspice .ac of the core on every output; prints the errors and f0, Q0, HP and
+    /// notch of both.
+    Versus {
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "build/biquad_core/design.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value_t = 27.0)]
+        temp: f64,
+        #[arg(long, default_value_t = 3.3)]
+        vdd: f64,
+        #[arg(long, default_value = "build/versus")]
+        work: PathBuf,
+    },
+    /// The resistor-level study: macromodels at the 45 points (cached in WORK/points), the core at
+    /// R = 25 to 45 kohm through the nodal model, window 5, the swing bound and the 10 MHz chain.
+    Level {
+        /// The build folder that holds netlist/ and biquad_core/design.toml.
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "build/level")]
+        work: PathBuf,
+        /// ngspice runs at a time (one thread each).
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+    },
+    /// Draws the biquad core (cf1, cf2, cf3, R1, R2, C1, C2) from a specification's resistor level,
+    /// the followers' macromodels (their Rx is taken off R1 and R2) and the f0 centring window.
+    Core {
+        #[arg(long, default_value = "specs/biquad_1mhz.toml")]
+        spec: PathBuf,
+        /// The folder that holds CELL/macromodel.toml.
+        #[arg(long, default_value = "build")]
+        models: PathBuf,
+        #[arg(long, default_value = "signoff/biquad.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/cf/design.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
     /// Checks the quiescent drain current of every biased device of the netlists in NETLISTS
     /// against its design current (tt, 27 C, 3.3 V); fails when any is outside its band.
     Bias {
@@ -151,6 +209,32 @@ fn main() -> Result<()> {
             for p in incufo::gmid::sweep::run(&out, jobs)? {
                 println!("wrote {}", p.display());
             }
+            Ok(())
+        }
+        Cmd::Model { netlists, corner, temp, vdd, out } => {
+            let at = incufo::sizing::headroom::Condition { corner: &corner, temp_c: temp, vdd };
+            let work = out.join("model").join(format!("{corner}_{temp}_{vdd}"));
+            let e = incufo::nonideal::extract::run(&netlists, &work, at)?;
+            for f in &e.followers {
+                let path = out.join(&f.name).join("macromodel.toml");
+                incufo::files::write_atomic(&path, f.to_toml()?.as_bytes())?;
+                println!("{}: Rx {:.0} ohm, pole {:.1} MHz, Cx {:.3} pF; wrote {}", f.name, 1.0 / f.g_x, f.wp_x / 6.283185307179586e6, f.c_x * 1e12, path.display());
+            }
+            print!("{}", e.table());
+            Ok(())
+        }
+        Cmd::Level { build, work, jobs } => {
+            print!("{}", incufo::nonideal::level::study(&build, &work, jobs)?);
+            Ok(())
+        }
+        Cmd::Versus { netlists, design, corner, temp, vdd, work } => {
+            let at = incufo::sizing::headroom::Condition { corner: &corner, temp_c: temp, vdd };
+            let point = incufo::nonideal::versus::run(&netlists, &design, &work, at)?;
+            print!("{}", incufo::nonideal::versus::table(std::slice::from_ref(&point)));
+            Ok(())
+        }
+        Cmd::Core { spec, models, limits, design, out } => {
+            print!("{}", incufo::circuits::biquad_core::build(&spec, &models, &limits, &design, &out)?);
             Ok(())
         }
         Cmd::Size { targets, tables, limits, out } => {

@@ -1,3 +1,4 @@
+pub mod biquad_core;
 pub mod cf;
 
 use crate::netlist::{Subckt, um, write_spice};

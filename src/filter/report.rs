@@ -3,7 +3,7 @@ use super::{bode, centring, compare, ideal, sensitivity};
 use crate::sky130::resistor;
 use crate::files::write_atomic;
 use crate::spec::FilterSpec;
-use anyhow::Result;
+use anyhow::{Result, bail};
 use num_complex::Complex64;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -150,14 +150,8 @@ struct Source {
     window: centring::Window,
 }
 
-/// f0 over temperature with the kit resistor's coefficients, from both model libraries of the kit,
-/// and the f0 window at tt, 27 C that keeps f0_typ_mc and f0_corners under either.
-fn centring_text(spec: &FilterSpec, e: &Elements, limits_path: &Path) -> Result<String> {
-    let mut o = String::new();
-    let Some(res) = &spec.resistor else {
-        writeln!(o, "  f0 over temperature: not computed, the specification names no kit resistor").unwrap();
-        return Ok(o);
-    };
+/// The f0 window of each set of the kit's resistor coefficients.
+fn sources(limits_path: &Path) -> Result<Vec<Source>> {
     let text = std::fs::read_to_string(limits_path)
         .map_err(|err| anyhow::anyhow!("reading {}: {err}", limits_path.display()))?;
     let limits = centring::read_limits(&text).map_err(|err| anyhow::anyhow!("{}: {err:#}", limits_path.display()))?;
@@ -178,6 +172,29 @@ fn centring_text(spec: &FilterSpec, e: &Elements, limits_path: &Path) -> Result<
         let window = centring::window(&limits, 1.0 / hot, 1.0 / cold, centring::OTHER_SHIFT)?;
         sources.push(Source { what, tc1, tc2, tnom_c, cold, hot, window });
     }
+    Ok(sources)
+}
+
+/// The f0 at tt, 27 C that keeps f0_typ_mc and f0_corners under both sets of coefficients, MHz.
+pub fn window_under_both(limits_path: &Path) -> Result<(f64, f64)> {
+    let s = sources(limits_path)?;
+    let lo = s.iter().map(|s| s.window.lo_mhz).fold(f64::MIN, f64::max);
+    let hi = s.iter().map(|s| s.window.hi_mhz).fold(f64::MAX, f64::min);
+    if !(lo < hi) {
+        bail!("no f0 keeps both rows under both sets of coefficients ({lo:.4} to {hi:.4} MHz)");
+    }
+    Ok((lo, hi))
+}
+
+/// f0 over temperature with the kit resistor's coefficients, from both model libraries of the kit,
+/// and the f0 window at tt, 27 C that keeps f0_typ_mc and f0_corners under either.
+fn centring_text(spec: &FilterSpec, e: &Elements, limits_path: &Path) -> Result<String> {
+    let mut o = String::new();
+    let Some(res) = &spec.resistor else {
+        writeln!(o, "  f0 over temperature: not computed, the specification names no kit resistor").unwrap();
+        return Ok(o);
+    };
+    let sources = sources(limits_path)?;
     writeln!(
         o,
         "  f0 over temperature, {res} from the kit (tt; R against R(27 C); the MIM has no coefficient), other shifts {} %:",

@@ -1,3 +1,4 @@
+pub mod passives;
 pub mod resistor;
 
 use anyhow::{Context, Result, bail};

@@ -14,6 +14,14 @@ Senani and Gupta).
 | `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
 | `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
+`make core` (part of `make test`) extracts the followers' macromodels at tt, 27 C, 3.3 V
+(`incufo model`, into `build/cfN/macromodel.toml`) and draws the biquad core from
+`specs/biquad_1mhz.toml` with their Rx taken off R1 and R2 (`incufo core`, into
+`build/netlist/biquad_core.spice`). `make core-sim` runs the core's ac bench through
+`signoff sim signoff/biquad_core.toml` on the schematic at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. `make level` runs the
+resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice, not in `make test`),
+and `incufo versus` compares the core's nodal model with an ngspice run at one point.
+
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
 compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
 netlists with the follower's sizes overridden by a TOML file (keys of `Sizes` in `src/circuits/cf.rs`),
@@ -36,10 +44,11 @@ a band of its design current at tt, 27 C, 3.3 V.
 | path | holds |
 |---|---|
 | `specs/` | filter specifications (the paper's example, the 1 MHz on-chip biquad) and the followers' sizing targets (`cf_sizing.toml`) |
-| `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `gmid/` (sweeps, tables, look-ups, mismatch), `sizing/` (the followers from the tables), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
-| `signoff/` | configurations (`cf.toml`; `cf_sat.toml` for the saturation margins), the locked `*.limits.toml` (the specification) and `pending` |
+| `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `gmid/` (sweeps, tables, look-ups, mismatch), `sizing/` (the followers from the tables), `nonideal/` (the follower macromodel, its extraction from ngspice, the nodal solution and Appendix A's corrected forms, the comparison with ngspice), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells and the biquad core), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
+| `signoff/` | configurations (`cf.toml`; `cf_sat.toml` for the saturation margins; `biquad_core.toml` for the core's schematic runs), the locked `*.limits.toml` (the specification) and `pending` |
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD); the sat deck is written by `incufo build` into `build/bench/` |
+| `benches/biquad/` | the biquad core's `ac` deck (f0, Q0, gains, notch, allpass, supply current and rejection) |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
 | `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
-| `doc/` | `equations.md` (the biquad's equations and their checks), `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |
+| `doc/` | `equations.md` (the biquad's equations and their checks), `biquad.md` (the core, its macromodel and the resistor level), `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |
