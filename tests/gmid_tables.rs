@@ -71,10 +71,35 @@ fn a_failed_run_fails_the_sweep() {
     std::fs::create_dir_all(&dir).unwrap();
     let lib = dir.join("nokit.lib.spice");
     std::fs::write(&lib, "* no devices\n.lib tt\n.endl tt\n").unwrap();
-    let all = sweep::sweeps(&[MosKind::Nfet5], &CONDITIONS[..1]);
+    let all = sweep::sweeps(&KINDS, &CONDITIONS[..1]);
+    assert_eq!(all.len(), 2);
     let e = sweep::run_sweeps(&lib, &dir, &all, 2).unwrap_err();
     let e = format!("{e:#}");
-    assert!(e.contains("gmid run nfet5_tt_27c_vds") && e.contains("ngspice"), "{e}");
+    assert!(e.contains("gmid run ") && e.contains("fet5_tt_27c: ") && e.contains("ngspice"), "{e}");
+}
+
+/// The drain is altered between the two sweeps of one deck: both files hold the VDS they are
+/// named for, and the deck loads the library once.
+#[test]
+fn one_deck_sweeps_both_drain_voltages() {
+    let runs = swept().join("runs");
+    for kind in KINDS {
+        let s = sweep::Sweep { kind, condition: CONDITIONS[0] };
+        let dir = runs.join(s.name());
+        let deck = std::fs::read_to_string(dir.join("deck.sp")).unwrap();
+        assert_eq!(deck.matches(".lib ").count(), 1);
+        assert_eq!(deck.matches("\nalter vd dc = ").count(), sweep::VDS_V.len() - 1);
+        let points = sweep::read_run(&dir, &s).unwrap();
+        assert_eq!(points.len(), sweep::VDS_V.len() * LENGTHS_UM.len() * 331);
+        for vds in sweep::VDS_V {
+            assert!(dir.join(sweep::data_file(vds)).is_file());
+            assert_eq!(points.iter().filter(|p| p.vds_v == vds).count(), LENGTHS_UM.len() * 331);
+        }
+
+        // The drain matters: ID at VDS 1.5 V above ID at 0.3 V in strong inversion
+        let id = |vds: f64| points.iter().find(|p| p.l_um == 0.5 && p.vds_v == vds && p.vgs_v == 2.0).unwrap().id_per_w_a_um;
+        assert!(id(1.5) > id(0.3), "{kind:?}: {} against {} A/um", id(1.5), id(0.3));
+    }
 }
 
 /// ID/W falls with L at a fixed gm/ID, and the nfet carries more than the pfet.

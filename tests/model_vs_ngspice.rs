@@ -28,11 +28,17 @@ fn inputs() -> (PathBuf, PathBuf) {
 #[test]
 fn model_against_ngspice_at_three_points() {
     let (netlists, design) = inputs();
-    let mut points: Vec<Point> = Vec::new();
-    for (at, tag) in [(TYPICAL, "tt"), (SLOW_HOT, "ss125"), (FAST_COLD, "ff-40")] {
-        let point = versus::run(&netlists, &design, &runs().join(tag), at).unwrap_or_else(|e| panic!("{tag}: {e:#}"));
-        points.push(point);
-    }
+    // the three points run side by side, one ngspice thread each, in folders of their own
+    let points: Vec<Point> = std::thread::scope(|scope| {
+        let runs: Vec<_> = [(TYPICAL, "tt"), (SLOW_HOT, "ss125"), (FAST_COLD, "ff-40")]
+            .into_iter()
+            .map(|(at, tag)| {
+                let (netlists, design) = (&netlists, &design);
+                scope.spawn(move || versus::run(netlists, design, &runs().join(tag), at).unwrap_or_else(|e| panic!("{tag}: {e:#}")))
+            })
+            .collect();
+        runs.into_iter().map(|h| h.join().expect("a point's run panicked")).collect()
+    });
     print_table(&points);
     let text = format!("# Biquad core: macromodel against ngspice\n\n{}", table(&points));
     std::fs::write(runs().join("table.md"), text).unwrap();

@@ -37,31 +37,32 @@ pub const CONDITIONS: [Condition; 5] = [
     Condition { corner: "ff", temp_c: 125.0 },
 ];
 
-/// One deck: a device at one condition and VDS, every length.
+/// One deck: a device at one condition, every length and every VDS.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Sweep {
     pub kind: MosKind,
     pub condition: Condition,
-    pub vds_v: f64,
 }
 
 impl Sweep {
-    /// The run folder's name, for example nfet5_ss_m40c_vds0p3.
+    /// The run folder's name, for example nfet5_ss_m40c.
     pub fn name(&self) -> String {
         let table = file_name(self.kind, self.condition.corner, self.condition.temp_c);
-        let vds = format!("{}", self.vds_v).replace('.', "p");
-        format!("{}_vds{vds}", table.trim_end_matches(".csv"))
+        table.trim_end_matches(".csv").to_string()
     }
 }
 
-/// Every deck for these devices and conditions, both VDS each.
+/// The wrdata file of one VDS, for example sweep_vds0p3.txt.
+pub fn data_file(vds_v: f64) -> String {
+    format!("sweep_vds{}.txt", format!("{vds_v}").replace('.', "p"))
+}
+
+/// Every deck for these devices and conditions.
 pub fn sweeps(kinds: &[MosKind], conditions: &[Condition]) -> Vec<Sweep> {
     let mut out = Vec::new();
     for &kind in kinds {
         for &condition in conditions {
-            for vds_v in VDS_V {
-                out.push(Sweep { kind, condition, vds_v });
-            }
+            out.push(Sweep { kind, condition });
         }
     }
     out
@@ -86,15 +87,17 @@ fn vector(figure: &str, instance: usize) -> String {
 }
 
 /// The deck of one sweep. The pfet's source and body sit at ground with gate and drain negative;
-/// `lib` must be absolute.
+/// `lib` must be absolute. The VGS sweep is run once per VDS, with the drain source altered in
+/// between, so the library is loaded once.
 pub fn deck(lib: &Path, s: &Sweep) -> String {
     let sign = if s.kind.is_p() { -1.0 } else { 1.0 };
     let model = s.kind.model();
+    let drains: Vec<String> = VDS_V.iter().map(|v| v.to_string()).collect();
     let mut o = String::new();
-    writeln!(o, "gmid sweep {} {} {} C VDS {} V", model, s.condition.corner, s.condition.temp_c, s.vds_v).unwrap();
+    writeln!(o, "gmid sweep {} {} {} C VDS {} V", model, s.condition.corner, s.condition.temp_c, drains.join(" and ")).unwrap();
     writeln!(o, "* Written by incufo gmid (src/gmid/sweep.rs).").unwrap();
     writeln!(o, ".lib {} {}\n.temp {}", lib.display(), s.condition.corner, s.condition.temp_c).unwrap();
-    writeln!(o, "vg g 0 0\nvd d 0 {}", sign * s.vds_v).unwrap();
+    writeln!(o, "vg g 0 0\nvd d 0 {}", sign * VDS_V[0]).unwrap();
     for (i, l) in LENGTHS_UM.iter().enumerate() {
         writeln!(o, "XM{} d g 0 0 {model} L={l} W={WIDTH_UM} nf={FINGERS} m=1", i + 1).unwrap();
     }
@@ -108,27 +111,37 @@ pub fn deck(lib: &Path, s: &Sweep) -> String {
             saved.push(internal(i, f));
         }
     }
-    writeln!(o, "save {}", saved.join(" ")).unwrap();
+    writeln!(o, "save v(d) {}", saved.join(" ")).unwrap();
+    writeln!(o, "set wr_singlescale\nset wr_vecnames\noption numdgt=12").unwrap();
     let step = sign * VGS_STEP_MV as f64 / 1000.0;
     let top = sign * VGS_TOP_MV as f64 / 1000.0;
-    writeln!(o, "dc vg 0 {top} {step}").unwrap();
-    let mut names = Vec::new();
-    for i in 1..=LENGTHS_UM.len() {
-        for f in FIGURES {
-            writeln!(o, "let {} = {}", vector(f, i), internal(i, f)).unwrap();
-            names.push(vector(f, i));
+
+    // ONE SWEEP PER VDS
+    // Every dc makes a new plot, so the vectors are made again after each one. The drain voltage
+    // is written as well, so a sweep the alter did not reach fails the reader.
+    for (k, vds_v) in VDS_V.iter().enumerate() {
+        if k > 0 {
+            writeln!(o, "alter vd dc = {}", sign * vds_v).unwrap();
         }
+        writeln!(o, "dc vg 0 {top} {step}\nlet vds = v(d)").unwrap();
+        let mut names = vec!["vds".to_string()];
+        for i in 1..=LENGTHS_UM.len() {
+            for f in FIGURES {
+                writeln!(o, "let {} = {}", vector(f, i), internal(i, f)).unwrap();
+                names.push(vector(f, i));
+            }
+        }
+        writeln!(o, "wrdata {} {}", data_file(*vds_v), names.join(" ")).unwrap();
     }
-    writeln!(o, "set wr_singlescale\nset wr_vecnames\noption numdgt=12").unwrap();
-    writeln!(o, "wrdata sweep.txt {}\n.endc\n.end", names.join(" ")).unwrap();
+    writeln!(o, ".endc\n.end").unwrap();
     o
 }
 
-/// The points of one sweep from its wrdata file. The header must name the sweep and every vector
-/// in order, there must be exactly one row per VGS step with the step's value, and every number must
-/// be finite, with ID positive.
-pub fn read_sweep(text: &str, s: &Sweep) -> Result<Vec<Point>> {
-    let mut want = vec!["v-sweep".to_string()];
+/// The points of one sweep at `vds_v` from its wrdata file. The header must name the sweep and
+/// every vector in order, there must be exactly one row per VGS step with the step's value, the
+/// drain must sit at `vds_v` in every row, and every number must be finite, with ID positive.
+pub fn read_sweep(text: &str, s: &Sweep, vds_v: f64) -> Result<Vec<Point>> {
+    let mut want = vec!["v-sweep".to_string(), "vds".to_string()];
     for i in 1..=LENGTHS_UM.len() {
         for f in FIGURES {
             want.push(vector(f, i));
@@ -164,8 +177,11 @@ pub fn read_sweep(text: &str, s: &Sweep) -> Result<Vec<Point>> {
         if (sign * v[0] - vgs).abs() > 1e-9 {
             bail!("wrdata line {}: sweep value {}, expected {}", n + 1, v[0], sign * vgs);
         }
+        if (sign * v[1] - vds_v).abs() > 1e-9 {
+            bail!("wrdata line {}: drain at {} V, expected {}", n + 1, v[1], sign * vds_v);
+        }
         for (i, &l_um) in LENGTHS_UM.iter().enumerate() {
-            let f = &v[1 + i * FIGURES.len()..1 + (i + 1) * FIGURES.len()];
+            let f = &v[2 + i * FIGURES.len()..2 + (i + 1) * FIGURES.len()];
             let (id, gm, gds, cgg) = (f[0], f[1], f[2], f[3] + f[4] + f[5] + f[6]);
             if !(id > 0.0) {
                 bail!("wrdata line {}: ID {id} A at L = {l_um} um, VGS = {vgs} V is not positive", n + 1);
@@ -173,7 +189,7 @@ pub fn read_sweep(text: &str, s: &Sweep) -> Result<Vec<Point>> {
             let (vth, vdsat) = if s.kind.is_p() { (f[7].abs(), f[8].abs()) } else { (f[7], f[8]) };
             let p = Point {
                 l_um,
-                vds_v: s.vds_v,
+                vds_v,
                 vgs_v: vgs,
                 id_per_w_a_um: id / WIDTH_UM,
                 gm_id_per_v: gm / id,
@@ -195,13 +211,29 @@ pub fn read_sweep(text: &str, s: &Sweep) -> Result<Vec<Point>> {
     Ok(points)
 }
 
+/// The points of every VDS from a run folder, VDS by VDS.
+pub fn read_run(dir: &Path, s: &Sweep) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for vds_v in VDS_V {
+        let path = dir.join(data_file(vds_v));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("the run wrote no {}", path.display()))?;
+        points.extend(read_sweep(&text, s, vds_v).with_context(|| format!("reading {}", path.display()))?);
+    }
+    Ok(points)
+}
+
+/// Refuses a run folder that holds anything a sweep does not write, before it is emptied.
+fn refuse_foreign(dir: &Path) -> Result<()> {
+    let files: Vec<String> = VDS_V.iter().map(|&v| data_file(v)).collect();
+    let allowed: Vec<&str> = files.iter().map(String::as_str).collect();
+    ngspice::refuse_foreign(dir, &allowed, "gmid sweep")
+}
+
 fn run_one(lib: &Path, out: &Path, s: &Sweep) -> Result<Vec<Point>> {
     let dir = out.join("runs").join(s.name());
-    ngspice::refuse_foreign(&dir, &["sweep.txt"], "gmid sweep")?;
+    refuse_foreign(&dir)?;
     ngspice::run(&dir, &deck(lib, s))?;
-    let path = dir.join("sweep.txt");
-    let text = std::fs::read_to_string(&path).with_context(|| format!("the run wrote no {}", path.display()))?;
-    read_sweep(&text, s).with_context(|| format!("reading {}", path.display()))
+    read_run(&dir, s)
 }
 
 /// Runs the sweeps on the model library `lib` (absolute), `jobs` ngspice processes at a time, each
@@ -259,10 +291,7 @@ pub fn tables(out: &Path, kinds: &[MosKind], conditions: &[Condition], jobs: usi
     let mut tables = Vec::new();
     for &kind in kinds {
         for condition in conditions {
-            let mut points = Vec::new();
-            for _ in VDS_V {
-                points.extend(results.next().context("gmid: a sweep's points are missing")?);
-            }
+            let mut points = results.next().context("gmid: a sweep's points are missing")?;
             points.sort_by(|a, b| {
                 (a.l_um, a.vds_v, a.vgs_v).partial_cmp(&(b.l_um, b.vds_v, b.vgs_v)).unwrap()
             });
@@ -280,7 +309,7 @@ pub fn tables(out: &Path, kinds: &[MosKind], conditions: &[Condition], jobs: usi
     Ok(tables)
 }
 
-/// Runs every sweep (both devices, every condition, both VDS), `jobs` at a time, and writes one
+/// Runs every sweep (both devices, every condition), `jobs` at a time, and writes one
 /// table per device and condition under `out`. Nothing is written unless every run succeeded.
 pub fn run(out: &Path, jobs: usize) -> Result<Vec<PathBuf>> {
     run_at(out, &CONDITIONS, jobs)
@@ -305,13 +334,15 @@ pub fn run_at(out: &Path, conditions: &[Condition], jobs: usize) -> Result<Vec<P
 mod tests {
     use super::*;
 
-    const NFET_TT: Sweep = Sweep { kind: MosKind::Nfet5, condition: CONDITIONS[0], vds_v: 0.3 };
-    const PFET_SS: Sweep = Sweep { kind: MosKind::Pfet5, condition: CONDITIONS[1], vds_v: 1.5 };
+    const NFET_TT: Sweep = Sweep { kind: MosKind::Nfet5, condition: CONDITIONS[0] };
+    const PFET_SS: Sweep = Sweep { kind: MosKind::Pfet5, condition: CONDITIONS[1] };
+    const ROW: &str = " 1e-6 1e-5 1e-7 1e-14 1e-15 1e-15 0 -0.9 -0.2";
 
-    /// A wrdata file as the deck writes it, with ID = 1 uA at every point and the other figures set.
-    fn wrdata(s: &Sweep) -> String {
+    /// A wrdata file as the deck writes it at `vds_v`, with ID = 1 uA at every point and the other
+    /// figures set.
+    fn wrdata(s: &Sweep, vds_v: f64) -> String {
         let sign = if s.kind.is_p() { -1.0 } else { 1.0 };
-        let mut o = String::from(" v-sweep");
+        let mut o = String::from(" v-sweep vds");
         for i in 1..=6 {
             for f in FIGURES {
                 write!(o, " {f}_{i}").unwrap();
@@ -319,57 +350,84 @@ mod tests {
         }
         o.push('\n');
         for k in 0..=330 {
-            write!(o, " {:e}", sign * k as f64 * 0.01).unwrap();
-            for _ in 1..=6 {
-                o.push_str(" 1e-6 1e-5 1e-7 1e-14 1e-15 1e-15 0 -0.9 -0.2");
-            }
+            write!(o, " {:e} {:e}", sign * k as f64 * 0.01, sign * vds_v).unwrap();
+            o.push_str(&ROW.repeat(6));
             o.push('\n');
         }
         o
     }
 
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("incufo-gmid-sweep-{name}-{}", std::process::id()));
+        if dir.exists() {
+            std::fs::remove_dir_all(&dir).unwrap();
+        }
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
     #[test]
-    fn names_carry_device_condition_and_vds() {
-        assert_eq!(NFET_TT.name(), "nfet5_tt_27c_vds0p3");
-        assert_eq!(PFET_SS.name(), "pfet5_ss_m40c_vds1p5");
-        assert_eq!(sweeps(&[MosKind::Nfet5, MosKind::Pfet5], &CONDITIONS).len(), 20);
+    fn names_carry_device_and_condition() {
+        assert_eq!(NFET_TT.name(), "nfet5_tt_27c");
+        assert_eq!(PFET_SS.name(), "pfet5_ss_m40c");
+        assert_eq!(sweeps(&[MosKind::Nfet5, MosKind::Pfet5], &CONDITIONS).len(), 10);
+        assert_eq!(sweeps(&[MosKind::Pfet5], &CONDITIONS[1..2]), [PFET_SS]);
+        assert_eq!((data_file(0.3), data_file(1.5)), ("sweep_vds0p3.txt".to_string(), "sweep_vds1p5.txt".to_string()));
     }
 
     #[test]
     fn decks_hold_six_lengths_and_the_right_signs() {
         let lib = Path::new("/opt/kit/sky130.lib.spice");
         let n = deck(lib, &NFET_TT);
+        assert!(n.starts_with("gmid sweep sky130_fd_pr__nfet_g5v0d10v5 tt 27 C VDS 0.3 and 1.5 V\n"));
         assert!(n.contains(".lib /opt/kit/sky130.lib.spice tt\n.temp 27\n"));
-        assert!(n.contains("vd d 0 0.3\n") && n.contains("dc vg 0 3.3 0.01\n"));
+        assert!(n.contains("vd d 0 0.3\n") && n.contains("alter vd dc = 1.5\n"));
         assert!(n.contains("XM6 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=8 W=10 nf=1 m=1\n"));
         assert!(n.contains("let cgdo_2 = @m.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgdo]\n"));
         assert_eq!(n.matches("\nXM").count(), 6);
         let p = deck(lib, &PFET_SS);
         assert!(p.contains(".lib /opt/kit/sky130.lib.spice ss\n.temp -40\n"));
-        assert!(p.contains("vd d 0 -1.5\n") && p.contains("dc vg 0 -3.3 -0.01\n"));
+        assert!(p.contains("vd d 0 -0.3\n") && p.contains("alter vd dc = -1.5\n"));
         assert!(p.contains("XM2 d g 0 0 sky130_fd_pr__pfet_g5v0d10v5 L=0.75 W=10 nf=1 m=1\n"));
+
+        // Each sweep makes its vectors and writes its own file, the alter sitting between them.
+        for (d, sweep) in [(&n, "dc vg 0 3.3 0.01\n"), (&p, "dc vg 0 -3.3 -0.01\n")] {
+            assert_eq!(d.matches(sweep).count(), 2);
+            assert_eq!(d.matches("let vds = v(d)\n").count(), 2);
+            assert_eq!(d.matches("let vdsat_6 = ").count(), 2);
+            assert!(d.contains("save v(d) @m.xm1."));
+            let at = |text: &str, from: usize| from + d[from..].find(text).unwrap();
+            let first = at(sweep, 0);
+            let written = at("wrdata sweep_vds0p3.txt vds id_1 gm_1 ", at("let vdsat_6 = ", first));
+            let alter = at("alter vd dc = ", written);
+            let second = at(sweep, alter);
+            let last = at("wrdata sweep_vds1p5.txt vds id_1 gm_1 ", at("let vdsat_6 = ", second));
+            assert!(d[last..].ends_with("vdsat_6\n.endc\n.end\n"));
+        }
     }
 
     #[test]
     fn reads_a_sweep() {
         for s in [NFET_TT, PFET_SS] {
-            let points = read_sweep(&wrdata(&s), &s).unwrap();
-            assert_eq!(points.len(), 331 * 6);
-            let p = points[6 * 30 + 3];
-            assert_eq!((p.l_um, p.vds_v, p.vgs_v), (2.0, s.vds_v, 0.3));
-            assert!((p.id_per_w_a_um - 1e-7).abs() < 1e-20);
-            assert!((p.gm_id_per_v - 10.0).abs() < 1e-12);
-            assert!((p.gm_gds - 100.0).abs() < 1e-9);
-            assert!((p.ft_hz - 1e-5 / (2.0 * std::f64::consts::PI * 1.2e-14)).abs() < 1.0);
-            let magnitudes = s.kind.is_p();
-            assert_eq!(p.vth_v, if magnitudes { 0.9 } else { -0.9 });
-            assert_eq!(p.vdsat_v, if magnitudes { 0.2 } else { -0.2 });
+            for vds_v in VDS_V {
+                let points = read_sweep(&wrdata(&s, vds_v), &s, vds_v).unwrap();
+                assert_eq!(points.len(), 331 * 6);
+                let p = points[6 * 30 + 3];
+                assert_eq!((p.l_um, p.vds_v, p.vgs_v), (2.0, vds_v, 0.3));
+                assert!((p.id_per_w_a_um - 1e-7).abs() < 1e-20);
+                assert!((p.gm_id_per_v - 10.0).abs() < 1e-12);
+                assert!((p.gm_gds - 100.0).abs() < 1e-9);
+                assert!((p.ft_hz - 1e-5 / (2.0 * std::f64::consts::PI * 1.2e-14)).abs() < 1.0);
+                let magnitudes = s.kind.is_p();
+                assert_eq!(p.vth_v, if magnitudes { 0.9 } else { -0.9 });
+                assert_eq!(p.vdsat_v, if magnitudes { 0.2 } else { -0.2 });
+            }
         }
     }
 
     #[test]
     fn garbled_sweeps_fail() {
-        let good = wrdata(&NFET_TT);
+        let good = wrdata(&NFET_TT, 0.3);
         let mut rows: Vec<&str> = good.lines().collect();
         let short: String = rows[..331].join("\n");
         let bad_row = rows[40].replacen("1e-6", "-1e-6", 1);
@@ -381,8 +439,9 @@ mod tests {
             String::new(),
             good.replacen("gm_1", "gm_x", 1),
             good.replacen(" vdsat_6", "", 1),
+            good.replacen(" vds ", " ", 1),
             short,
-            format!("{good} 3.31 {}\n", " 1e-6 1e-5 1e-7 1e-14 1e-15 1e-15 0 -0.9 -0.2".repeat(6)),
+            format!("{good} 3.31e0 3e-1{}\n", ROW.repeat(6)),
             good.replacen(" 1e-2 ", " 1.1e-2 ", 1),
             {
                 rows[40] = &bad_row;
@@ -406,9 +465,71 @@ mod tests {
             },
         ];
         for (k, text) in cases.iter().enumerate() {
-            assert!(read_sweep(text, &NFET_TT).is_err(), "case {k} was read");
+            assert!(read_sweep(text, &NFET_TT, 0.3).is_err(), "case {k} was read");
         }
-        assert!(read_sweep(&good, &PFET_SS).is_err(), "an nfet sweep's positive VGS for a pfet");
+        assert!(read_sweep(&good, &PFET_SS, 0.3).is_err(), "an nfet sweep's positive VGS for a pfet");
+    }
+
+    /// A drain left at the other VDS, as a failed alter would leave it, fails in both directions.
+    #[test]
+    fn a_sweep_at_the_wrong_vds_fails() {
+        for s in [NFET_TT, PFET_SS] {
+            assert!(read_sweep(&wrdata(&s, 0.3), &s, 1.5).is_err());
+            assert!(read_sweep(&wrdata(&s, 1.5), &s, 0.3).is_err());
+        }
+        let e = read_sweep(&wrdata(&PFET_SS, 0.3), &PFET_SS, 1.5).unwrap_err().to_string();
+        assert!(e.contains("drain at -0.3 V, expected -1.5"), "{e}");
+    }
+
+    /// VGS and VDS are held to 1 nV: 0.5 nV off is read, 2 nV off is not.
+    #[test]
+    fn sweep_values_just_past_the_tolerance_fail() {
+        let good = wrdata(&NFET_TT, 0.3);
+        let row = |from: &str, to: &str| good.replacen(from, to, 1);
+        let within = [row(" 4e-1 3e-1 ", " 4.000000005e-1 3e-1 "), row(" 4e-1 3e-1 ", " 4e-1 3.000000005e-1 ")];
+        let past = [row(" 4e-1 3e-1 ", " 4.00000002e-1 3e-1 "), row(" 4e-1 3e-1 ", " 4e-1 3.00000002e-1 ")];
+        for text in &within {
+            assert_ne!(text, &good);
+            assert!(read_sweep(text, &NFET_TT, 0.3).is_ok());
+        }
+        for text in &past {
+            assert!(read_sweep(text, &NFET_TT, 0.3).is_err());
+        }
+    }
+
+    #[test]
+    fn a_run_folder_needs_every_vds() {
+        let dir = scratch("run");
+        std::fs::write(dir.join("sweep_vds0p3.txt"), wrdata(&PFET_SS, 0.3)).unwrap();
+        let e = format!("{:#}", read_run(&dir, &PFET_SS).unwrap_err());
+        assert!(e.contains("sweep_vds1p5.txt"), "{e}");
+
+        // Both files written by the first sweep
+        std::fs::write(dir.join("sweep_vds1p5.txt"), wrdata(&PFET_SS, 0.3)).unwrap();
+        let e = format!("{:#}", read_run(&dir, &PFET_SS).unwrap_err());
+        assert!(e.contains("sweep_vds1p5.txt") && e.contains("drain at"), "{e}");
+
+        std::fs::write(dir.join("sweep_vds1p5.txt"), wrdata(&PFET_SS, 1.5)).unwrap();
+        let points = read_run(&dir, &PFET_SS).unwrap();
+        assert_eq!(points.len(), 2 * 331 * 6);
+        assert_eq!((points[0].vds_v, points[331 * 6].vds_v), (0.3, 1.5));
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn a_run_folder_with_strangers_is_refused() {
+        let dir = scratch("guard");
+        for name in ["deck.sp", "run.log", ".spiceinit", "sweep_vds0p3.txt", "sweep_vds1p5.txt"] {
+            std::fs::write(dir.join(name), "").unwrap();
+        }
+        refuse_foreign(&dir).unwrap();
+        for stranger in ["sweep.txt", "sweep_vds0p7.txt", "notes.txt"] {
+            std::fs::write(dir.join(stranger), "").unwrap();
+            let e = refuse_foreign(&dir).unwrap_err().to_string();
+            assert!(e.contains(stranger), "{e}");
+            std::fs::remove_file(dir.join(stranger)).unwrap();
+        }
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]

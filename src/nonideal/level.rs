@@ -5,7 +5,6 @@ use crate::circuits::biquad_core::{Drawn, Plan, draw};
 use crate::sizing::headroom::Condition;
 use crate::sky130::resistor::{ModelCard, TNOM_C, Tempco};
 use anyhow::{Context, Result, bail, ensure};
-use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
 use std::f64::consts::{FRAC_1_SQRT_2, PI};
 use std::fmt::Write;
@@ -188,90 +187,7 @@ pub fn extract_points(netlists: &Path, run_dir: &Path, threads: usize) -> Result
 
 // NODES AND INJECTIONS
 
-/// Currents put into the core: into A (IIN), and across R1 or R2 as a source in parallel with
-/// the resistor, flowing from its node (A or B) towards X.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Injection {
-    pub at_a: f64,
-    pub across_r1: f64,
-    pub across_r2: f64,
-}
-
-pub const INPUT: Injection = Injection { at_a: 1.0, across_r1: 0.0, across_r2: 0.0 };
-pub const ACROSS_R1: Injection = Injection { at_a: 0.0, across_r1: 1.0, across_r2: 0.0 };
-pub const ACROSS_R2: Injection = Injection { at_a: 0.0, across_r1: 0.0, across_r2: 1.0 };
-
-/// Node voltages against VREF, X currents and outputs for an injection of 1 A.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Nodes {
-    pub v_a: Complex64,
-    pub v_b: Complex64,
-    pub i_x1: Complex64,
-    pub i_x2: Complex64,
-    pub i_x3: Complex64,
-    pub lp: Complex64,
-    pub bp: Complex64,
-    pub hp: Complex64,
-}
-
-/// The nodal system of `nodal::solve` with its node voltages kept and with sources across R1
-/// and R2 beside the input. A source across a resistor changes only that branch's equation,
-/// because the current leaving the node through the pair is the X current either way.
-pub fn nodes(core: &Core, f_hz: f64, injection: Injection) -> Result<Nodes> {
-    nodal::solve(core, f_hz)?;
-    let s = Complex64::new(0.0, 2.0 * PI * f_hz);
-    let zx = |f: &Follower| 1.0 / f.x_admittance(s);
-    let (zx1, zx2, zx3) = (zx(&core.cf1), zx(&core.cf2), zx(&core.cf3));
-    let [z11, z12] = [&core.cf1.outputs[0], &core.cf1.outputs[1]];
-    let z21 = &core.cf2.outputs[0];
-    let [z31, z32, z33] = [&core.cf3.outputs[0], &core.cf3.outputs[1], &core.cf3.outputs[2]];
-
-    const A: usize = 0;
-    const B: usize = 1;
-    const I1: usize = 2;
-    const I2: usize = 3;
-    const I3: usize = 4;
-    let one = Complex64::new(1.0, 0.0);
-    let mut m = DMatrix::<Complex64>::zeros(5, 5);
-    let mut rhs = DVector::<Complex64>::zeros(5);
-
-    m[(A, A)] = s * core.c_a + z33.admittance(s);
-    m[(A, I1)] = one;
-    m[(A, I2)] = one;
-    m[(A, I3)] = -z33.gain(s);
-    rhs[A] = Complex64::new(injection.at_a, 0.0);
-
-    m[(B, B)] = s * (core.c2 + core.c_b) + z11.admittance(s) + z31.admittance(s);
-    m[(B, I1)] = -z11.gain(s);
-    m[(B, I3)] = one - z31.gain(s);
-
-    m[(I1, A)] = -one / core.r1;
-    m[(I1, I1)] = one + zx1 / core.r1;
-    rhs[I1] = Complex64::new(injection.across_r1, 0.0);
-    m[(I2, A)] = -s * core.c1;
-    m[(I2, I2)] = one + s * core.c1 * zx2;
-    m[(I3, B)] = -one / core.r2;
-    m[(I3, I3)] = one + zx3 / core.r2;
-    rhs[I3] = Complex64::new(injection.across_r2, 0.0);
-
-    let Some(x) = m.lu().solve(&rhs) else {
-        bail!("the core's nodal system is singular at {f_hz} Hz");
-    };
-    let n = Nodes {
-        v_a: x[A],
-        v_b: x[B],
-        i_x1: x[I1],
-        i_x2: x[I2],
-        i_x3: x[I3],
-        lp: z32.gain(s) * x[I3],
-        bp: z12.gain(s) * x[I1],
-        hp: z21.gain(s) * x[I2],
-    };
-    for v in [n.v_a, n.v_b, n.lp, n.bp, n.hp] {
-        ensure!(v.re.is_finite() && v.im.is_finite(), "the core's solution at {f_hz} Hz is not finite");
-    }
-    Ok(n)
-}
+pub use super::nodal::{ACROSS_R1, ACROSS_R2, INPUT, Injection, Nodes, nodes};
 
 // MEASURES
 

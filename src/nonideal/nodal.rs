@@ -85,8 +85,36 @@ fn x_impedance(follower: &Follower, s: Complex64) -> Result<Complex64> {
     Ok(z)
 }
 
-/// Solves the core at f_hz for 1 A into IIN.
-pub fn solve(core: &Core, f_hz: f64) -> Result<Responses> {
+/// Currents put into the core: into A (IIN), and across R1 or R2 as a source in parallel with
+/// the resistor, flowing from its node (A or B) towards X.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Injection {
+    pub at_a: f64,
+    pub across_r1: f64,
+    pub across_r2: f64,
+}
+
+pub const INPUT: Injection = Injection { at_a: 1.0, across_r1: 0.0, across_r2: 0.0 };
+pub const ACROSS_R1: Injection = Injection { at_a: 0.0, across_r1: 1.0, across_r2: 0.0 };
+pub const ACROSS_R2: Injection = Injection { at_a: 0.0, across_r1: 0.0, across_r2: 1.0 };
+
+/// Node voltages against VREF, X currents and outputs for an injection of 1 A.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Nodes {
+    pub v_a: Complex64,
+    pub v_b: Complex64,
+    pub i_x1: Complex64,
+    pub i_x2: Complex64,
+    pub i_x3: Complex64,
+    pub lp: Complex64,
+    pub bp: Complex64,
+    pub hp: Complex64,
+}
+
+/// The nodal system with its node voltages and X currents kept, for an injection of 1 A into A or
+/// across R1 or R2. A source across a resistor changes only that branch's equation, because the
+/// current leaving the node through the pair is the X current either way.
+pub fn nodes(core: &Core, f_hz: f64, injection: Injection) -> Result<Nodes> {
     check(core)?;
     ensure!(f_hz.is_finite() && f_hz >= 0.0, "frequency {f_hz} Hz is out of range");
     let s = Complex64::new(0.0, 2.0 * PI * f_hz);
@@ -115,7 +143,7 @@ pub fn solve(core: &Core, f_hz: f64) -> Result<Responses> {
     m[(A, I1)] = one;
     m[(A, I2)] = one;
     m[(A, I3)] = -z33.gain(s);
-    rhs[A] = one;
+    rhs[A] = Complex64::new(injection.at_a, 0.0);
 
     // Node B: C2, C_B, z11, z31, R2
     m[(B, B)] = s * (core.c2 + core.c_b) + z11.admittance(s) + z31.admittance(s);
@@ -125,19 +153,36 @@ pub fn solve(core: &Core, f_hz: f64) -> Result<Responses> {
     // X1 through R1, X2 through C1, X3 through R2
     m[(I1, A)] = -one / core.r1;
     m[(I1, I1)] = one + zx1 / core.r1;
+    rhs[I1] = Complex64::new(injection.across_r1, 0.0);
     m[(I2, A)] = -s * core.c1;
     m[(I2, I2)] = one + s * core.c1 * zx2;
     m[(I3, B)] = -one / core.r2;
     m[(I3, I3)] = one + zx3 / core.r2;
+    rhs[I3] = Complex64::new(injection.across_r2, 0.0);
 
     let Some(x) = m.lu().solve(&rhs) else {
         bail!("the core's nodal system is singular at {f_hz} Hz");
     };
-    let responses = Responses { lp: z32.gain(s) * x[I3], bp: z12.gain(s) * x[I1], hp: z21.gain(s) * x[I2] };
-    for value in [responses.lp, responses.bp, responses.hp] {
+    let n = Nodes {
+        v_a: x[A],
+        v_b: x[B],
+        i_x1: x[I1],
+        i_x2: x[I2],
+        i_x3: x[I3],
+        lp: z32.gain(s) * x[I3],
+        bp: z12.gain(s) * x[I1],
+        hp: z21.gain(s) * x[I2],
+    };
+    for value in [n.v_a, n.v_b, n.lp, n.bp, n.hp] {
         ensure!(value.re.is_finite() && value.im.is_finite(), "the core's solution at {f_hz} Hz is not finite");
     }
-    Ok(responses)
+    Ok(n)
+}
+
+/// Solves the core at f_hz for 1 A into IIN.
+pub fn solve(core: &Core, f_hz: f64) -> Result<Responses> {
+    let n = nodes(core, f_hz, INPUT)?;
+    Ok(Responses { lp: n.lp, bp: n.bp, hp: n.hp })
 }
 
 #[cfg(test)]

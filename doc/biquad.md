@@ -29,9 +29,35 @@ in the segments.
 | C2 | 4 units, 6.098 pF | |
 | f0, Q0 | | 0.9841 MHz, 0.7071 |
 
-Rx is read from the followers' macromodels at tt, 27 C, 3.3 V (`make core`, 2026-12-24). The
+Rx is read from the followers' macromodels at tt, 27 C, 3.3 V (`make core` in the CI run of commit
+b630863, 2026-12-24). The
 level is not fixed here. It is tabulated in section Resistor level and fixed in stage 6, after
 the follower's redesign.
+
+## The core's ac rows
+
+`make core-sim` runs `benches/biquad/ac.sp` through `signoff sim signoff/biquad_core.toml` on the
+schematic with bench bias (2026-12-24, on the tree of commit b630863). The rows belong to the whole
+biquad, which stage 6 builds, so these are the core's figures, not a sign-off. The combined
+library keeps R flat over temperature, so f0 moves here by the followers alone.
+
+| row (limit) | tt, 27 C, 3.3 V | ss, 125 C, 3.0 V | ff, -40 C, 3.6 V |
+|---|---|---|---|
+| f0_typ (0.95 to 1.05 MHz) | 0.9228 MHz | 0.8863 MHz | 0.9503 MHz |
+| q0 (0.601 to 0.813) | 0.7197 | 0.7200 | 0.7190 |
+| lp_gain (-1 to 1 dB, at 100 kHz) | -0.013 dB | -0.011 dB | -0.016 dB |
+| hp_gain (-1 to 1 dB, at 10 MHz) | -0.818 dB | -0.941 dB | -0.729 dB |
+| idd (600 uA, bias cell not included) | 293.0 uA | 296.4 uA | 289.6 uA |
+| psr_lp, psr_bp, psr_hp (2 uA/V) | 0.0022, 0.0097, 0.076 uA/V | 0.0045, 0.019, 0.139 uA/V | 0.013, 0.060, 0.418 uA/V |
+| notch_depth (stretch, 30 dB) | 29.1 dB | 26.9 dB | 30.6 dB |
+| ap_ripple (stretch, 1 dB) | 2.15 dB | 2.64 dB | 1.82 dB |
+
+f0 misses f0_typ at every point, because the core is drawn 6 % low (section The model against
+ngspice). hp_gain holds at R = 37.5 kohm at these three points but not at the 45 points with R(T),
+where the model puts it at -1.5 to -1.7 dB for 35 to 40 kohm (the model reads 0.3 to 0.4 dB low). Q0 from the BP bandwidth and Q0 from the
+LP phase slope at -90 degrees agree within 0.8 % (0.7198 against 0.7143 at tt,
+`tests/biquad_core_ac.rs`). noise, lp_offset, pd_idd and the tran rows are not measured by this
+deck yet.
 
 ## Follower macromodel
 
@@ -84,7 +110,7 @@ The printed BP form is 6.91 times the nodal solution at 100 kHz (DR-3 quoted 6.9
 output. C_A and C_B are the substrate capacitance of R1's and R2's first segment end, 7.65 fF each
 (kit model, checked by an ngspice run of one segment). The lumped model leaves out the segments'
 inner nodes and their X-side ends, 53.5 of the 61.2 fF a resistor carries. The figures below are
-with the end capacitances, from the run of 2026-12-24 on the tree that adds this note.
+with the end capacitances, from the CI run of commit b630863 (2026-12-24).
 
 | point | output | worst dB, 10 kHz to 100 MHz | worst degrees | dB, 0.1 to 10 MHz | degrees, 0.1 to 10 MHz |
 |---|---|---|---|---|---|
@@ -142,7 +168,7 @@ model at R = 25 to 45 kohm. At each level C1 and C2 are drawn for 0.9842 MHz, an
 Rx(tt, 27 C, 3.3 V) taken off, as `incufo core` draws them. Each point then sees its own Rx and
 R(T). R(T) follows the combined library's model card (0.784x at 125 C, 1.178x at -40 C), the worse
 set for window 5. The ngspice library's inline coefficients give 0.882x and 1.111x. Figures from the
-run of 2026-12-24 on the tree that adds this note (76 s on six cores for the 45 extractions).
+run of 2026-12-24 on the tree of commit b630863 (about 78 s on six cores for the 45 extractions).
 
 | R, kohm | R1, R2 drawn, kohm | C1, C2, pF | HP at 10 MHz, worst, C_A 0 / 80 fF | notch, least | f0 range, MHz | Q0 range |
 |---|---|---|---|---|---|---|
