@@ -59,6 +59,7 @@ same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 | gm/ID tables and table-sized followers | d7a4c24 | 805 (13.4 min) | 568 | 40 | SIGNOFF FAIL at the lock check (a pending row off the locked list, moved under its stage's key after this run); spec 15 of 19 met |
 | the same, lock row fixed | 28b963b | 816 (13.6 min) | 596 | 42 | SIGNOFF OPEN, 15 of 19 spec items met |
 | stage 4: macromodels, core, model against ngspice | b630863 | 997 (16.6 min) | 615 | 44 | SIGNOFF OPEN, 15 of 19 spec items met |
+| the two savings below | 7a176e4 | 921 (15.4 min) | 612 | 45 | SIGNOFF OPEN, 15 of 19 spec items met |
 
 The runs shared the machine with other jobs on other cores. Stage 1 adds under 2 s of its own
 (`make equations` on both specifications, about 0.05 s each, and the resistor tests, 1.6 s), and
@@ -85,18 +86,21 @@ counts, and must be replaced by measured figures as each deck is built.
 
 | configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
 |---|---|---|---|---|
-| cf (measured, whole `.ci/run` at b630863, with stages 1 to 4) | 75 x 6.75 | 45 x 8.5 | 890 | 16.6 |
+| cf (measured, whole `.ci/run` at 7a176e4, with stages 1 to 4) | 75 x 6.75 | 45 x 8.5 | 890 | 15.4 |
 | biquad (one instance, about 550 kit devices) | 75 x 10 | 75 x 16 | 1950 | 17 |
 | frontend (rgc, VSET swept inside the deck) | 75 x 3 | 45 x 5 | 450 | 4 |
 | afe (rgc and biquad) | 75 x 11 | 75 x 17 | 2100 | 18 |
 | biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 5 |
-| total | | | | about 61 |
+| total | | | | about 60 |
 
 The biquad estimate assumes what the follower decks showed: its `ac` deck holds one biquad
 instance and takes its fixtures in turn, and its `tran` deck runs the start-up and the THD fixtures
 as two transients of one instance, each from its own sources set by `alter` (the start-up transient
 ramps AVDD from zero and keeps its quiet tail, the THD transient starts from a fresh operating
 point). Two biquad instances in one deck would cost about three times the expansion time of one.
-The projection is over by about a minute before the savings above; their measured effect is in
-the next row of the wall-time table. What would win time back, in order: 10 ac points a decade where no
+With the two savings the projection meets the 60 minutes with no margin (the run at 7a176e4 took
+76 s less than the one before it). The biquad and front-end stages must therefore win time back in
+their own runs, in this order: 10 ac points a decade where no measure needs 20, one Z drive a
+fixture for all three cells in the macromodel extraction (3 ac runs instead of 6), and THD over
+fewer periods after the operating point. What would win time back, in order: 10 ac points a decade where no
 measure needs 20, and THD over fewer periods after the operating point.
