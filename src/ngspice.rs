@@ -61,6 +61,23 @@ pub fn require(values: &BTreeMap<String, Vec<f64>>, names: &[&str]) -> Result<Ve
         .collect()
 }
 
+/// One row of a `wrdata` file (line index `n` from zero): exactly `columns` finite numbers.
+pub fn wrdata_row(n: usize, line: &str, columns: usize) -> Result<Vec<f64>> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    if words.len() != columns {
+        bail!("wrdata line {}: {} columns, expected {columns}", n + 1, words.len());
+    }
+    let mut v = Vec::with_capacity(columns);
+    for w in &words {
+        let x: f64 = w.parse().with_context(|| format!("wrdata line {}: {w:?} is not a number", n + 1))?;
+        if !x.is_finite() {
+            bail!("wrdata line {}: {w} is not finite", n + 1);
+        }
+        v.push(x);
+    }
+    Ok(v)
+}
+
 /// Complex vectors written by `wrdata` with `wr_singlescale` and `wr_vecnames` set: the frequencies
 /// and one vector per name, in the order asked. The header must name exactly those vectors (each
 /// twice, real and imaginary part), every row must hold finite numbers, and the frequencies must rise.
@@ -79,18 +96,7 @@ pub fn parse_wrdata(text: &str, names: &[&str]) -> Result<(Vec<f64>, Vec<Vec<Com
     let mut freq = Vec::new();
     let mut vectors = vec![Vec::new(); names.len()];
     for (n, line) in lines {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() != want.len() {
-            bail!("wrdata line {}: {} columns, expected {}", n + 1, words.len(), want.len());
-        }
-        let mut v = Vec::with_capacity(words.len());
-        for w in &words {
-            let x: f64 = w.parse().with_context(|| format!("wrdata line {}: {w:?} is not a number", n + 1))?;
-            if !x.is_finite() {
-                bail!("wrdata line {}: {w} is not finite", n + 1);
-            }
-            v.push(x);
-        }
+        let v = wrdata_row(n, line, want.len())?;
         if let Some(&last) = freq.last() {
             if !(v[0] > last) {
                 bail!("wrdata line {}: frequency {} does not rise", n + 1, v[0]);

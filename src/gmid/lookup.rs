@@ -1,5 +1,5 @@
 use super::table::{Point, Table};
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
 /// One device's figures at a gm/ID, length and VDS. Voltages are magnitudes for the pfet.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -153,13 +153,19 @@ pub fn bias(t: &Table, gm_id: f64, l_um: f64, vds_v: f64) -> Result<Bias> {
     let (short, long) = (lengths[0], lengths[1]);
     let a = on_curve(t, &curve(t, short, vds)?, gm_id)?;
     let b = on_curve(t, &curve(t, long, vds)?, gm_id)?;
-    let f = (l_um / short).ln() / (long / short).ln();
-    let power = |x: f64, y: f64| lerp(x.ln(), y.ln(), f).exp();
+    across_lengths(&a, &b, short, long, l_um).with_context(|| format!("at gm/ID {gm_id} /V"))
+}
+
+/// Two lengths' figures interpolated to `l_um` between them: linear in ln L, the positive ones
+/// (ID/W, gm/gds, fT) in their logarithm as well.
+fn across_lengths(a: &Bias, b: &Bias, short: f64, long: f64, l_um: f64) -> Result<Bias> {
     for (name, x, y) in [("gm/gds", a.gm_gds, b.gm_gds), ("fT", a.ft_hz, b.ft_hz)] {
         if !(x > 0.0 && y > 0.0) {
-            bail!("{name} is not positive at gm/ID {gm_id} /V between L = {short} and {long} um");
+            bail!("{name} is not positive between L = {short} and {long} um");
         }
     }
+    let f = (l_um / short).ln() / (long / short).ln();
+    let power = |x: f64, y: f64| lerp(x.ln(), y.ln(), f).exp();
     Ok(Bias {
         vgs_v: lerp(a.vgs_v, b.vgs_v, f),
         id_per_w_a_um: power(a.id_per_w_a_um, b.id_per_w_a_um),
@@ -210,17 +216,8 @@ pub fn at_vgs(t: &Table, vgs_v: f64, l_um: f64, vds_v: f64) -> Result<(Bias, f64
     let (short, long) = (lengths[0], lengths[1]);
     let (ca, cb) = (curve(t, short, vds)?, curve(t, long, vds)?);
     let (a, b) = (on_curve_at_vgs(t, &ca, vgs_v)?, on_curve_at_vgs(t, &cb, vgs_v)?);
+    let bias = across_lengths(&a, &b, short, long, l_um).with_context(|| format!("at VGS {vgs_v} V"))?;
     let f = (l_um / short).ln() / (long / short).ln();
-    let power = |x: f64, y: f64| lerp(x.ln(), y.ln(), f).exp();
-    let bias = Bias {
-        vgs_v,
-        id_per_w_a_um: power(a.id_per_w_a_um, b.id_per_w_a_um),
-        gm_gds: power(a.gm_gds, b.gm_gds),
-        ft_hz: power(a.ft_hz, b.ft_hz),
-        vth_v: lerp(a.vth_v, b.vth_v, f),
-        vdsat_v: lerp(a.vdsat_v, b.vdsat_v, f),
-        dgm_per_gm: lerp(a.dgm_per_gm, b.dgm_per_gm, f),
-    };
     Ok((bias, lerp(gm_id_of(&ca)?, gm_id_of(&cb)?, f)))
 }
 

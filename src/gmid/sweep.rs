@@ -158,18 +158,7 @@ pub fn read_sweep(text: &str, s: &Sweep, vds_v: f64) -> Result<Vec<Point>> {
     let mut points = Vec::new();
     let mut k = 0;
     for (n, line) in lines {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() != want.len() {
-            bail!("wrdata line {}: {} columns, expected {}", n + 1, words.len(), want.len());
-        }
-        let mut v = Vec::with_capacity(words.len());
-        for w in &words {
-            let x: f64 = w.parse().with_context(|| format!("wrdata line {}: {w:?} is not a number", n + 1))?;
-            if !x.is_finite() {
-                bail!("wrdata line {}: {w} is not finite", n + 1);
-            }
-            v.push(x);
-        }
+        let v = ngspice::wrdata_row(n, line, want.len())?;
         if k > steps {
             bail!("wrdata line {}: more than {} rows", n + 1, steps + 1);
         }
