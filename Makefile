@@ -7,7 +7,7 @@ CELLS   := cf1 cf2 cf3
 JOBS    ?= 2
 DESIGN  := build/cf/design.toml
 
-.PHONY: build test unit views signoff-cf pending clean sat bias equations gmid size model core core-sim level
+.PHONY: build test unit views signoff-cf pending clean sat compliance bias equations gmid size model core core-sim level
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -55,6 +55,15 @@ clean:
 # Least saturation margin of each follower's devices at the plan's headroom point (no row reads it).
 sat: build
 	signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40
+
+# Where each output's Rz falls under 5 Mohm above and below VREF (DR-16), at 3.0 V, -40 and 125 C, on
+# the schematic. One process corner at a time, under a minute each, each in a folder of its own.
+compliance:
+	signoff sim signoff/cf_compliance.toml compliance --schematic --corner tt --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.tt
+	signoff sim signoff/cf_compliance.toml compliance --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.ss
+	signoff sim signoff/cf_compliance.toml compliance --schematic --corner ff --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.ff
+	signoff sim signoff/cf_compliance.toml compliance --schematic --corner sf --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.sf
+	signoff sim signoff/cf_compliance.toml compliance --schematic --corner fs --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.fs
 
 # Quiescent current of every biased device against its design current (tt, 27 C, 3.3 V, schematic).
 bias: build

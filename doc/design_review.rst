@@ -276,7 +276,13 @@ that run covers.
        the note on the biquad core, section Resistor level). At ss, 125 C, 3.0 V with R1 at 0.784x
        and 80 fF at A, CF2's X impedance at 10 MHz may be at most 0.97 kohm at 35 kohm and 1.00 kohm at
        40 kohm. CF2 has 5.99 kohm there (Rx 5.63 kohm, ``incufo model`` at that point), and the
-       model gives HP at 10 MHz of -1.82 dB at 35 kohm. Unmet until stage 5.
+       model gives HP at 10 MHz of -1.82 dB at 35 kohm. Stage 5: cf2's pairs at five times
+       cf1's current with a zero in X's admittance give |Zx| at 10 MHz of 1164 ohm at ss, 125 C,
+       3.0 V after extraction (row zx2_10m of the cf configuration, at most 1300 ohm, met at 45
+       points). The 0.97 kohm of the 35 kohm level with 80 fF at A is not met; it stands in
+       pending under cf:spec:rx. The model then gives HP at 10 MHz of -0.53 dB at 35 kohm, and
+       reads HP about 0.5 dB high there (the note on the biquad core, section With the stage 5
+       followers).
    * - DR-15
      - The terms of the afe hp_gain row (input-stage pole and gain, CF2's alpha bandwidth and
        window 5) add up past its limit, and the input stage's output capacitance adds to node A.
@@ -288,7 +294,11 @@ that run covers.
        Resistor level): -0.761 dB on the budget against -0.8 dB, and -2.143 dB with today's cf2,
        whose window 5 term is 24.3 % (budget 6 %) and whose gain bandwidth is 58.6 MHz at ss,
        125 C, 3.0 V in the macromodel (target 70 MHz). afe hp_gain is not yet run (stage 10).
-       Row alpha_bw stays unmet after extraction (44.4 MHz at ss, 125 C, 3.0 V).
+       Row alpha_bw stays unmet after extraction (44.4 MHz at ss, 125 C, 3.0 V). Stage 5: row
+       alpha_bw is met after extraction (53.3 MHz least, sf, 125 C, 3.0 V), and cf2 reaches
+       59.9 MHz at ss, 125 C, 3.0 V against the chain's 70 MHz (101 MHz on the schematic). The
+       model's chain closes at -0.69 dB at 35 kohm, but the model reads HP about 0.5 dB high
+       with the stage 5 followers.
    * - DR-16
      - Node B swings with R2 and the signal current, and at the largest R and -40 C it goes
        past the outputs' compliance at 3.0 V.
@@ -300,8 +310,11 @@ that run covers.
      - Stage 4 tabulates the swing at A and B over R at the 45 points with offsets (3 sigma of the
        X3 current 2.23 uA): 35 kohm leaves 54 mV of the 0.55 V room at ss, -40 C, 3.0 V, and
        40 kohm is 18 mV over, so the table favours 35 kohm (the closed form gives 37.5 kohm).
-       The compliance sweep runs on the follower redesigned at stage 5, and stage 6 fixes R and
-       runs thd_lp. V_top is still the plan's 2.1 V, not measured again.
+       Stage 5: ``make compliance`` on the redesigned followers (3.0 V, five processes, -40 and
+       125 C, schematic) gives V_top of 2.403 V at least at -40 C and 2.169 V at 125 C (ss), and
+       V_bottom of 0.554 V at most (the follower's design notes, section Output compliance). The
+       bound rises to about 58 kohm. Stage 6 fixes R with it and runs thd_lp; the level study
+       still takes the plan's 2.1 V.
    * - DR-17
      - Raising the loop transconductance at the same X capacitance and gate-node pole raises the
        Q of the unloaded loop, so the follower peaks where row alpha_peak (10 pF at X) does not
@@ -313,9 +326,13 @@ that run covers.
        projection.
      - Stage 5 attempts print both peakings, the X impedance of CF2 at the hp_gain frequency and the
        biquad's idd projection.
-     - Not yet: stage 5. The landed loop peaks 3.5..4.7 dB with nothing at X (own copy of the ac
-       deck, run S), and this peaking is not a row yet (the follower's design notes, section
-       "Loop, Rx and bandwidth").
+     - Stage 5: rows alpha_peak_open (X open) and alpha_peak_load (X1, X3 with 35 kohm to VREF,
+       X2 with C1 and R1 in series to VREF), at most 1 dB at 45 points, are met after extraction
+       with 0.39 and 0.13 dB (sf, -40 C, 3.0 V), where the landed loop peaked 3.2 to 5.0 dB. The
+       gate-node pole is not raised; a zero in X's admittance (a triode NMOS under the X
+       capacitor) cancels it. Three attempts with their figures are in the follower's design
+       notes, section cf2 and the HP row. cf2 draws 245.5 uA at most, and the biquad's idd
+       projects to about 518 uA of 600 with the bias cell (signoff run of the stage 5 tree).
    * - DR-18
      - When THD and start-up share one transient, a sine placed last leaves no quiet window for
        "final" and a sine placed first makes the supply ramp start from a charged circuit.

@@ -8,7 +8,11 @@ cf ac: operating point, power-down, current gain, Rx, Rz and supply rejection of
 * signal, 1 A ac into X: alpha = sense x Re(Iz/Ix) at 100 kHz, so that an output of the wrong sense prints
 *   about -1 and fails the row; alpha_bw_mhz = where |Iz/Ix| falls to 0.7071 of its 100 kHz value (a gain
 *   that never falls within the sweep fails the measure, and so the row); rx_ohm = |V(X)| at 1 MHz.
+*   alpha_peak_open_db = 20 log10(max |Iz/Ix| / |Iz/Ix| at 100 kHz), the loop's own damping;
+*   cf2_zx10_ohm = |V(X)| of cf2 at 10 MHz, the impedance in series with C1 at the HP row's frequency.
 * the same with 10 pF from X to AVSS: alpha_peak_db = 20 log10(max |Iz/Ix| / |Iz/Ix| at 100 kHz).
+* X with its load in the biquad at the 35 kohm level: X1 and X3 the resistor to VREF, X2 C1 (3.26 pF)
+*   in series with R1 to VREF: alpha_peak_load_db, as above.
 * X open, ac 1 on the holding source of output k alone: rz_mohm = 1/|Iz| at 100 kHz.
 * X open, 1 V ac on AVDD: z_na_per_v = |Iz| x 1e9 at 100 kHz.
 * X fed by 20 kohm from VREF (R1 of the biquad), 1 V ac on AVDD: x_mv_per_v = |V(X)| x 1000 at 100 kHz.
@@ -24,6 +28,8 @@ IB_1 0 ibias_1 {ibias}
 IX_1 0 x_1 dc 0 ac 0
 CX_1 x_1 0 0
 RX_1 vref x_1 1e15
+RL_1 x_1 l_1 1e15
+CL_1 l_1 vref 1
 X1 avdd_1 0 en ibias_1 vref x_1 z1_1 z2_1 cf1
 VZ1_1 z1_1 0 dc 1.5 ac 0
 VZ2_1 z2_1 0 dc 1.5 ac 0
@@ -33,6 +39,8 @@ IB_2 0 ibias_2 {ibias}
 IX_2 0 x_2 dc 0 ac 0
 CX_2 x_2 0 0
 RX_2 vref x_2 1e15
+RL_2 x_2 l_2 1e15
+CL_2 l_2 vref 3.26p
 X2 avdd_2 0 en ibias_2 vref x_2 z1_2 cf2
 VZ1_2 z1_2 0 dc 1.5 ac 0
 
@@ -41,6 +49,8 @@ IB_3 0 ibias_3 {ibias}
 IX_3 0 x_3 dc 0 ac 0
 CX_3 x_3 0 0
 RX_3 vref x_3 1e15
+RL_3 x_3 l_3 1e15
+CL_3 l_3 vref 1
 X3 avdd_3 0 en ibias_3 vref x_3 z1_3 z2_3 z3_3 cf3
 VZ1_3 z1_3 0 dc 1.5 ac 0
 VZ2_3 z2_3 0 dc 1.5 ac 0
@@ -73,7 +83,7 @@ end
 alter @ix_1[acmag] = 1
 alter @ix_2[acmag] = 1
 alter @ix_3[acmag] = 1
-ac dec 20 1k 2g
+ac dec 20 10k 2g
 let fmhz = real(frequency)/1e6
 let k = 0
 foreach src $outputs
@@ -93,12 +103,21 @@ foreach n 1 2 3
   let vx_mag = abs(v(x_$n))
   meas ac rx_ohm find vx_mag at=1meg
 end
+let vx_mag = abs(v(x_2))
+meas ac cf2_zx10_ohm find vx_mag at=10meg
+foreach src $outputs
+  let gain_mag = abs(i($src))
+  meas ac gain_max max gain_mag
+  meas ac gain_100k find gain_mag at=100k
+  let alpha_peak_open_db = 20*log10(gain_max/gain_100k)
+  print alpha_peak_open_db
+end
 
 * CURRENT GAIN, 10 PF AT X
 alter @cx_1[capacitance] = 10p
 alter @cx_2[capacitance] = 10p
 alter @cx_3[capacitance] = 10p
-ac dec 20 1k 2g
+ac dec 20 10k 2g
 foreach src $outputs
   let gain_mag = abs(i($src))
   meas ac gain_max max gain_mag
@@ -107,10 +126,26 @@ foreach src $outputs
   print alpha_peak_db
 end
 
-* OUTPUT RESISTANCE, X OPEN, ONE OUTPUT AT A TIME
+* CURRENT GAIN, X WITH ITS BIQUAD LOAD
 alter @cx_1[capacitance] = 0
 alter @cx_2[capacitance] = 0
 alter @cx_3[capacitance] = 0
+alter @rl_1[resistance] = 35k
+alter @rl_2[resistance] = 35k
+alter @rl_3[resistance] = 35k
+ac dec 20 100k 1g
+foreach src $outputs
+  let gain_mag = abs(i($src))
+  meas ac gain_max max gain_mag
+  meas ac gain_100k find gain_mag at=100k
+  let alpha_peak_load_db = 20*log10(gain_max/gain_100k)
+  print alpha_peak_load_db
+end
+alter @rl_1[resistance] = 1e15
+alter @rl_2[resistance] = 1e15
+alter @rl_3[resistance] = 1e15
+
+* OUTPUT RESISTANCE, X OPEN, ONE OUTPUT AT A TIME
 alter @ix_1[acmag] = 0
 alter @ix_2[acmag] = 0
 alter @ix_3[acmag] = 0

@@ -66,6 +66,36 @@ pub struct Sizes {
     pub cz: (f64, f64, u32),
     /// power-down switches
     pub sw: (f64, f64),
+    /// NMOS in triode from the X capacitor's well to AVSS (finger width, length, fingers), gate on
+    /// vcn: a zero in X's admittance near the gate nodes' pole. Its resistance rises with
+    /// temperature as the loop's need does (0.82x at -40 C, 1.26x at 125 C).
+    pub rz: Option<(f64, f64, u32)>,
+    /// cf2's own amplifier and X node, applied over the sizes above
+    pub cf2: Cf2,
+}
+
+/// What cf2 changes: its X impedance at 10 MHz sets the biquad's HP gain, so its loop runs at
+/// several times the transconductance of cf1 and cf3.
+#[derive(Clone, Debug, PartialEq, serde::Deserialize, serde::Serialize)]
+#[serde(default, deny_unknown_fields)]
+pub struct Cf2 {
+    /// factor on both pairs: tails, fingers and the X-side mirrors; the driver diodes keep iq
+    pub pairs: u32,
+    pub diode_nf: u32,
+    pub cx_nf: u32,
+    /// absent in a [cf2] table: no zero, the capacitor straight at X
+    #[serde(default)]
+    pub rz: Option<(f64, f64, u32)>,
+    /// the tied-off copy that gives cf2's gate nodes cf1's load
+    pub dummy: bool,
+}
+
+impl Default for Cf2 {
+    /// Pairs at five times cf1's current, and the X capacitor over a triode NMOS whose zero takes
+    /// the gate nodes' pole out of the loop.
+    fn default() -> Self {
+        Cf2 { pairs: 5, diode_nf: 2, cx_nf: 14, rz: Some((4.6, 1.0, 2)), dummy: false }
+    }
 }
 
 impl Default for Sizes {
@@ -95,9 +125,11 @@ impl Default for Sizes {
             pc2: (4.0, 0.5, 1),
             vcp2: (0.42, 6.0),
             nc2: (4.0, 1.0, 1),
-            cx: (10.0, 10.0, 2),
+            cx: (10.0, 10.0, 3),
             cz: (1.0, 1.0, 1),
             sw: (0.42, 0.5),
+            rz: Some((2.6, 1.0, 1)),
+            cf2: Cf2::default(),
         }
     }
 }
@@ -123,6 +155,30 @@ impl Sizes {
     /// Quiescent current of one push-pull branch, uA.
     pub fn iq(&self) -> f64 {
         self.pd() * self.p.2 as f64 / self.diode_nf as f64
+    }
+    /// cf2's sizes: the pairs and their tails scaled, the driver diodes' sources set so that the
+    /// push-pull keeps iq, cf2's own X capacitor and zero.
+    pub fn for_cf2(&self) -> Result<Sizes> {
+        let c = &self.cf2;
+        let mut z = self.clone();
+        if c.pairs == 0 || c.diode_nf == 0 {
+            bail!("cf2: pairs and diode_nf must be at least 1");
+        }
+        z.tail_nf *= c.pairs;
+        z.ptail_nf *= c.pairs;
+        z.a.2 *= c.pairs;
+        z.an.2 *= c.pairs;
+        z.anc.2 *= c.pairs;
+        z.diode_nf = c.diode_nf;
+        z.cx.2 = c.cx_nf;
+        z.rz = c.rz;
+        let pd = self.iq() * c.diode_nf as f64 / self.p.2 as f64;
+        let src = (z.ia() - pd) / z.unit();
+        if (src - src.round()).abs() > 1e-9 || src < 1.0 {
+            bail!("cf2: the driver diodes' {pd} uA leave {src} bias units for the X-side mirror; a whole count of at least 1 is needed");
+        }
+        z.src_nf = src.round() as u32;
+        Ok(z)
     }
 }
 
@@ -283,7 +339,18 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
     b.units(P, "P_SP", "gp", "gpx", "AVDD", pb, z.src_nf, "NMOS pair X-side mirror");
 
     b.push_pull(z, "X", "X", "X");
-    b.n("N_CX", "AVSS", "X", "AVSS", z.cx.0 * z.cx.2 as f64, z.cx.1, z.cx.2, "MOS capacitor at X");
+    match z.rz {
+        // The capacitor is a PMOS in accumulation in a well of its own, so that nothing of it but
+        // the well's junction lies across the resistor: an NMOS capacitor's channel would couple to
+        // the substrate in parallel with it.
+        Some(r) => {
+            b.p("P_CX", "cxb", "X", "cxb", "cxb", z.cx.0 * z.cx.2 as f64, z.cx.1, z.cx.2, "MOS capacitor at X, accumulation");
+            b.n("N_RZ", "cxb", "vcn", "AVSS", r.0 * r.2 as f64, r.1, r.2, "zero of the X capacitor, triode");
+        }
+        None => {
+            b.n("N_CX", "AVSS", "X", "AVSS", z.cx.0 * z.cx.2 as f64, z.cx.1, z.cx.2, "MOS capacitor at X");
+        }
+    }
 
     for (i, pol) in outputs.iter().enumerate() {
         let zn = format!("Z{}", i + 1);
@@ -344,7 +411,7 @@ pub fn cells(z: &Sizes) -> Result<Vec<Cell>> {
     use Polarity::*;
     Ok(vec![
         follower("cf1", &[Plus, Minus], false, z)?,
-        follower("cf2", &[Plus], true, z)?,
+        follower("cf2", &[Plus], z.cf2.dummy, &z.for_cf2()?)?,
         follower("cf3", &[Plus, Plus, Minus], false, z)?,
     ])
 }
@@ -369,7 +436,28 @@ mod tests {
         // cf1: Z1 + goes through crossed mirrors, Z2 - is the straight copy
         assert!(has(&cells[0], "MPO_Z1") && has(&cells[0], "MNO_Z1"));
         assert!(!has(&cells[0], "MPO_Z2") && has(&cells[0], "MP_Z2"));
-        assert!(has(&cells[1], "MP_DUM") && !has(&cells[0], "MP_DUM"));
+        assert!(!has(&cells[1], "MP_DUM") && !has(&cells[0], "MP_DUM"));
+        assert!(cells.iter().all(|c| has(c, "MN_RZ")));
+    }
+
+    #[test]
+    fn cf2_scales_its_pairs_and_keeps_the_push_pull_current() {
+        let z = Sizes::default();
+        let two = z.for_cf2().unwrap();
+        assert_eq!((two.tail_nf, two.ptail_nf, two.a.2), (z.tail_nf * 5, z.ptail_nf * 5, z.a.2 * 5));
+        assert_eq!((two.ia(), two.iq(), two.cx.2), (5.0 * z.ia(), z.iq(), 14));
+        let mut bad = z.clone();
+        bad.cf2.pairs = 0;
+        assert!(bad.for_cf2().is_err(), "no pairs");
+        bad.cf2 = Cf2 { pairs: 1, diode_nf: 3, ..Cf2::default() };
+        assert!(bad.for_cf2().is_err(), "driver diodes that take the whole pair current");
+        let text = "[cf2]\npairs = 4\ndiode_nf = 2\ncx_nf = 8\ndummy = true\n";
+        let open = Sizes::from_toml(text).unwrap();
+        assert_eq!(open.cf2.rz, None, "a [cf2] table without rz has no zero");
+        let c = cells(&open).unwrap();
+        let has = |dev: &str| c[1].subckt.devices.iter().any(|d| d.name == dev);
+        assert!(has("MP_DUM") && has("MN_CX") && !has("MN_RZ") && !has("MP_CX"));
+        assert!(Sizes::from_toml("[cf2]\npairs = 2\nextra = 1\n").is_err(), "an unknown cf2 key");
     }
 
     #[test]

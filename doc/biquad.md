@@ -250,3 +250,33 @@ The model tracks the level's trend but reads HP 0.26 to 0.31 dB low at tt (0.42 
 peaking (section The model against ngspice). The table's HP and notch are therefore pessimistic by
 about that much. Even so, HP at 10 MHz at 35 kohm, ss, 125 C, 3.0 V would sit near -1.3 dB, and
 the conclusion stands: CF2's X impedance must come down.
+
+## With the stage 5 followers
+
+cf2 now runs its amplifier at five times cf1's current, and every follower has a zero in its X
+admittance (the follower's design notes, section cf2 and the HP row). The core was drawn again by
+`incufo core` (the same values: Rx of cf1 and cf3 did not change) and run through
+`signoff sim signoff/biquad_core.toml ac --schematic` at the three points:
+
+| row (limit) | tt, 27 C, 3.3 V | ss, 125 C, 3.0 V | ff, -40 C, 3.6 V |
+|---|---|---|---|
+| f0_typ (0.95 to 1.05 MHz) | 0.9538 MHz | 0.9200 MHz | 0.9787 MHz |
+| q0 (0.601 to 0.813) | 0.7326 | 0.7373 | 0.7289 |
+| hp_gain (-1 to 1 dB, at 10 MHz) | -0.524 dB | -0.740 dB | -0.411 dB |
+| idd (600 uA, bias cell not included) | 447.6 uA | 450.9 uA | 444.4 uA |
+| notch_depth (stretch, 30 dB) | 32.3 dB | 32.6 dB | 33.1 dB |
+| ap_ripple (stretch, 1 dB) | 0.72 dB | 0.99 dB | 0.57 dB |
+
+With cf2's extracted netlist in place of its schematic (scratch runs, cf1 and cf3 schematic) HP at
+10 MHz is -0.21, -0.31 and -0.19 dB. The core now lands 3 % under its drawing instead of 6 %.
+
+`make level` on the same tree gives HP at 10 MHz at 35 kohm of -0.34 dB (C_A 0) and -0.53 dB
+(80 fF) at worst (ss, 125 C, 3.0 V), and the swing table is unchanged. `incufo versus` at the
+three points shows that the model now reads HP 0.31, 0.47 and 0.23 dB high (ngspice -0.523,
+-0.740 and -0.411 dB against -0.216, -0.274 and -0.180 dB), and its notch depth (30, 40 and 68 dB)
+is far from ngspice's (31, 29 and 33 dB). The macromodel's one-pole current gain does not hold
+the doublet that the zero puts into cf2's gain, so the level table is optimistic by about half a
+decibel at ss, 125 C, 3.0 V. Corrected by that much, HP at 35 kohm with R(T) and 80 fF at A is about
+-1.0 dB on the schematic. cf2's extracted gain droops less at 10 MHz, and the same estimate with
+cf2 extracted is about -0.6 dB. Stage 6 fixes the level on the biquad's own bench, not on the
+model alone.

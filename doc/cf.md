@@ -1,7 +1,8 @@
 # cf1, cf2, cf3: class-AB current followers
 
 The followers are sized by `incufo size` from gm/ID tables of the kit's devices (section Sizing from
-gm/ID tables). The bias plan (unit current, unit counts, driver ratios), the capacitors and the
+gm/ID tables). cf2 runs its amplifier at five times cf1's current for the biquad's HP gain (section
+cf2 and the HP row). The bias plan (unit current, unit counts, driver ratios), the capacitors and the
 switches are the hand design's, in `Sizes::default()`. Generator: `src/circuits/cf.rs`;
 `incufo build --sizes build/cf/design.toml` builds what the sizing wrote. The figures of the
 sections after that one are from the hand sizes, from which the table-sized design differs by a
@@ -144,23 +145,27 @@ commit d7a4c24 and by hand on 2026-12-24.
 | X stage | P_X 8/2, PC_X 8/1, PC2_X 4/0.5, NC_X 8/1, N_X 5/2 | iq = 8 uA | the same cascodes and bias as every copy (DR-2) |
 | - output | a replica of the X stage | iq | sinks the current that flows into X |
 | + output | a replica whose drains feed crossed mirrors PD/PDC/PO/POC/POC2 and ND/NDC/NO/NOC; NC2 (gate IBIAS) under gpm; PCZ 1/1 from AVDD to gnm | 3 iq | delivers the current that flows into X. PCZ cancels the AVDD charge that strays put on the output |
-| cf2 dummy | P_DUM, N_DUM, cascodes off | 0 | cf2's gate nodes carry cf1's load |
-| C at X | N_CX, 2 x 10/10 | - | damps the loop when nothing else loads X |
+| C at X | P_CX, 3 x 10/10 PMOS in accumulation, its well on cxb | - | damps the loop when nothing else loads X |
+| zero | N_RZ 2.6/1 from cxb to AVSS, gate on vcn, in triode (4.8 kohm at tt, 27 C for 3.4/1) | - | puts a zero in X's admittance near the gate-node pole (section cf2 and the HP row) |
+| cf2 | pairs, tails and X-side mirrors 5 x, P_CX 14 x 10/10, N_RZ 9.2/1, no dummy copy | 5 x 40 uA in the pairs | cf2's X impedance sets the biquad's HP gain |
 | power-down | EN inverter; clamps gp, pb, vcp, vcp2, gpm_Zk to AVDD and gn, nb, IBIAS, vcn, gnm_Zk to AVSS | - | DR-6: no gate floats with EN low |
 
 ### Quiescent AVDD current
 
 By hand from the design currents: amplifier 16 + 24 + 8 = 48 uA, biases 10 uA, a push-pull branch
-8 uA, a + output 24 uA (copy, mirror diode, mirror output), a - output 8 uA.
+8 uA, a + output 24 uA (copy, mirror diode, mirror output), a - output 8 uA. cf2's amplifier is
+5 x (16 + 24) + 8 = 208 uA. The E columns are from the run of the stage 5 design (signoff run of
+the tree committed with it, cores 2 to 7).
 
 | cell | hand, uA | E, tt 27 C 3.3 V, uA | E, most over corners, uA | limit, uA |
 |---|---|---|---|---|
-| cf1 (+, -) | 98 | 92.9 | 95.1 (ff, 125 C, 3.6 V) | 120 |
-| cf2 (+, dummy) | 90 | 85.6 | 87.6 (ff, 125 C, 3.6 V) | 90 |
-| cf3 (+, +, -) | 122 | 114.7 | 117.5 (ff, 125 C, 3.6 V) | 150 |
+| cf1 (+, -) | 98 | 92.8 | 95.0 (ff, 125 C, 3.6 V) | 120 |
+| cf2 (+) | 250 | 240.2 | 245.5 (ff, 125 C, 3.6 V) | 90 (pending) |
+| cf3 (+, +, -) | 122 | 114.6 | 117.4 (ff, 125 C, 3.6 V) | 150 |
 
 The branches run at 7.3 uA, not 8 (run O, tt 27 C 3.3 V: the driver diodes carry 7.5 to 7.9 uA),
-which accounts for the difference. cf2 has 2.4 uA of margin.
+which accounts for the difference. cf2 misses its row by 2.7 times; section cf2 and the HP row says
+why and what the biquad's supply current comes to.
 
 ## Headroom at 3.0 V, ss, -40 C
 
@@ -181,6 +186,9 @@ Gate voltages there: gp 1.569 V (|Vgs| of the pfet 1.43 V), gn 1.103 V. Run H: l
 at ND_Z1 (the same in all three cells); at ss, 125 C, 3.0 V it is 32.7 mV at PC2_X.
 
 ## Loop, Rx and bandwidth
+
+This section describes the loop as first landed, with the capacitor straight at X. The section cf2
+and the HP row gives the zero that every cell now has and what it does to these figures.
 
 X is an integrating node (its push-pull is cascoded), so the admittance seen into X is
 
@@ -229,7 +237,161 @@ Rx <= 200 ohm needs |Yx(1 MHz)| >= 5 mS, 22 times G. Three ways were weighed, wi
    without the driver diodes the loop is a pure integrator that rings with Cx.
 
 What would close it: a two-path amplifier with about 1.35 mS of fast transconductance, which the
-present current budgets do not allow, or gate nodes several times lighter (gm/ID sizing, stage 3).
+present current budgets do not allow, or gate nodes several times lighter. cf2 now runs at about
+1 mS with the zero of the next section (Rx 631 to 1007 ohm after extraction).
+
+## cf2 and the HP row
+
+CF2's X impedance sits in series with C1, so it sets the biquad's HP gain at 10 MHz (window 5 of
+the plan). cf2 therefore has an amplifier of its own, and every cell has a zero in its X admittance.
+
+### The zero
+
+The X capacitor is a PMOS in accumulation whose well and diffusions form node cxb, and a triode
+NMOS (N_RZ) takes cxb to AVSS. The admittance of the branch is s Cx / (1 + s Rz Cx). Above
+1/(Rz Cx) X sees Rz rather than Cx, and the zero cancels the gate-node pole of the loop. The loop
+then behaves as an integrator up to the next pole, where it crossed over at the gate-node pole before.
+
+- Rz must fall at -40 C and rise at 125 C, because G grows and the gate-node pole moves up when
+  cold. With an ideal resistor in place of N_RZ the extracted cf2 stays under 0.4 dB of peaking at
+  2 kohm everywhere, and wants 1.5 to 2 kohm cold and 2 to 3 kohm hot (scratch runs on the
+  extracted netlist, 7 points).
+- N_RZ's gate is on vcn, so its overdrive is about 0.5 V and does not follow AVDD. Its resistance
+  is 0.82 times the 27 C value at -40 C and 1.26 times at 125 C, and moves 2.5 % over the five
+  processes (an .op of the cell, 3.3 V, 15 points, scratch run). A gate on IBIAS gave 0.67 and 1.6
+  times (too steep), and a gate on nb spread 30 % over the processes.
+- The capacitor must be a PMOS in its own well. With an NMOS capacitor whose diffusions sit on cxb,
+  the channel's junction to the substrate lies across Rz, and the cell peaked 4 to 5 dB (S, tt).
+- A PMOS in triode between X and the capacitor, gate on AVSS, tracks the wrong corners: its
+  resistance is highest at sf and lowest at fs, where the loop needs the opposite.
+
+The zero takes current at 10 MHz that the copies do not see: above 1/(Rz Cx) the branch is close to
+1/Rz in parallel with G. A large capacitor with a small Rz damps well and loses HP gain. With 21
+units of 10/10 and 2 kohm, cf2 had no peaking and its own current gain fell 0.99 dB at 10 MHz
+(S, ss 125 C 3.0 V), and the core's HP gain was -1.34 dB there. The capacitor was chosen on the
+core's HP gain with cf2 extracted (scratch runs of the core's ac deck, cf2's subcircuit swapped in):
+
+| cf2 capacitor, units of 10/10 | N_RZ, um | HP at 10 MHz, dB (tt 27 C / ss 125 C / ff -40 C) | cf2 peaking, X open, worst of 30 points |
+|---|---|---|---|
+| 21 | 9.2/1 | -0.61 / -0.85 / -0.49 | 0.0 dB |
+| 16 | 9.2/1 | -0.31 / -0.46 / -0.26 | 0.13 dB |
+| 14 | 9.2/1 (on main) | -0.21 / -0.31 / -0.19 | 0.41 dB |
+| 12 | 9.2/1 | -0.04 / -0.06 / -0.06 | 1.16 dB |
+| 12 | 11/1 | +0.05 / +0.07 / +0.00 | 1.42 dB |
+
+### Attempts
+
+Each attempt is a size file under `tests/cases/` (`incufo build --sizes tests/cases/cf2_attemptN.toml`),
+with cf1 and cf3 as on main. Each was run with the whole `ac` bench and `tran` at tt 27 C 3.3 V,
+ss 125 C 3.0 V and ff -40 C 3.6 V on the schematic (S) and, for `ac`, after extraction (E):
+`signoff sim signoff/cf.toml BENCH [--schematic] --corner C --samples 0 --at temp=T --at vdd=V` in a
+folder of each build. The figures are cf2's at ss 125 C 3.0 V, except the peakings (worst of the
+three points) and the current (tt 27 C 3.3 V).
+
+| attempt | what | cf2, uA | Rx at 1 MHz, S / E, ohm | \|Zx\| at 10 MHz, S / E, ohm | peaking X open, S / E, dB | peaking with 10 pF, E, dB | kept |
+|---|---|---|---|---|---|---|---|
+| 1 | pairs 4x, capacitor 4x (12 units), dummy copy, no zero | 201.5 | 1249 / 1252 | 1404 / 1699 | 4.07 / 6.93 | 0.47 | no: rings with X open, over 1.3 kohm |
+| 2 | pairs 3x, push-pull twice its driver diode, capacitor 6x (18 units), zero of 8.2/1 | 158.5 | 845 / 850 | 848 / 1096 | 0.00 / 0.83 | 1.45 | no: the halved driver current lowers the gate-node pole, and row alpha_peak fails after extraction |
+| 3 | pairs 5x, capacitor 14 units, zero of 9.2/1, no dummy | 240.2 | 1005 / 1007 | 998 / 1164 | 0.00 / 0.33 | 0.26 | yes |
+
+The other rows held in all three attempts: THD at most 0.081 % (S), alpha 0.9992 or more, psr_x and
+the offsets as before. Attempt 2 reaches the lowest X impedance per microampere, and would be the
+next step if the gate nodes' wiring were shorter. The dummy copy is left out of cf2, because its
+gate nodes no longer match cf1's anyway, so the tracking of X1 and X2 under AVDD that it gave is
+gone. Each X then holds row psr_x on its own (0.20 mV/V at most, E).
+
+Row rx (200 ohm) stays out of reach. Rx of 200 ohm would need about five times cf2's G again, and
+the 10 pF fixture and the gate-node pole bound G at a given driver current (section Rx: why it is
+not met).
+
+### Rows after extraction
+
+`signoff run signoff/cf.toml` of the stage 5 tree on cores 2 to 7 (all rows, 5 corners x 9 points,
+30 samples at tt):
+
+| row | limit | stage 4 | stage 5 |
+|---|---|---|---|
+| zx2_10m (own) | at most 1300 ohm | 5990 ohm (model) | 684..1164 ohm, worst ss 125 C 3.0 V |
+| alpha_peak_open (own) | at most 1 dB | 3.2..5.0 dB (S, three points) | 0.39 dB, sf -40 C 3.0 V |
+| alpha_peak_load (own) | at most 1 dB | - | 0.13 dB, sf -40 C 3.0 V |
+| alpha_peak | at most 1 dB | 0.0048 dB | 0.36 dB, sf -40 C 3.0 V |
+| alpha_bw | at least 50 MHz | 44.4 MHz (unmet) | 53.3 MHz, sf 125 C 3.0 V (met), cf2 59.9 MHz at ss 125 C 3.0 V |
+| rx | at most 200 ohm | 3661..5636 ohm | 631..5630 ohm, cf2 631..1007 ohm |
+| iq_cf2 | at most 90 uA | 87.5 uA | 232.8..245.5 uA (pending) |
+| alpha_mc | 0.98..1.02 | 0.965..1.034, 18 outside | 0.9723..1.0262, 14 outside |
+| psr_z | at most 3 nA/V | 0.12..8.96 nA/V | 1.62..14.43 nA/V, worst cf2 Z1 sf -40 C 3.0 V |
+| psr_x | at most 1 mV/V | 0.204 mV/V | 0.202 mV/V |
+| rz | at least 5 Mohm | 47.8 Mohm | 40.7 Mohm |
+| thd | at most 0.3 % | 0.114 % | 0.115 % |
+| iz_offset_mc, vx_offset_mc | 1.5 uA, 10 mV | 1.07 uA, 7.38 mV | 0.94 uA, 8.60 mV |
+
+DRC, LVS and extraction are clean and the planted fault is still caught. The zero also met row
+alpha_bw in cf1 and cf3. Their loops no longer peak, so the current gain no longer falls steeply
+past its peak, and the wiring at the gate nodes costs less bandwidth.
+
+At ss 125 C 3.0 V after extraction cf2 has Rx 1007 ohm at 1 MHz and 1164 ohm at 10 MHz, peaks 0.15 dB
+with X open, 0 dB with its biquad load and 0.05 dB with 10 pF, and its current gain's bandwidth is
+59.9 MHz. The front end's chain asks 70 MHz of it, and its layout has not reached that. The
+schematic gives 101 MHz, and the wiring at gp, gn, gnx and gpx (100 to 140 fF each, against about
+60 fF of gates at gp) takes the rest.
+
+psr_z grew from 8.96 to 14.43 nA/V. cf2's cell is 21,258 um2 against about 12,500 um2 for cf1, and
+the router's tracks along the rows grow with it. On the schematic the three cells give at most 1.71,
+2.70 and 4.67 nA/V at the three points, and the + outputs of cf1 and cf3 give 8 to 10 nA/V after
+extraction. The layout was drawn by the same generator and does nothing new about it. Each output's
+devices would have to be placed in a column of their own so that gp, gn and gpm become short
+vertical runs. That is the layout stage's work.
+
+### What the biquad gets
+
+| figure | stage 4 (landed cf2) | stage 5 |
+|---|---|---|
+| core, HP at 10 MHz, tt 27 C 3.3 V / ss 125 C 3.0 V / ff -40 C 3.6 V (S, R flat) | -0.82 / -0.94 / -0.73 dB | -0.52 / -0.74 / -0.41 dB |
+| the same, cf2 extracted (scratch run) | - | -0.21 / -0.31 / -0.19 dB |
+| core, notch depth (S) | 29.1 / 26.9 / 30.6 dB | 32.3 / 32.6 / 33.1 dB |
+| core, f0 at tt 27 C 3.3 V (S) | 0.9228 MHz | 0.9538 MHz |
+| model, HP at 10 MHz at 35 kohm, worst of 45 points with R(T), C_A = 0 / 80 fF | -1.68 / -1.82 dB | -0.34 / -0.53 dB (ss 125 C 3.0 V) |
+| model against ngspice on the core, HP at 10 MHz | 0.19 to 0.42 dB low | 0.23 to 0.47 dB high |
+
+The core figures are `signoff sim signoff/biquad_core.toml ac --schematic` at the three points. The
+model figures are `make level` and `incufo versus` at the three points, both with the stage 5
+netlists. The macromodel's single-pole current gain does not hold the zero's doublet, so it now reads
+HP high and its notch (30 to 68 dB) is far from ngspice's (29 to 33 dB). Taking ngspice's core and
+the model's R(T) and 80 fF terms together gives about -1.0 dB at ss 125 C 3.0 V on the schematic
+and about -0.6 dB with cf2 extracted. cf2's |Zx| at 10 MHz (1.16 kohm after extraction) is over the
+0.97 kohm that window 5 allows at the 35 kohm level with 80 fF at A, and within DR-14's 1.3 kohm.
+
+The biquad's supply current projects to 95.0 + 245.5 + 117.4 = 457.9 uA for the three followers
+at their worst (ff 125 C 3.6 V, E), 30 uA of reference currents into the three IBIAS pins, about
+30 uA for the bias cell's own branches, and a static EN buffer. That is about 518 uA of the 600 uA
+row, so row iq_cf2 stays pending and the biquad's idd row has about 80 uA left.
+
+### Output compliance (DR-16)
+
+`make compliance` ramps each output in turn from 1.5 V to 2.8 V and from 1.5 V to 0.3 V in one
+transient, with the others held at 1.5 V, and prints where the output resistance falls under
+5 Mohm (`benches/cf/compliance.sp`, `signoff sim signoff/cf_compliance.toml`, schematic, 3.0 V, the
+stage 5 cells). A DC sweep of the cells falls back to gmin stepping at every point and took about
+25 minutes a point, so the deck ramps at 1 V/ms instead. Every output of the three cells is within
+10 mV of the others at each point.
+
+| process | V_top at -40 C, V | V_top at 125 C, V | V_bottom at -40 C, V | V_bottom at 125 C, V |
+|---|---|---|---|---|
+| tt | 2.417 | 2.191 | 0.398 | 0.545 |
+| ss | 2.403 | 2.169 | 0.400 | 0.554 |
+| ff | 2.431 | 2.211 | 0.398 | 0.537 |
+| sf | 2.418 | 2.191 | 0.399 | 0.545 |
+| fs | 2.416 | 2.191 | 0.397 | 0.545 |
+
+The least V_top is 2.169 V (ss, 125 C) and the least at -40 C, where the swing is largest, is
+2.403 V, against the plan's 2.1 V. For cf2's Z1 at tt, 125 C, the ramp's current read by hand gives
+17.80 nA at 2.0 V and 23.03 nA at 2.1 V (19 Mohm between them), and a centred difference of +-5 mV
+gives 5.75, 5.00 and 4.40 Mohm at V_top - 20 mV, V_top (2.1987 V) and V_top + 20 mV, which agrees
+with the printed edge. With these figures DR-16's bound R(27 C) <= (V_top - VREF - vx_offset -
+50 mV) / (1.178 (10 uA + 3 sigma(i_x3))) rises from 37.5 to about 58 kohm at -40 C, and the hot
+side allows about 63 kohm (R at 0.784 times, V_top 2.169 V). The swing therefore no longer limits
+the level between 35 and 45 kohm. The level study (`make level`) still takes the plan's 2.1 V,
+which stage 6 replaces when it fixes the level.
 
 ## Current gain matching (row alpha_mc)
 
@@ -316,9 +478,19 @@ nets sit side by side, and the groups are cut into rows of about equal width.
 
 ## Weaknesses left
 
-- Rows unmet after extraction: rx, alpha_mc, alpha_bw, psr_z (pending, with figures).
-- iq_cf2 is 87.6 uA at most against 90 (ff, 125 C, 3.6 V).
-- Fixture A (nothing at X) peaks 3 to 5 dB: phase margin about 35 to 40 degrees.
+- Rows unmet after extraction: rx, alpha_mc, psr_z and iq_cf2 (pending, with figures). psr_z grew
+  from 8.96 to 14.43 nA/V with cf2's larger cell.
+- cf2's |Zx| at 10 MHz is 1.16 kohm at ss 125 C 3.0 V after extraction, within DR-14's 1.3 kohm but
+  over the 0.97 kohm that the front end's chain needs at the 35 kohm level.
+- cf2's current-gain bandwidth is 59.9 MHz after extraction against the chain's 70 MHz target.
+- The zero's branch takes current at 10 MHz that no copy sees, so cf2's current gain droops there
+  (0.3 to 1 dB, depending on the capacitor). The HP gain, not |Zx|, chose the capacitor, and no row
+  of the cf configuration holds that droop. The biquad's hp_gain row will.
+- The macromodel (one pole in the current gain) does not hold the zero's doublet. The stage 4 model
+  now reads the core's HP gain 0.23 to 0.47 dB high and its notch depth far off.
+- The zero's tracking was checked on the schematic (.op, 15 points) and through the rows at 45
+  points after extraction. With mismatch, cf2 peaks up to 0.58 dB with X open (tt samples, E).
 - Layout: rows of devices placed by shared nets, one gate contact per device, no common centroid, no
-  dummies, no guard ring; the gate nets run one met2 track per row across the cell.
+  dummies, no guard ring; the gate nets run one met2 track per row across the cell, and the wiring
+  at gp, gn, gnx and gpx of cf2 is 100 to 140 fF each.
 - At 3.0 V the least saturation margin is 33 to 82 mV: the stacks have no room left.

@@ -77,6 +77,25 @@ library loads (about 27 s on two cores). The fault re-runs one point of the
 `ac` deck on the faulty and on a clean copy (row alpha_typ), where it ran row alpha at 45 points
 before.
 
+## Stage 5: cf2's larger amplifier
+
+cf2's pairs, tails and X-side mirrors grew five times, and every mirror is built of one-finger bias
+units, so cf2 went from 110 to 267 devices (365 after extraction, where fingers are separate
+instances). The `ac` deck also gained the fixture with the biquad's X loads (81 points). One point,
+tt, 27 C, 3.3 V, extracted, `ngspice -b` alone on one core:
+
+| deck | before stage 5, s | stage 5, s | of which load, expansion and operating point, s |
+|---|---|---|---|
+| `ac` | 7.1 | 27.1 | 9.4 |
+| `tran` | 9.1 | 25.6 | 9.4 |
+
+The rest of an `ac` run is about 45 ms a frequency point for the three cells. Starting the two
+full sweeps at 10 kHz instead of 1 kHz changes no printed figure by more than 1e-6 relative and is
+taken. Ten points a decade would save about a quarter of the `ac` run, but reads the peakings up to
+0.013 dB low, so it is not taken. The sign-off's spec check took 454 s on six cores (signoff run of
+the stage 5 tree, against 420 s on the tree before the last change of the capacitor), which puts it
+near 25 minutes on two cores.
+
 ## Projection for the four configurations
 
 Each configuration runs its `ac` deck at 45 points and 30 samples (75 runs) and its `tran` deck at
@@ -86,21 +105,23 @@ counts, and must be replaced by measured figures as each deck is built.
 
 | configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
 |---|---|---|---|---|
-| cf (measured, whole `.ci/run` at 7a176e4, with stages 1 to 4) | 75 x 6.75 | 45 x 8.5 | 890 | 15.4 |
-| biquad (one instance, about 550 kit devices) | 75 x 10 | 75 x 16 | 1950 | 17 |
+| cf (measured a run, stage 5) | 75 x 27 | 45 x 26 | 3200 | 27 |
+| biquad (one instance, about 750 kit devices with stage 5's cf2) | 75 x 35 | 75 x 40 | 5600 | 47 |
 | frontend (rgc, VSET swept inside the deck) | 75 x 3 | 45 x 5 | 450 | 4 |
-| afe (rgc and biquad) | 75 x 11 | 75 x 17 | 2100 | 18 |
-| biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 5 |
-| total | | | | about 60 |
+| afe (rgc and biquad) | 75 x 37 | 75 x 42 | 5900 | 49 |
+| biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 6 |
+| total | | | | about 135 |
 
-The biquad estimate assumes what the follower decks showed: its `ac` deck holds one biquad
-instance and takes its fixtures in turn, and its `tran` deck runs the start-up and the THD fixtures
-as two transients of one instance, each from its own sources set by `alter` (the start-up transient
-ramps AVDD from zero and keeps its quiet tail, the THD transient starts from a fresh operating
-point). Two biquad instances in one deck would cost about three times the expansion time of one.
-With the two savings the projection meets the 60 minutes with no margin (the run at 7a176e4 took
-76 s less than the one before it). The biquad and front-end stages must therefore win time back in
-their own runs, in this order: 10 ac points a decade where no measure needs 20, one Z drive a
-fixture for all three cells in the macromodel extraction (3 ac runs instead of 6), and THD over
-fewer periods after the operating point. What would win time back, in order: 10 ac points a decade where no
-measure needs 20, and THD over fewer periods after the operating point.
+The projection no longer fits the 60 minutes: stage 5 more than doubled it. Most of the growth is
+cf2's bias units, about 200 one-finger devices in its tails and X-side mirrors. What would win
+the time back, in order:
+
+- cf2's mirrors built of larger units of their own (two or more fingers a unit, with a reference
+  diode of the same unit), so that cf2 holds about as many devices as cf1. Its IBIAS current and
+  the bias cell's reference for cf2 change with it, which stage 6 builds anyway.
+- 10 ac points a decade where no measure needs 20 (the peak measures need a finer grid near the
+  peak instead).
+- THD over fewer periods after the operating point.
+
+The biquad and afe estimates scale the follower's measured seconds by device count, with the
+expansion time growing faster than the count; they are the least certain rows of the table.
