@@ -59,11 +59,9 @@ sat: build
 # Where each output's Rz falls under 5 Mohm above and below VREF (DR-16), at 3.0 V, -40 and 125 C, on
 # the schematic. One process corner at a time, under a minute each, each in a folder of its own.
 compliance:
-	signoff sim signoff/cf_compliance.toml compliance --schematic --corner tt --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.tt
-	signoff sim signoff/cf_compliance.toml compliance --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.ss
-	signoff sim signoff/cf_compliance.toml compliance --schematic --corner ff --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.ff
-	signoff sim signoff/cf_compliance.toml compliance --schematic --corner sf --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.sf
-	signoff sim signoff/cf_compliance.toml compliance --schematic --corner fs --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.fs
+	for c in tt ss ff sf fs; do \
+	  signoff sim signoff/cf_compliance.toml compliance --schematic --corner $$c --samples 0 --at vdd=3.0 --at temp=-40,125 --out build/signoff/cf-compliance.$$c || exit 1; \
+	done
 
 # Quiescent current of every biased device against its design current (tt, 27 C, 3.3 V, schematic).
 bias: build

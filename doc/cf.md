@@ -249,13 +249,13 @@ the plan). cf2 therefore has an amplifier of its own, and every cell has a zero 
 
 The X capacitor is a PMOS in accumulation whose well and diffusions form node cxb, and a triode
 NMOS (N_RZ) takes cxb to AVSS. The admittance of the branch is s Cx / (1 + s Rz Cx). Above
-1/(Rz Cx) X sees Rz rather than Cx, and the zero cancels the gate-node pole of the loop. The loop
-then behaves as an integrator up to the next pole, where it crossed over at the gate-node pole before.
+1/(Rz Cx) X sees Rz rather than Cx, and the zero cancels the gate-node pole of the loop. Up to the
+next pole the loop then behaves as an integrator. Before, it crossed over near the gate-node pole.
 
 - Rz must fall at -40 C and rise at 125 C, because G grows and the gate-node pole moves up when
-  cold. With an ideal resistor in place of N_RZ the extracted cf2 stays under 0.4 dB of peaking at
-  2 kohm everywhere, and wants 1.5 to 2 kohm cold and 2 to 3 kohm hot (scratch runs on the
-  extracted netlist, 7 points).
+  cold. With an ideal resistor in place of the zero, an earlier layout of cf2 (14 capacitor units)
+  stayed under 0.4 dB of peaking at 2 kohm at every point tried, and wanted 1.5 to 2 kohm cold and
+  2 to 3 kohm hot (scratch runs on its extracted netlist, 7 points).
 - N_RZ's gate is on vcn, so its overdrive is about 0.5 V and does not follow AVDD. Its resistance
   is 0.82 times the 27 C value at -40 C and 1.26 times at 125 C, and moves 2.5 % over the five
   processes (an .op of the cell, 3.3 V, 15 points, scratch run). A gate on IBIAS gave 0.67 and 1.6
@@ -267,8 +267,8 @@ then behaves as an integrator up to the next pole, where it crossed over at the 
 
 The zero takes current at 10 MHz that the copies do not see: above 1/(Rz Cx) the branch is close to
 1/Rz in parallel with G. A large capacitor with a small Rz damps well and loses HP gain. With 21
-units of 10/10 and 2 kohm, cf2 had no peaking and its own current gain fell 0.99 dB at 10 MHz
-(S, ss 125 C 3.0 V), and the core's HP gain was -1.34 dB there. The capacitor was chosen on the
+units of 10/10 and about 1.8 kohm (N_RZ 9.2/1), cf2 had no peaking, its own current gain fell
+0.99 dB at 10 MHz (S, ss 125 C 3.0 V), and the core's HP gain was -1.34 dB there. The capacitor was chosen on the
 core's HP gain with cf2 extracted (scratch runs of the core's ac deck, cf2's subcircuit swapped in):
 
 | cf2 capacitor, units of 10/10 | N_RZ, um | HP at 10 MHz, dB (tt 27 C / ss 125 C / ff -40 C) | cf2 peaking, X open, worst of 30 points |
@@ -332,13 +332,14 @@ past its peak, and the wiring at the gate nodes costs less bandwidth.
 At ss 125 C 3.0 V after extraction cf2 has Rx 1007 ohm at 1 MHz and 1164 ohm at 10 MHz, peaks 0.15 dB
 with X open, 0 dB with its biquad load and 0.05 dB with 10 pF, and its current gain's bandwidth is
 59.9 MHz. The front end's chain asks 70 MHz of it, and its layout has not reached that. The
-schematic gives 101 MHz, and the wiring at gp, gn, gnx and gpx (100 to 140 fF each, against about
-60 fF of gates at gp) takes the rest.
+schematic gives 102 MHz (scratch run of the cell at that point), and the wiring at gp, gn, gnx and
+gpx (108, 126, 129 and 188 fF, against about 60 fF of gates at gp) takes the rest. On the
+schematic cf2's current gain droops 0.39 dB at 10 MHz there, the zero's share of the current.
 
 psr_z grew from 8.96 to 14.43 nA/V. cf2's cell is 21,258 um2 against about 12,500 um2 for cf1, and
 the router's tracks along the rows grow with it. On the schematic the three cells give at most 1.71,
-2.70 and 4.67 nA/V at the three points, and the + outputs of cf1 and cf3 give 8 to 10 nA/V after
-extraction. The layout was drawn by the same generator and does nothing new about it. Each output's
+2.70 and 4.67 nA/V at the three points, and the + outputs of cf1 and cf3 give 7.5 to 9.7 nA/V after
+extraction at sf, -40 C and ss, 125 C, 3.0 V. The layout was drawn by the same generator and does nothing new about it. Each output's
 devices would have to be placed in a column of their own so that gp, gn and gpm become short
 vertical runs. That is the layout stage's work.
 
@@ -372,8 +373,9 @@ row, so row iq_cf2 stays pending and the biquad's idd row has about 80 uA left.
 transient, with the others held at 1.5 V, and prints where the output resistance falls under
 5 Mohm (`benches/cf/compliance.sp`, `signoff sim signoff/cf_compliance.toml`, schematic, 3.0 V, the
 stage 5 cells). A DC sweep of the cells falls back to gmin stepping at every point and took about
-25 minutes a point, so the deck ramps at 1 V/ms instead. Every output of the three cells is within
-10 mV of the others at each point.
+25 minutes a point, so the deck ramps at 1 V/ms instead. That DC sweep, in 5 mV steps, was run at
+tt -40 C, tt 125 C and ss 125 C and agrees with the ramp within 0.1 mV. Every output of the three
+cells is within 10 mV of the others at each point.
 
 | process | V_top at -40 C, V | V_top at 125 C, V | V_bottom at -40 C, V | V_bottom at 125 C, V |
 |---|---|---|---|---|

@@ -60,6 +60,7 @@ same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 | the same, lock row fixed | 28b963b | 816 (13.6 min) | 596 | 42 | SIGNOFF OPEN, 15 of 19 spec items met |
 | stage 4: macromodels, core, model against ngspice | b630863 | 997 (16.6 min) | 615 | 44 | SIGNOFF OPEN, 15 of 19 spec items met |
 | the two savings below | 7a176e4 | 921 (15.4 min) | 612 | 45 | SIGNOFF OPEN, 15 of 19 spec items met |
+| stage 5: cf2's amplifier, the zero, three own rows | 8d77cca | 1777 (29.6 min) | 1355 | 58 | SIGNOFF OPEN, 18 of 22 spec items met |
 
 The runs shared the machine with other jobs on other cores. Stage 1 adds under 2 s of its own
 (`make equations` on both specifications, about 0.05 s each, and the resistor tests, 1.6 s), and
@@ -94,7 +95,8 @@ full sweeps at 10 kHz instead of 1 kHz changes no printed figure by more than 1e
 taken. Ten points a decade would save about a quarter of the `ac` run, but reads the peakings up to
 0.013 dB low, so it is not taken. The sign-off's spec check took 454 s on six cores (signoff run of
 the stage 5 tree, against 420 s on the tree before the last change of the capacitor), which puts it
-near 25 minutes on two cores.
+near 25 minutes on two cores; the CI run of commit 8d77cca took 1355 s for it and 29.6 minutes in
+all.
 
 ## Projection for the four configurations
 
@@ -105,7 +107,7 @@ counts, and must be replaced by measured figures as each deck is built.
 
 | configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
 |---|---|---|---|---|
-| cf (measured a run, stage 5) | 75 x 27 | 45 x 26 | 3200 | 27 |
+| cf (measured a run, stage 5; whole `.ci/run` at 8d77cca 29.6 min) | 75 x 27 | 45 x 26 | 3200 | 27 |
 | biquad (one instance, about 750 kit devices with stage 5's cf2) | 75 x 35 | 75 x 40 | 5600 | 47 |
 | frontend (rgc, VSET swept inside the deck) | 75 x 3 | 45 x 5 | 450 | 4 |
 | afe (rgc and biquad) | 75 x 37 | 75 x 42 | 5900 | 49 |
