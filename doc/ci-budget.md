@@ -114,6 +114,12 @@ counts, and must be replaced by measured figures as each deck is built.
 | biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 6 |
 | total | | | | about 135 |
 
+The biquad estimate assumes what the follower decks showed: its `ac` deck holds one biquad
+instance and takes its fixtures in turn, and its `tran` deck runs the start-up and the THD fixtures
+as two transients of one instance, each from its own sources set by `alter` (the start-up transient
+ramps AVDD from zero and keeps its quiet tail, the THD transient starts from a fresh operating
+point). Two biquad instances in one deck would cost about three times the expansion time of one.
+
 The projection no longer fits the 60 minutes: stage 5 more than doubled it. Most of the growth is
 cf2's bias units, about 200 one-finger devices in its tails and X-side mirrors. What would win
 the time back, in order:
@@ -123,6 +129,7 @@ the time back, in order:
   the bias cell's reference for cf2 change with it, which stage 6 builds anyway.
 - 10 ac points a decade where no measure needs 20 (the peak measures need a finer grid near the
   peak instead).
+- one Z drive a fixture for all three cells in the macromodel extraction (3 ac runs instead of 6).
 - THD over fewer periods after the operating point.
 
 The biquad and afe estimates scale the follower's measured seconds by device count, with the
