@@ -1,5 +1,10 @@
 use crate::circuits::cf::Cell;
+use anyhow::{Result, bail};
 use std::fmt::Write;
+
+/// Marker lines of a deck that `with_nodesets` fills: one in the netlist, one in the control block.
+pub const NODESET_LINES: &str = "* @nodeset lines";
+pub const NODESET_NETS: &str = "* @nodeset nets";
 
 /// Whether a device is meant to conduct in saturation when the cell is enabled: switches,
 /// capacitors and the dummy copy (whose cascodes are off) are not.
@@ -48,6 +53,59 @@ pub fn sat_deck(cells: &[Cell]) -> String {
     o
 }
 
+/// `deck` with a nodeset on every inner net of each follower instance: at NODESET_LINES the lines
+/// `.param nsK=0` and `.nodeset v(xN.net)={nsK}`, at NODESET_NETS the control line `set nodeset_nets
+/// = ( ... )` naming the same nets in the same order. The deck sets each nsK to its first operating
+/// point's solution and resets, so that every later analysis starts from that point. An instance is
+/// a line `XN ... cell` whose last word names one of `cells`.
+pub fn with_nodesets(deck: &str, cells: &[Cell]) -> Result<String> {
+    for marker in [NODESET_LINES, NODESET_NETS] {
+        let count = deck.lines().filter(|l| l.trim() == marker).count();
+        if count != 1 {
+            bail!("the deck has {count} lines '{marker}', expected one");
+        }
+    }
+    let mut nets = Vec::new();
+    for line in deck.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let (Some(first), Some(last)) = (words.first(), words.last()) else { continue };
+        if !first.to_ascii_lowercase().starts_with('x') || words.len() < 2 {
+            continue;
+        }
+        let Some(cell) = cells.iter().find(|c| c.subckt.name.eq_ignore_ascii_case(last)) else { continue };
+        let ports = cell.subckt.ports.len();
+        if words.len() != ports + 2 {
+            bail!("instance {first} of {last}: {} nets, the cell has {ports} ports", words.len() - 2);
+        }
+        let instance = first.to_ascii_lowercase();
+        nets.extend(cell.subckt.nets()[ports..].iter().map(|n| format!("{instance}.{}", n.to_ascii_lowercase())));
+    }
+    if nets.is_empty() {
+        bail!("the deck holds no instance of {}", cells.iter().map(|c| c.subckt.name.as_str()).collect::<Vec<_>>().join(", "));
+    }
+    let mut lines = String::new();
+    for (k, chunk) in nets.chunks(12).enumerate() {
+        let params: Vec<String> = (0..chunk.len()).map(|i| format!("ns{}=0", 12 * k + i + 1)).collect();
+        writeln!(lines, ".param {}", params.join(" ")).unwrap();
+    }
+    for (k, net) in nets.iter().enumerate() {
+        writeln!(lines, ".nodeset v({net})={{ns{}}}", k + 1).unwrap();
+    }
+    let list = format!("set nodeset_nets = ( {} )\n", nets.join(" "));
+    let mut out = String::new();
+    for line in deck.lines() {
+        match line.trim() {
+            NODESET_LINES => out.push_str(&lines),
+            NODESET_NETS => out.push_str(&list),
+            _ => {
+                out.push_str(line);
+                out.push('\n');
+            }
+        }
+    }
+    Ok(out)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -66,5 +124,39 @@ mod tests {
         assert!(!saturated("power-down clamp to AVDD") && !saturated("MOS capacitor at X"));
         assert!(saturated("push-pull PMOS") && saturated("gp driver diode"));
         assert_eq!(deck.matches("print sat_margin_mv").count(), 3);
+    }
+
+    #[test]
+    fn nodesets_name_every_inner_net_of_each_instance_once() {
+        let cells = cells(&Sizes::default()).unwrap();
+        let deck = format!(
+            "t\n{NODESET_LINES}\nX1 a 0 en ib vref x z1 z2 cf1\nX3 a 0 en ib vref x z1 z2 z3 cf3\n.control\n{NODESET_NETS}\nop\n.endc\n.end\n"
+        );
+        let out = with_nodesets(&deck, &cells).unwrap();
+        let inner = |c: &Cell| c.subckt.nets().len() - c.subckt.ports.len();
+        let count = inner(&cells[0]) + inner(&cells[2]);
+        assert_eq!(out.matches(".nodeset v(").count(), count);
+        assert!(out.contains(".nodeset v(x1.vcn)={ns") && out.contains(".nodeset v(x3.gnm_z2)={ns"));
+        assert!(!out.contains("v(x2.") && !out.contains("x1.avdd") && !out.contains("x1.z1 "));
+        assert!(out.contains(&format!(".nodeset v(x3.{})={{ns{count}}}\n", cells[2].subckt.nets().last().unwrap().to_lowercase())));
+        let list = out.lines().find(|l| l.starts_with("set nodeset_nets = ( ")).unwrap();
+        assert_eq!(list.split_whitespace().count(), count + 5);
+        let params: usize = out.lines().filter(|l| l.starts_with(".param ns")).map(|l| l.split_whitespace().count() - 1).sum();
+        assert_eq!(params, count);
+        assert!(out.find(".nodeset").unwrap() < out.find(".control").unwrap());
+        assert!(out.find("set nodeset_nets").unwrap() > out.find(".control").unwrap());
+    }
+
+    #[test]
+    fn nodesets_refuse_a_deck_without_its_markers_or_instances() {
+        let cells = cells(&Sizes::default()).unwrap();
+        let x = "X1 a 0 en ib vref x z1 z2 cf1\n";
+        assert!(with_nodesets(&format!("t\n{x}{NODESET_NETS}\n"), &cells).is_err(), "no line marker");
+        assert!(with_nodesets(&format!("t\n{NODESET_LINES}\n{x}"), &cells).is_err(), "no net marker");
+        let twice = format!("t\n{NODESET_LINES}\n{NODESET_LINES}\n{x}{NODESET_NETS}\n");
+        assert!(with_nodesets(&twice, &cells).is_err(), "a marker twice");
+        assert!(with_nodesets(&format!("t\n{NODESET_LINES}\n{NODESET_NETS}\n"), &cells).is_err(), "no instance");
+        let short = format!("t\n{NODESET_LINES}\nX1 a 0 en ib vref x z1 cf1\n{NODESET_NETS}\n");
+        assert!(with_nodesets(&short, &cells).is_err(), "an instance with a port missing");
     }
 }

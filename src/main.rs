@@ -150,6 +150,12 @@ fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool) -> Result<()
     let sat = out.join("bench").join("cf_sat.sp");
     write_atomic(&sat, incufo::benches::sat_deck(&cells).as_bytes())?;
     wrote.push(sat);
+    let template = Path::new("benches/cf/ac.sp");
+    let deck = std::fs::read_to_string(template).with_context(|| format!("reading the deck {}", template.display()))?;
+    let ac = out.join("bench").join("cf_ac.sp");
+    let deck = incufo::benches::with_nodesets(&deck, &cells).with_context(|| template.display().to_string())?;
+    write_atomic(&ac, deck.as_bytes())?;
+    wrote.push(ac);
     for cell in cells {
         let c = &cell.subckt;
         println!("incufo: {} ({} devices, outputs {})", c.name, c.devices.len(), cell.polarity_text());

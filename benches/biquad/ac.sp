@@ -29,6 +29,10 @@ VHP ihp 0 dc 1.5 ac 0
 
 .control
 set num_threads=1
+* Every operating point starts with gmin stepping: Newton's first iterations from the junction guesses
+* wander in the followers, and at tt -40 C 3.6 V and fs 27 C 3.3 V an iterate overflowed a resistor
+* body's expression (an ngspice error, which voids the run).
+optran 0 1 1 100n 10u 0
 
 * OPERATING POINT
 op

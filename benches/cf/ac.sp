@@ -19,6 +19,8 @@ cf ac: operating point, power-down, current gain, Rx, Rz and supply rejection of
 * EN low: pd_iq_ua = AVDD current (pA values are real, not a unit slip).
 * Sense: cf1 Z1 +, Z2 -; cf2 Z1 +; cf3 Z1 +, Z2 +, Z3 -.
 .param ibias=10u
+* Every inner net of each instance gets a nodeset, written in by incufo build (build/bench/cf_ac.sp).
+* @nodeset lines
 
 VREF vref 0 1.5
 VEN en 0 {vdd}
@@ -58,10 +60,14 @@ VZ3_3 z3_3 0 dc 1.5 ac 0
 
 .control
 set num_threads=1
+* @nodeset nets
 set outputs = ( vz1_1 vz2_1 vz1_2 vz1_3 vz2_3 vz3_3 )
 set sense = ( 1 -1 1 1 1 -1 )
 
 * OPERATING POINT
+* Newton's first iterations from the junction guesses wander in these cells (on the biquad core's deck
+* far enough to overflow a resistor's expression), so the first operating point starts with gmin stepping.
+optran 0 1 1 100n 10u 0
 op
 * a source's branch current flows into its + node, so the current drawn from AVDD is -i(VDD)
 let iq_cf1_ua = -i(vdd_1)*1e6
@@ -78,6 +84,19 @@ foreach src $outputs
   let iz_offset_ua = abs(i($src))*1e6
   print iz_offset_ua
 end
+
+* ONE OPERATING POINT FOR EVERY FIXTURE
+* Each later analysis solves its operating point again from the junction guesses, which takes gmin
+* stepping and some 800 Newton iterations in these cells. With every inner net's nodeset at this
+* point's solution (reset brings the new values in, and keeps the sample's mismatch) it takes about ten.
+let k = 0
+foreach net $nodeset_nets
+  let k = k + 1
+  let guess = v($net)
+  alterparam ns$&k = $&guess
+end
+reset
+optran 1 1 1 100n 10u 0
 
 * CURRENT GAIN, X UNLOADED
 alter @ix_1[acmag] = 1

@@ -1,9 +1,11 @@
 cf tran: harmonic distortion of every output of cf1, cf2, cf3, 10 uA amplitude at 100 kHz into X
 * signoff supplies models, temperature, seed, {vdd} and the cells.
 * Each instance has its own AVDD and IBIAS sources; every output is held at 1.5 V by its own source,
-* whose current is the output current. 5 periods after the operating point, TMAX 20 ns; ngspice's
-* fourier takes the last period of what is kept. It refuses a kept span of exactly one period
-* ("wavelength longer than time span"), so the run keeps from 39.5 us. nfreqs = 10 is harmonics 0 to 9,
+* whose current is the output current. 1.2 periods after the operating point, TMAX 20 ns; ngspice's
+* fourier takes the last period of what is kept, 2 to 12 us. The outputs settle within the first
+* microsecond: over the 45 points every THD figure agrees with a 5-period run to 1e-5 relative. fourier
+* refuses a kept span of exactly one period ("wavelength longer than time span"), so the run keeps
+* from 1.5 us. nfreqs = 10 is harmonics 0 to 9,
 * and its THD is sqrt(sum of |H2|^2 .. |H9|^2)/|H1|, in %. benches/tests/thd_check.sp tests the same
 * lines on a known 1 % + 0.5 % signal.
 .param ibias=10u
@@ -35,7 +37,9 @@ VZ3_T3 z3_t3 0 1.5
 .control
 set num_threads=1
 set nfreqs=10
-tran 20n 50u 39.5u 20n
+* the operating point starts with gmin stepping: Newton's first iterations wander in these cells
+optran 0 1 1 100n 10u 0
+tran 20n 12u 1.5u 20n
 * the first fourier command names its results thd11, thd12, ... in the order of its vectors
 fourier 100k i(vz1_t1) i(vz2_t1) i(vz1_t2) i(vz1_t3) i(vz2_t3) i(vz3_t3)
 foreach k 1 2 3 4 5 6
