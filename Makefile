@@ -46,7 +46,7 @@ pending:
 	@cat signoff/pending
 
 # The open items are printed also when signoff fails; make test then exits with signoff's status.
-test: build core unit equations sat bias
+test: build core unit equations sat bias powerdown
 	@rc=0; signoff run signoff/cf.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
@@ -66,6 +66,13 @@ compliance:
 # Quiescent current of every biased device against its design current (tt, 27 C, 3.3 V, schematic).
 bias: build
 	$(INCUFO) bias --netlists build/netlist --work build/bias --sizes $(DESIGN)
+
+# Power-down on the schematic: every clamped net within 50 mV of its rail with EN low at tt 27 C
+# 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V, and every biased device cut (the followers' design
+# notes, section Power-down).
+.PHONY: powerdown
+powerdown: build
+	$(INCUFO) powerdown --netlists build/netlist --work build/powerdown --sizes $(DESIGN) --jobs $(JOBS)
 
 # The biquad's equations on both specifications, checked against an ngspice run with ideal followers.
 equations: $(INCUFO)

@@ -128,6 +128,21 @@ enum Cmd {
         #[arg(long)]
         all: bool,
     },
+    /// Checks power-down on the netlists in NETLISTS: with EN low every clamped net within 50 mV of
+    /// its rail at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V, and every biased device cut.
+    Powerdown {
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        /// The folder the ngspice runs are made in, one folder a point.
+        #[arg(long, default_value = "build/powerdown")]
+        work: PathBuf,
+        /// The sizes file the netlists were built with, if any.
+        #[arg(long)]
+        sizes: Option<PathBuf>,
+        /// ngspice runs at a time (one thread each).
+        #[arg(long, default_value_t = 1)]
+        jobs: usize,
+    },
 }
 
 use incufo::files::write_atomic;
@@ -203,6 +218,16 @@ fn bias(netlists: &Path, work: &Path, sizes_file: Option<&Path>, all: bool) -> R
     Ok(verdict.pass())
 }
 
+/// Runs the power-down check; the summary goes to WORK/summary.txt as well.
+fn powerdown(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usize) -> Result<bool> {
+    let cells = incufo::circuits::cf::cells(&sizes(sizes_file)?)?;
+    let verdict = incufo::powerdown::check(&cells, netlists, work, jobs)?;
+    let summary = verdict.summary();
+    std::fs::write(work.join("summary.txt"), &summary)?;
+    print!("{summary}");
+    Ok(verdict.pass())
+}
+
 fn main() -> Result<()> {
     match Cli::parse().command {
         Cmd::Gmid { out, jobs } => {
@@ -255,6 +280,14 @@ fn main() -> Result<()> {
             Ok(false) => std::process::exit(1),
             Err(e) => {
                 println!("bias: FAIL the check did not run: {e:#}");
+                std::process::exit(1)
+            }
+        },
+        Cmd::Powerdown { netlists, work, sizes, jobs } => match powerdown(&netlists, &work, sizes.as_deref(), jobs) {
+            Ok(true) => Ok(()),
+            Ok(false) => std::process::exit(1),
+            Err(e) => {
+                println!("powerdown: FAIL the check did not run: {e:#}");
                 std::process::exit(1)
             }
         },

@@ -198,6 +198,32 @@ impl Cell {
             .collect::<Vec<_>>()
             .join(", ")
     }
+
+    /// The nets its power-down switches clamp.
+    pub fn clamps(&self) -> Clamps {
+        clamps(&self.outputs)
+    }
+}
+
+/// The nets that the power-down switches pull to each rail with EN low.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Clamps {
+    pub to_avdd: Vec<String>,
+    pub to_avss: Vec<String>,
+}
+
+/// The clamped nets of a follower with these outputs: every PMOS gate and cascode bias to AVDD,
+/// every NMOS one to AVSS.
+pub fn clamps(outputs: &[Polarity]) -> Clamps {
+    let mut to_avdd = vec!["gp".to_string(), "pb".into(), "vcp".into(), "vcp2".into()];
+    let mut to_avss = vec!["gn".to_string(), "nb".into(), "IBIAS".into(), "vcn".into()];
+    for (i, pol) in outputs.iter().enumerate() {
+        if *pol == Polarity::Plus {
+            to_avdd.push(format!("gpm_Z{}", i + 1));
+            to_avss.push(format!("gnm_Z{}", i + 1));
+        }
+    }
+    Clamps { to_avdd, to_avss }
 }
 
 struct Builder {
@@ -381,14 +407,7 @@ pub fn follower(name: &str, outputs: &[Polarity], dummy: bool, z: &Sizes) -> Res
         b.n("NC_DUM", "AVSS", "AVSS", "sn_DUM", z.nc.0 * z.nc.2 as f64, z.nc.1, z.nc.2, "dummy copy cascode, off");
         b.n("N_DUM", "sn_DUM", "gn", "AVSS", z.n.0 * z.n.2 as f64, z.n.1, z.n.2, "dummy copy");
     }
-    let mut pclamp = vec!["gp".to_string(), "pb".into(), "vcp".into(), "vcp2".into()];
-    let mut nclamp = vec!["gn".to_string(), "nb".into(), "IBIAS".into(), "vcn".into()];
-    for (i, pol) in outputs.iter().enumerate() {
-        if *pol == Polarity::Plus {
-            pclamp.push(format!("gpm_Z{}", i + 1));
-            nclamp.push(format!("gnm_Z{}", i + 1));
-        }
-    }
+    let Clamps { to_avdd: pclamp, to_avss: nclamp } = clamps(outputs);
     for net in &pclamp {
         let tag = format!("P_K{}", net.to_uppercase().replace('_', ""));
         b.p(&tag, net, "EN", "AVDD", "AVDD", z.sw.0, z.sw.1, 1, "power-down clamp to AVDD");
@@ -458,6 +477,21 @@ mod tests {
         let has = |dev: &str| c[1].subckt.devices.iter().any(|d| d.name == dev);
         assert!(has("MP_DUM") && has("MN_CX") && !has("MN_RZ") && !has("MP_CX"));
         assert!(Sizes::from_toml("[cf2]\npairs = 2\nextra = 1\n").is_err(), "an unknown cf2 key");
+    }
+
+    #[test]
+    fn every_clamped_net_has_its_switch() {
+        let mut z = Sizes::default();
+        z.cf2.dummy = true;
+        for cell in cells(&z).unwrap() {
+            let c = cell.clamps();
+            for (role, kind, gate, nets) in [("power-down clamp to AVDD", MosKind::Pfet5, "EN", &c.to_avdd), ("power-down clamp to AVSS", MosKind::Nfet5, "enb", &c.to_avss)] {
+                let switched: Vec<&String> = cell.subckt.devices.iter().filter(|d| d.role == role).map(|d| &d.d).collect();
+                assert_eq!(switched, nets.iter().collect::<Vec<_>>(), "{} {role}", cell.subckt.name);
+                let rail = if kind.is_p() { "AVDD" } else { "AVSS" };
+                assert!(cell.subckt.devices.iter().filter(|d| d.role == role).all(|d| d.kind == kind && d.g == gate && d.s == rail));
+            }
+        }
     }
 
     #[test]

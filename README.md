@@ -22,6 +22,10 @@ Senani and Gupta).
 resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice, not in `make test`),
 and `incufo versus` compares the core's nodal model with an ngspice run at one point.
 
+`make powerdown` (part of `make test`) holds every net that a follower's power-down switches clamp
+within 50 mV of its rail with EN low, at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V on the
+schematic, and checks on the netlists that every biased device is cut.
+
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
 compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
 netlists with the follower's sizes overridden by a TOML file (keys of `Sizes` in `src/circuits/cf.rs`),

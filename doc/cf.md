@@ -461,6 +461,64 @@ With no wiring capacitance at all the extracted cells still give 3.74 nA/V (junc
 the schematic lacks); the AVDD-to-gnm capacitor PCZ is sized for the schematic, and re-sizing it
 against one layout's strays would hold for that layout only.
 
+## Power-down
+
+With EN low, the switches of the power-down row (section Circuit) pull every PMOS gate and cascode
+bias (gp, pb, vcp, vcp2 and each gpm_Zk) to AVDD and every NMOS one (gn, nb, IBIAS, vcn and each
+gnm_Zk) to AVSS. The generator places the switches from these lists (`clamps` in
+`src/circuits/cf.rs`), and `incufo powerdown` (`make powerdown`, part of `make test`) checks the
+cells against the same lists in two parts. It names every net and device that fails and exits
+non-zero, also when a run or a netlist cannot be read.
+
+- Every clamped net must sit within 50 mV of its rail. We run the operating point on the schematic
+  netlists at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V with EN low, X open and every output
+  held at 1.5 V. No current is pushed into IBIAS, because the bias cell that feeds it in the biquad
+  is powered down by the same EN.
+- Every biased device (one with a design current) must be cut. A device is off when it is a PMOS
+  whose gate is AVDD or a net clamped to AVDD, or an NMOS whose gate is AVSS or a net clamped to
+  AVSS. Every biased device that is not off must meet both of these rules, on the devices as the
+  netlists wire them:
+  1. Its gate is VREF or X, or the gate and drain of a biased diode-connected device of its own kind
+     (itself, or the diode it mirrors).
+  2. With every off device taken out, no chain of device channels, joined at nets other than the
+     rails, connects one end of its channel to AVDD and the other to AVSS.
+
+  A device that the netlist and the generator do not both hold fails as well.
+
+Rule 1 is needed because the pairs' cascodes (gate IBIAS) and tails cut the same branch. With rule 2
+alone, an NMOS tail unit whose gate has left nb would pass, since the cascodes still cut its branch.
+Rule 1 holds every bias gate on a clamped net. On the landed cells only the pairs (P_AR, P_AX, N_AR,
+N_AX), the X-side diodes (P_LX, N_LX) and their mirrors (P_SP, N_SN) are biased and not off. Each of
+them is cut by the tail units (gate pb or nb) or by the NMOS pair's cascodes. For example, N_LX is
+fed only through P_AX, whose tail units are gated by pb.
+
+Run P is `make powerdown` on the sized design (`build/cf/design.toml`), run on two cores (4 and 5).
+It takes 9.4 s with two runs at a time and 19 s with one. The worst clamped net at each point is as
+follows (the AVDD readings are resolved to 1 uV, the precision that ngspice prints).
+
+| point | worst net | distance to its rail, run P |
+|---|---|---|
+| tt, 27 C, 3.3 V | cf2 gn | 0.21 uV |
+| ss, -40 C, 3.0 V | cf2 gn | 0.10 uV |
+| ff, 125 C, 3.6 V | cf2 gp | 27 uV |
+
+The tests apply two planted bugs to copies of freshly generated netlists (hand sizes):
+
+| mutation | result |
+|---|---|
+| cf1 MP_KVCP2 (vcp2's switch) gated by spd_Z1 instead of EN | vcp2 at 2.767 V (533 mV from AVDD) at tt 27 C 3.3 V, 722 mV at ss -40 C 3.0 V, 343 mV at ff 125 C 3.6 V: fails |
+| cf1 MN_AT_3 (an NMOS pair tail unit) gated by sbp instead of nb | every net still at its rail; rule 1 fails, naming MN_AT_3 |
+
+The IBIAS switch is a minimum-size 5 V NMOS (0.42/0.5 um). If the reference current
+kept flowing with EN low, it would hold IBIAS at 52.6 mV (tt, 27 C, 3.3 V), 49.8 mV (ss, -40 C,
+3.0 V) and 60.0 mV (ff, 125 C, 3.6 V), over the limit at two of the three points (run P's decks with
+a 10 uA source into IBIAS added by hand). The bias cell must therefore stop its current in power-down.
+Rule 1 accepts a tail unit moved onto its own drain, onto VREF or X, or onto the node
+of an NMOS diode such as gnx, because the unit is then cut like a pair, a diode or a mirror. With the
+cell enabled, the bias check fails cf1's MN_AT_3 on ntail (0.000 uA) or on VREF (20.1 uA against
+2 uA), but on gnx, which sits near nb's voltage, the unit carries 1.87 uA and passes both checks
+(`incufo bias` on hand-sized netlists, tt, 27 C, 3.3 V).
+
 ## Layout
 
 The generator (`src/layout/`) draws the NMOS group on p+ tap ladders first, then one PMOS group
