@@ -52,9 +52,10 @@ test: build core unit equations sat bias
 clean:
 	rm -rf build
 
-# Least saturation margin of each follower's devices at the plan's headroom point (no row reads it).
+# Saturation margin of every follower device that must be saturated, at 3.0 V on the five processes
+# at -40 and 125 C (schematic, JOBS runs at a time); fails under 50 mV (DR-20).
 sat: build
-	signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40
+	$(INCUFO) sat --netlists build/netlist --work build/sat --sizes $(DESIGN) --jobs $(JOBS)
 
 # Where each output's Rz falls under 5 Mohm above and below VREF (DR-16), at 3.0 V, -40 and 125 C, on
 # the schematic. One process corner at a time, under a minute each, each in a folder of its own.

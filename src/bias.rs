@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 /// The kit's combined model library, under the kit's root folder.
-const MODEL_LIB: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+pub const MODEL_LIB: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
 
 const SHOWN: usize = 6; // devices named on the last line
 

@@ -8,6 +8,7 @@ pub mod layout;
 pub mod netlist;
 pub mod ngspice;
 pub mod nonideal;
+pub mod sat;
 pub mod sizing;
 pub mod sky130;
 pub mod spec;

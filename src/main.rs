@@ -128,6 +128,24 @@ enum Cmd {
         #[arg(long)]
         all: bool,
     },
+    /// Checks the saturation margin |Vds| - |Vdsat| of every follower device that must be saturated,
+    /// at 3.0 V on the five processes at -40 and 125 C (schematic); fails under 50 mV.
+    Sat {
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        /// The folder the ngspice runs are made in, one folder a point, made anew.
+        #[arg(long, default_value = "build/sat")]
+        work: PathBuf,
+        /// The sizes file the netlists were built with, if any.
+        #[arg(long)]
+        sizes: Option<PathBuf>,
+        /// ngspice runs at a time (one thread each).
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// Prints every device's margin at every point.
+        #[arg(long)]
+        all: bool,
+    },
 }
 
 use incufo::files::write_atomic;
@@ -147,9 +165,6 @@ fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool) -> Result<()
     let z = sizes(sizes_file)?;
     let mut wrote = Vec::new();
     let cells = incufo::circuits::cf::cells(&z)?;
-    let sat = out.join("bench").join("cf_sat.sp");
-    write_atomic(&sat, incufo::benches::sat_deck(&cells).as_bytes())?;
-    wrote.push(sat);
     for cell in cells {
         let c = &cell.subckt;
         println!("incufo: {} ({} devices, outputs {})", c.name, c.devices.len(), cell.polarity_text());
@@ -194,6 +209,20 @@ fn bias(netlists: &Path, work: &Path, sizes_file: Option<&Path>, all: bool) -> R
     let z = sizes(sizes_file)?;
     let cells = incufo::circuits::cf::cells(&z)?;
     let verdict = incufo::bias::check(&cells, &z, netlists, work)?;
+    let table = verdict.table();
+    std::fs::write(work.join("table.txt"), &table)?;
+    if all {
+        print!("{table}");
+    }
+    print!("{}", verdict.summary());
+    Ok(verdict.pass())
+}
+
+/// Runs the saturation check; the table of every margin goes to WORK/table.txt as well.
+fn sat(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usize, all: bool) -> Result<bool> {
+    let z = sizes(sizes_file)?;
+    let cells = incufo::circuits::cf::cells(&z)?;
+    let verdict = incufo::sat::check(&cells, z.ib, netlists, work, &incufo::sat::POINTS, jobs)?;
     let table = verdict.table();
     std::fs::write(work.join("table.txt"), &table)?;
     if all {
@@ -255,6 +284,14 @@ fn main() -> Result<()> {
             Ok(false) => std::process::exit(1),
             Err(e) => {
                 println!("bias: FAIL the check did not run: {e:#}");
+                std::process::exit(1)
+            }
+        },
+        Cmd::Sat { netlists, work, sizes, jobs, all } => match sat(&netlists, &work, sizes.as_deref(), jobs, all) {
+            Ok(true) => Ok(()),
+            Ok(false) => std::process::exit(1),
+            Err(e) => {
+                println!("sat: FAIL the check did not run: {e:#}");
                 std::process::exit(1)
             }
         },

@@ -52,10 +52,12 @@ fn every_mutant_fails_naming_its_device_and_the_design_passes() {
     let sizes = Sizes::default();
     let cells = cells(&sizes).unwrap();
 
-    // every patch is listed
+    // every patch is listed; other checks' patches sit in folders of their own
     let mut patches: Vec<String> = std::fs::read_dir(root().join("tests/mutants"))
         .unwrap()
-        .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
+        .map(|e| e.unwrap())
+        .filter(|e| !e.file_type().unwrap().is_dir())
+        .map(|e| e.file_name().to_string_lossy().into_owned())
         .collect();
     patches.sort();
     let mut listed: Vec<String> = MUTANTS.iter().map(|m| format!("{}.patch", m.0)).collect();
