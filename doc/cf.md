@@ -12,8 +12,9 @@ few percent of width (the rows of both are compared there). Runs named below:
 |---|---|---|
 | S | `signoff sim signoff/cf.toml BENCH --schematic [--corner C --samples 0 --at vdd=V --at temp=T]` | schematic |
 | E | `signoff run signoff/cf.toml` (all rows, 5 corners x 9 points, 30 mismatch samples at tt) | extracted (C only) |
-| H | `make sat`: `signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40` | schematic |
-| O | run H's deck at the named point with the device table printed (`@m...[id,vgs,vds,vdsat,gm,cgg]`) | schematic |
+| H | the former `make sat`: `signoff sim signoff/cf_sat.toml sat --schematic --corner ss --samples 0 --at vdd=3.0 --at temp=-40`, each cell's least margin from a deck that `incufo build` wrote (both replaced by run M) | schematic |
+| M | `make sat`: `incufo sat --netlists build/netlist --work build/sat --sizes build/cf/design.toml --jobs 2` (section Saturation check) | schematic |
+| O | run H's or M's deck at the named point with the device table printed (`@m...[id,vgs,vds,vdsat,gm,cgg]`) | schematic |
 
 ## Sizing from gm/ID tables
 
@@ -73,7 +74,7 @@ Run: `make build` (`incufo gmid`, `incufo size`, `incufo build`) in the CI run o
 | PMOS bias mirror | 4.02/2 | 1 | 1 | 8.13 | 363 mV |
 | every other biased device | | | 1 | | 442 mV or more |
 
-The least margin, 93 mV at the push-pull NMOS, agrees with `make sat` (93.4 mV, signoff's
+The least margin, 93 mV at the push-pull NMOS, agrees with run H (93.4 mV, signoff's
 saturation deck at the same point, schematic). The hand sizes gave 81.9 mV there.
 
 ### Rows before and after
@@ -184,6 +185,38 @@ Run O at ss, -40 C, 3.0 V, cf2 (X at 1.50 V):
 
 Gate voltages there: gp 1.569 V (|Vgs| of the pfet 1.43 V), gn 1.103 V. Run H: least margin 81.9 mV,
 at ND_Z1 (the same in all three cells); at ss, 125 C, 3.0 V it is 32.7 mV at PC2_X.
+
+### Saturation check
+
+`make sat` (run M, part of `make test`) holds the headroom of the built followers at the low supply.
+`incufo sat` runs the operating point of the schematic netlists at 3.0 V on the five processes at
+-40 and 125 C, one ngspice run a point, and reads |Vds| - |Vdsat| of every device that must be
+saturated (every device except the switches, the capacitors and the dummy copy). The check fails
+when any of them has less than 50 mV at any point, and names the cell, the device, its role and the
+point. A run that fails, a garbled line, a device without a value and a point without a run fail it
+as well. Every device's margin at every point is written to `build/sat/table.txt`. The hand sizes
+fail the check at ss, 125 C alone (MPC2_X, 32.7 mV; run M on their netlists), so a check at ss,
+-40 C alone would let them pass (DR-20).
+
+Least margin of each cell at 3.0 V, mV (run M on the table-sized design, commit 89c2147):
+
+| cell | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cf1 | 85.1 | 111.0 | 93.4 | 124.7 | 77.8 | 99.4 | 57.3 | 113.1 | 82.1 | 108.9 |
+| cf2 | 88.2 | 117.3 | 96.9 | 131.5 | 81.0 | 106.0 | 58.1 | 119.7 | 84.9 | 115.0 |
+| cf3 | 85.1 | 111.0 | 93.4 | 124.7 | 77.8 | 99.4 | 57.3 | 113.1 | 82.1 | 108.9 |
+
+The least margin is at the PMOS pair's tail (the MP_AT units) at sf, -40 C, where the pair needs the
+most Vsg (1.27 V against 1.23 V at ss, -40 C, run O). At the other points it is the push-pull NMOS
+or the + output's NMOS mirror diode, except in cf2 at ss, 125 C (MPC2_X, the X side's second PMOS
+cascode). At ss the figures equal those of signoff's former deck (93.4 mV in run H, 124.7 mV with
+the same command at 125 C). The ten runs take about 31 s on two cores.
+
+The mutation cf1_z1_second_cascode_long (cf1's MPOC2_Z1 drawn 1 um long instead of 0.5 um) fails
+the check. The longer device needs more Vsg (1.58 V against 1.44 V at ss, -40 C, run O), so its
+source rises by 136 mV and MPOC_Z1, the cascode below it, keeps 6.8 to 24.8 mV over the ten points
+(19.0 mV at ss, -40 C; run M on a patched copy of the netlists). The check therefore names MPOC_Z1,
+not the drawn device.
 
 ## Loop, Rx and bandwidth
 
