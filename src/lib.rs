@@ -9,6 +9,7 @@ pub mod netlist;
 pub mod ngspice;
 pub mod nonideal;
 pub mod powerdown;
+pub mod sat;
 pub mod sizing;
 pub mod sky130;
 pub mod spec;

@@ -52,7 +52,7 @@ fn every_mutant_fails_naming_its_device_and_the_design_passes() {
     let sizes = Sizes::default();
     let cells = cells(&sizes).unwrap();
 
-    // every patch is listed
+    // every patch is listed; other checks' patches sit in folders of their own
     let mut patches: Vec<String> = std::fs::read_dir(root().join("tests/mutants"))
         .unwrap()
         .map(|e| e.unwrap())
