@@ -139,7 +139,10 @@ The findings are those of the plan's design review, round 1.
        row: sigma(Iz) of a + output predicted 0.387 uA at L = 2 um against the 0.429 uA budget
        (0.809 uA at 1 um). On that design iz_offset_mc is 1.07 uA most over 180 values, met, and
        the least margin is 93 mV at the push-pull NMOS (``incufo size`` at ss, -40 C, 3.0 V, and
-       ``make sat``, 93.4 mV). The single-pair 30-seed check of the prediction gives 1.18 to
+       the former ``make sat``, 93.4 mV). ``make sat`` now runs at 3.0 V on the five processes at
+       -40 and 125 C and fails under 50 mV (DR-20): the least margin is 57.3 mV at the PMOS pair's
+       tail MP_AT_1 at sf, -40 C (cf1 and cf3; cf2 58.1 mV), with 93.4 and 124.7 mV at ss, -40
+       and 125 C (``make sat`` on the sized design, schematic). The single-pair 30-seed check of the prediction gives 1.18 to
        1.45 times the predicted sigma; the pfet gain figure is a listed miss. See the follower's
        design notes, section Sizing from gm/ID tables.
    * - DR-10

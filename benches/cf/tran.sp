@@ -3,7 +3,7 @@ cf tran: harmonic distortion of every output of cf1, cf2, cf3, 10 uA amplitude a
 * Each instance has its own AVDD and IBIAS sources; every output is held at 1.5 V by its own source,
 * whose current is the output current. 1.2 periods after the operating point, TMAX 20 ns; ngspice's
 * fourier takes the last period of what is kept, 2 to 12 us. The outputs settle within the first
-* microsecond: over the 45 points every THD figure agrees with a 5-period run to 1e-5 relative. fourier
+* microsecond: over the 45 points every THD figure agrees with a 5-period run to 2e-7 relative. fourier
 * refuses a kept span of exactly one period ("wavelength longer than time span"), so the run keeps
 * from 1.5 us. nfreqs = 10 is harmonics 0 to 9,
 * and its THD is sqrt(sum of |H2|^2 .. |H9|^2)/|H1|, in %. benches/tests/thd_check.sp tests the same
