@@ -346,6 +346,119 @@ that run covers.
        figure.
      - Not yet: stage 6. The follower's tran deck carries THD only.
 
+Round 3
+=======
+
+The findings are those of the plan's design review, round 3, which read the changed plan after
+stage 5 and the project's measured figures. Rows DR-19 to DR-21 are closed in the stage that made
+the followers' runs fit their budget; the others name the stage that will show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-19
+     - A power-down check that wants every gate of a biased device within 50 mV of its off rail
+       fails the correct follower, whose pairs sit on VREF and X with EN low.
+     - medium
+     - The check works from the generator's clamp lists: each clamped net within 50 mV of its
+       rail, and every other biased device in series with a device gated by a clamped net.
+     - ``make powerdown`` (in ``make test``) at tt, 27 C, 3.3 V, ss, -40 C, 3.0 V and ff,
+       125 C, 3.6 V on the schematic, with its tests: the wrong-net keeper and a tail unit moved
+       off nb, each a patch in ``tests/mutants/powerdown``.
+     - The landed cells pass. The worst clamped net sits 0.21 uV, 0.10 uV and 27 uV from its
+       rail at the three points (``make powerdown`` on the sized design). The keeper patch leaves
+       vcp2 at 2.767 V, 533 mV from AVDD at tt, 27 C, 3.3 V, and fails naming cf1 vcp2; the tail
+       patch fails the structural rule naming cf1 MN_AT_3 (``tests/powerdown_mutants.rs``). The
+       rule is stated in the follower's design notes, section Power-down. The fixture puts no
+       current into IBIAS with EN low, as the bias cell of stage 6 must not either.
+   * - DR-20
+     - A saturation check at ss, -40 C, 3.0 V alone passes a design that loses its margin only
+       when hot.
+     - medium
+     - ``make sat`` runs at 3.0 V on the five processes at -40 and 125 C and fails on the least
+       margin under 50 mV.
+     - ``make sat`` (in ``make test``), with a case that fails only at 125 C and the
+       cf1_z1_second_cascode_long mutation as a patch in ``tests/mutants/sat``.
+     - The landed cells pass with 57.3 mV least, at the PMOS pair's tail MP_AT_1 at sf, -40 C
+       (cf1 and cf3; cf2 58.1 mV), and 93.4 and 124.7 mV at ss, -40 and 125 C. The hand sizes
+       fail at ss, 125 C only (MPC2_X, 32.7 mV), and the mutation fails with 19.0 mV at ss, -40 C
+       at MPOC_Z1, the cascode under the lengthened device (``make sat`` and
+       ``tests/sat_check.rs``, ``tests/sat_mutants.rs``).
+   * - DR-21
+     - At the follower's seconds a run, the biquad's and the front end's runs take CI past its
+       60 minutes on 2 cores.
+     - medium
+     - Budgets a run per deck (plan, section 6), one instance a deck with fixtures by alter, THD
+       over as few periods as the output needs, the start-up transient no longer than its limit
+       and a margin.
+     - Seconds a run of the follower's decks before and after, and ``taskset -c 0,1 bash
+       .ci/run`` on a clean clone (the CI budget note).
+     - The follower's ``ac`` deck shares its first operating point with every later fixture (a
+       nodeset on every inner net, written in by ``incufo build``) and its ``tran`` deck runs 1.2
+       periods. Alone on a core at tt, 27 C, 3.3 V, extracted, a run went from 13.4 to 4.0 s
+       (``ac``) and from 14.5 to 6.2 s (``tran``); inside CI the run folders give 4.7 and 6.8 s
+       against budgets of 10 and 8 s. Every row's worst figure is unchanged (psr_x 0.20229 to
+       0.20233 mV/V). ``taskset -c 0,1 bash .ci/run`` on a clean clone of bd11077 took 726 s
+       (29.9 min at 54ff95b), spec 348 s against 1403 s. The projection for the four
+       configurations is about 53 minutes (the CI budget note). The biquad's decks are measured
+       in stage 6.
+   * - DR-22
+     - Nested rings: a check for one closed loop around every analog device passes a follower
+       whose own ring lost a segment.
+     - medium
+     - The check finds every AVSS p+ ring and fails on an open one, on an analog device outside
+       the outer ring and on a follower's device outside its own.
+     - One test case a ring with a segment removed; the whole block passes.
+     - Not yet: stage 8 brings the followers' rings with the ring check and guard_ring_segment.
+   * - DR-23
+     - signoff's library keeps res_xhigh_po flat over temperature, so every row that R sets is
+       judged with R at its 27 C value.
+     - high
+     - An own check runs the biquad's decks with each resistor body scaled to the kit's R(T) at
+       -40 and 125 C and holds those rows, which carry the tool: reason.
+     - The scaled resistor against the ngspice library's; the check's rows in CI.
+     - Not yet: after stage 6, on the biquad that stage builds.
+   * - DR-24
+     - Wider units for cf2's tails mirror correctly only from a reference of the same unit, and
+       that branch costs current.
+     - low
+     - The plan notes the reference branch and its cost, and the idd projection carries it.
+     - ``make bias`` on changed cells and the idd projection.
+     - Not taken: the follower's runs met their budget by one operating point for every fixture
+       (DR-21), so cf2 keeps its one-finger units and no reference branch was added. Wider units
+       stay a saving for the biquad's decks.
+   * - DR-25
+     - The order of work put the ring check and the four faults after the parts they test.
+     - low
+     - The ring check and guard_ring_segment come with the followers' rings (stage 8), the
+       supply check and the three row faults with the biquad's layout (stage 9).
+     - The faults check of the configuration that holds each part.
+     - Not yet: stages 8 and 9.
+   * - DR-26
+     - psr_z after extraction: the junctions alone give 3.74 nA/V against 3, so the wiring rule
+       cannot mend the row.
+     - medium
+     - The Z-side cascodes are sized again against their extracted junctions, beside the wiring
+       rule.
+     - cf psr_z after extraction, and each quiet net's capacitance to AVDD before and after.
+     - Not yet: stage 8. psr_z stays pending at 14.4 nA/V (sf, -40 C, 3.0 V, cf2 Z1).
+   * - DR-27
+     - A constant-gm reference on res_xhigh_po moves its current with temperature in signoff's
+       view and far more on chip, past the 600 uA of idd.
+     - high
+     - The bias cell's reference uses no res_xhigh_po and holds its current within about 10 %
+       over the 45 points.
+     - The biquad's idd row at the 45 points, and the reference current printed by its ac deck
+       and by the R(T) check.
+     - Not yet: stage 6.
+
 Mutations let through by the met rows
 =====================================
 

@@ -14,17 +14,20 @@ A signoff run is one ngspice process on one point or sample. Its time is spent i
   its own copies of the binned models, and ngspice's expansion time grows faster than the device
   count (measured on the follower decks, one core, tt, 27 C, 3.3 V, extracted: 6 instances of the
   followers 8.4 s, 12 instances 23.5 s, 21 instances 119.3 s, from `rusage everything`);
-- the operating point, about 0.2 s a follower instance with gmin stepping;
+- the operating point. Newton does not converge from the junction guesses in these cells, so every
+  operating point falls back to gmin stepping (about 800 iterations for the three extracted
+  followers, 0.8 to 0.9 s), and ngspice solves one before every `ac` and `tran` analysis;
 - the analyses (ac points, transient steps), which grow linearly with the circuit.
 
-So a deck pays most for the number of instances it holds. The follower's `ac` deck therefore holds
+So a deck pays most for the number of instances it holds and for the number of operating points
+it solves. The follower's `ac` deck therefore holds
 one instance of each cell and applies its fixtures one after the other with `alter` (X driven, X
 loaded with 10 pF, each output driven alone, AVDD driven, 20 kohm at X, EN low). A deck with every
 fixture on its own instance and its own AVDD source, one ac sweep carrying signal and supply
 responses side by side, was built first and took 182 s a run against 7 s, because it held 21
 instances.
 
-## Seconds a run
+## Seconds a run when the decks were merged
 
 One point (tt, 27 C, 3.3 V, extracted cf1, cf2 and cf3), `ngspice -b` alone on one core with one
 thread:
@@ -48,6 +51,61 @@ stops at a slightly different point inside ngspice's tolerances: pd_iq moves by 
 to 58.733 Mohm). Over the 45 points and 30 samples of the sign-off, every row's worst figure is the
 same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 
+## The follower's decks at their budget
+
+The plan gives the follower's decks a budget a run in seconds of a core inside CI on 2 cores (the
+spec check's seconds x 2 / its runs): `ac` 10 s and `tran` 8 s. At 54ff95b a run took 12.7 and
+13.8 s alone on a quiet core, and the spec check took 1403 s in CI. We measured where the time
+goes with `rusage` after each analysis, one core, one thread, extracted cf1, cf2 and cf3 at tt,
+27 C, 3.3 V, with the other cores loaded by other runs, and took the least of three runs:
+
+| part of an `ac` run | before, s | after, s |
+|---|---|---|
+| reading the kit's library and expanding the devices | 1.4 | 1.3 |
+| first operating point (gmin stepping) | 0.8 | 0.7 |
+| nodesets from it and reset (a second expansion) | | 0.5 |
+| 11 ac analyses, each with its own operating point | 11.2 | 1.6 |
+| power-down operating point (EN low) | 0.1 | 0.1 |
+| whole run, wall | 13.4 | 4.0 |
+
+| part of a `tran` run | before, s | after, s |
+|---|---|---|
+| reading the kit's library and expanding the devices | 1.2 | 1.2 |
+| operating point and transient | 13.5 (5 periods, 2508 steps) | 5.0 (1.2 periods) |
+| whole run, wall | 14.5 | 6.2 |
+
+The `ac` deck solved thirteen operating points, twelve of them with gmin stepping, and its
+eleven sweeps cost about 0.1 s each once the operating point is known. ngspice solves the
+operating point again before every analysis from the junction guesses (option noopac applies to
+linear circuits only), so the deck now gives the later analyses that point as their guess:
+`incufo build` writes `build/bench/cf_ac.sp` from `benches/cf/ac.sp` with a nodeset on every inner
+net of each cell (113 nets), the deck sets them to the first operating point's solution and resets,
+and every later operating point converges in about ten iterations (124 in all, against some 9000).
+A nodeset only starts Newton; each point is still solved to ngspice's tolerances. Nodesets taken
+from one point do not serve another (the tt solution as a guess at ss, -40 C, 3.0 V saves nothing),
+so the deck takes them from its own first point. The first operating point skips Newton's plain
+iterations (`optran 0 1 1`) and goes straight to gmin stepping: those iterations never converge in
+these cells, and on the biquad core's deck they overflowed a resistor's expression at tt, -40 C,
+3.6 V and fs, 27 C, 3.3 V, which voided those runs. That deck starts every operating point with gmin
+stepping now and runs at all 45 points without an error (`signoff sim signoff/biquad_core.toml ac
+--schematic --samples 0`).
+
+The `tran` deck keeps TMAX at 20 ns and now runs 1.2 periods instead of 5, with `fourier` over the
+last period. Over the 45 points every THD figure agrees with the 5-period run to 2e-7 relative, so
+the outputs have settled before 2 us.
+
+Over the 45 points and 30 samples of the sign-off every row's worst figure is the same as before
+to the printed digits, except psr_x (0.20229 to 0.20233 mV/V); the largest change of any printed
+value is in figures near zero (alpha_peak_open of a mismatch sample, 1.7e-5 to 0.9e-5 dB) and
+otherwise within 0.1 % (x_mv_per_v of one sample), which is the solver's tolerance (`signoff run
+signoff/cf.toml --only spec` on d959e98 and on the changed tree, compared value by value).
+
+Inside CI (the run of bd11077 below), the run folders give 4.67 s a run for `ac` (76 runs,
+3.5 to 6.4 s) and 6.80 s for `tran` (45 runs, 3.9 to 8.6 s), and the spec check's 348 s x 2 / 121
+runs is 5.8 s: both decks are under their budget. Not taken: wider units for cf2's bias and tail
+units (fewer devices, a reference branch of their own, DR-24); they would shorten every analysis
+and stay the next saving for the biquad's decks, which hold the same three followers.
+
 ## Wall time of CI, measured
 
 | run | commit | wall, s | spec, s | faults, s | result |
@@ -61,6 +119,8 @@ same, except rz (46.449 to 46.450 Mohm at fs, 125 C, 3.0 V).
 | stage 4: macromodels, core, model against ngspice | b630863 | 997 (16.6 min) | 615 | 44 | SIGNOFF OPEN, 15 of 19 spec items met |
 | the two savings below | 7a176e4 | 921 (15.4 min) | 612 | 45 | SIGNOFF OPEN, 15 of 19 spec items met |
 | stage 5: cf2's amplifier, the zero, three own rows | 8d77cca | 1777 (29.6 min) | 1355 | 58 | SIGNOFF OPEN, 18 of 22 spec items met |
+| stage 5, final | 54ff95b | 1794 (29.9 min) | 1403 | 74 | SIGNOFF OPEN, 18 of 22 spec items met |
+| one operating point for the `ac` fixtures, THD over 1.2 periods, `make sat` at 10 points, `make powerdown` | bd11077 | 726 (12.1 min) | 348 | 40 | SIGNOFF OPEN, 18 of 22 spec items met |
 
 The runs shared the machine with other jobs on other cores. Stage 1 adds under 2 s of its own
 (`make equations` on both specifications, about 0.05 s each, and the resistor tests, 1.6 s), and
@@ -101,36 +161,30 @@ all.
 ## Projection for the four configurations
 
 Each configuration runs its `ac` deck at 45 points and 30 samples (75 runs) and its `tran` deck at
-45 points, plus 30 samples where a tran row has an `_mc` twin (biquad and afe). The biquad's and the
-front end's seconds a run are estimates, scaled from the follower's measured runs by their device
-counts, and must be replaced by measured figures as each deck is built.
+45 points, plus 30 samples where a tran row has an `_mc` twin (biquad and afe). The follower's
+seconds are those measured inside CI at bd11077; the others are the budgets a run of the plan,
+section 6, until their decks are built and measured.
 
 | configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
 |---|---|---|---|---|
-| cf (measured a run, stage 5; whole `.ci/run` at 8d77cca 29.6 min) | 75 x 27 | 45 x 26 | 3200 | 27 |
-| biquad (one instance, about 750 kit devices with stage 5's cf2) | 75 x 35 | 75 x 40 | 5600 | 47 |
-| frontend (rgc, VSET swept inside the deck) | 75 x 3 | 45 x 5 | 450 | 4 |
-| afe (rgc and biquad) | 75 x 37 | 75 x 42 | 5900 | 49 |
-| biquad and afe faults (one point each, faulty and clean copy, rebuild and extraction) | | | | 6 |
-| total | | | | about 135 |
+| cf (measured inside CI, bd11077) | 75 x 4.7 | 45 x 6.8 | 660 | 5.5 |
+| biquad (budget) | 75 x 10 | 75 x 14 | 1800 | 15.0 |
+| frontend (budget) | 75 x 4 | 45 x 4 | 480 | 4.0 |
+| afe (budget) | 75 x 11 | 75 x 15 | 1950 | 16.3 |
+| build, unit and integration tests, `make sat`, `make bias`, `make powerdown`, DRC, LVS, extraction (measured, bd11077) | | | | 5.6 |
+| faults: cf (measured, 0.7 min), biquad and afe (one point each, faulty and clean copy, rebuild and extraction, estimate) | | | | 6.7 |
+| total | | | | about 53 |
 
-The biquad estimate assumes what the follower decks showed: its `ac` deck holds one biquad
-instance and takes its fixtures in turn, and its `tran` deck runs the start-up and the THD fixtures
-as two transients of one instance, each from its own sources set by `alter` (the start-up transient
-ramps AVDD from zero and keeps its quiet tail, the THD transient starts from a fresh operating
-point). Two biquad instances in one deck would cost about three times the expansion time of one.
+The sum of sign-off runs is 40.8 minutes on 2 cores, under the plan's 45, and the whole under 60.
+The row for build and tests is what bd11077's CI run spent outside the sign-off's spec and
+fault checks (726 - 348 - 40 s); it will grow with the biquad's own tests.
 
-The projection no longer fits the 60 minutes: stage 5 more than doubled it. Most of the growth is
-cf2's bias units, about 200 one-finger devices in its tails and X-side mirrors. What would win
-the time back, in order:
-
-- cf2's mirrors built of larger units of their own (two or more fingers a unit, with a reference
-  diode of the same unit), so that cf2 holds about as many devices as cf1. Its IBIAS current and
-  the bias cell's reference for cf2 change with it, which stage 6 builds anyway.
-- 10 ac points a decade where no measure needs 20 (the peak measures need a finer grid near the
-  peak instead).
-- one Z drive a fixture for all three cells in the macromodel extraction (3 ac runs instead of 6).
-- THD over fewer periods after the operating point.
-
-The biquad and afe estimates scale the follower's measured seconds by device count, with the
-expansion time growing faster than the count; they are the least certain rows of the table.
+The biquad's `ac` deck holds the same three followers as the follower's deck, with the bias cell
+and the passives, one instance taking its fixtures in turn, so the follower's measured 4.7 s is
+its floor, provided it shares one operating point the same way (nodesets of every inner net of
+the biquad). Its `tran` deck holds two transients, THD (as few periods of 100 kHz as the LP output
+needs to settle) and start-up (a 10 us AVDD ramp, EN toggled, a quiet tail for "final", no longer
+than the row's 20 us and a margin), each on its own supplies: at the follower's 0.4 s a
+microsecond of transient with TMAX 20 ns, about 35 us of transient would take about 15 s, over the
+14 s budget, so the start-up transient may take a larger TMAX where no measure needs 20 ns, and
+cf2's wider units (DR-24) shorten every step. These are stage 6's to measure.
