@@ -411,3 +411,222 @@ built and not after extraction. LVS holds the extracted devices to the same size
 design currents come from the sizes, not from the netlist, so a change in the generator that
 reaches both views is caught where it moves a current away from the value the sizes give.
 
+
+Two survivors of the review's random draw on the built cells, cf3_x_cascode_narrow and
+cf3_x_capacitor_narrow, passed every row at the six points that the review ran. We ran both at the
+45 points of the rows, before and after extraction, and worked out what each mutation does.
+
+The runs named in the two subsections below are these. The mutants' scratch configurations are
+copies of ``signoff/cf.toml`` that point cf3 at a mutated netlist, and they are not committed. The
+landed figures of run E agree with the CI run of 54ff95b (alpha 0.99914, alpha_bw 53.28 MHz,
+alpha_peak 0.362 dB, alpha_peak_open 0.392 dB, rz 40.66 Mohm, thd 0.115 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - run
+     - command and netlist
+   * - S
+     - ``signoff sim CONFIG ac tran --schematic --samples 0 --corner tt,ss,ff,sf,fs --at
+       temp=-40,27,125 --at vdd=3.0,3.3,3.6`` (45 points), on the built netlists (commit d959e98).
+   * - E
+     - the same without ``--schematic``, on signoff's extraction.
+   * - H
+     - the deck of ``make sat`` at 3.0 V on the five processes at -40 and 125 C, schematic.
+   * - P
+     - a scratch deck printing Vds and Vdsat of cf3's X-side PMOS stack and of its copies at the
+       points of run H, and their least margin during the THD transient of the ``tran`` bench.
+   * - Z
+     - a scratch deck with the X-open fixture of the ``ac`` bench on cf3 alone, printing its \|Zx\|
+       at 10 MHz, at the 45 points.
+
+cf3_x_cascode_narrow
+--------------------
+
+The mutation draws cf3's X-side PMOS cascode MPC_X 5.6 um wide instead of 8 um, and the copies keep
+8 um. The narrower cascode needs more gate drive for the same current, so its source sits higher,
+and MP_X runs with 23 to 35 mV less Vds than the copies' MP_Zk at 3.0 V (run P, quiescent). This
+is the X replica's Vds mismatch that DR-2 removed. The copies therefore carry a little more than
+MP_X, and every cf3 output's current gain rises by 0.31 %. Under the 10 uA THD signal the X-side
+PMOS current swings from 1.5 to 12.3 uA, and at the peak MP_X is left with 37.4 mV of saturation
+margin against 72.9 mV in the landed cell and 71.6 mV in the copy (run P, sf, -40 C, 3.0 V). The
+mismatch then changes over the period, which the copies pass on as distortion.
+
+Run E of the mutant uses the extracted cf3 with MPC_X's width, diffusion areas and perimeters
+scaled to 5.6 um, given to signoff as cf3's own extracted netlist. The generator cannot draw this
+mutation alone, because one size key sets every PMOS cascode of the three cells, so the wiring is
+the landed layout's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 24 16 16
+
+   * - figure (run)
+     - limit
+     - point
+     - landed
+     - mutated
+   * - thd (E)
+     - 0.3 %
+     - sf, -40 C, 3.0 V
+     - 0.083 %
+     - 0.281 %
+   * - thd, worst of 45 points (E)
+     - 0.3 %
+     - as given with each figure
+     - 0.115 % (ff, 125 C, 3.0 V)
+     - 0.281 % (sf, -40 C, 3.0 V)
+   * - thd (S)
+     - 0.3 %
+     - sf, -40 C, 3.0 V
+     - 0.082 %
+     - 0.281 %
+   * - alpha, cf3 Z1 and Z3 (E)
+     - 0.98 to 1.02
+     - sf, -40 C, 3.0 V
+     - 0.99914, 0.99996
+     - 1.00225, 1.00307
+   * - alpha_bw, cf3 Z1 (E)
+     - at least 50 MHz
+     - sf, 125 C, 3.0 V
+     - 53.28 MHz
+     - 52.94 MHz
+   * - iz_offset, cf3 (E)
+     - 1.5 uA
+     - worst of 45 points
+     - 0.016 uA
+     - 0.034 uA
+   * - vx_offset, cf3 (E)
+     - 10 mV
+     - ff, 125 C, 3.0 V
+     - 1.67 mV
+     - 1.57 mV
+   * - psr_x, cf3 (E)
+     - 1 mV/V
+     - sf, -40 C, 3.0 V
+     - 0.202 mV/V
+     - 0.195 mV/V
+   * - psr_z, cf3 (E, row pending)
+     - 3 nA/V
+     - ss, 125 C, 3.0 V
+     - 8.52 nA/V
+     - 8.50 nA/V
+   * - least saturation margin of cf3 (H)
+     - 50 mV (planned check)
+     - sf, -40 C, 3.0 V
+     - 57.3 mV (MP_AT_5)
+     - 57.3 mV; within 0.16 mV of the landed cell at all ten points
+   * - MP_X and MPC_X margin, quiescent (P), least of ten points
+     - 50 mV (planned check)
+     - ff and sf, -40 C, 3.0 V
+     - 193.0 and 142.9 mV
+     - 170.1 and 136.2 mV
+   * - MP_X margin during the THD period (P)
+     - not a row
+     - sf, -40 C, 3.0 V
+     - 72.9 mV
+     - 37.4 mV
+
+No row of the specification fails after extraction at any of the 45 points. The row that moves
+most is thd, which keeps 6 % of its limit at sf, -40 C, 3.0 V. The current gains stay inside row
+alpha's 2 %, which is the followers' share of the biquad's f0 error, and by hand a 0.31 % rise of
+cf3's gains moves f0 by about 0.15 %. The bias check passes (``incufo bias``, no current moves),
+and the planned saturation check with its 50 mV limit will not catch the mutation either, because
+it reads the quiescent point, where MP_X and MPC_X keep 170 and 136 mV. The limits that the
+mutation stays within are the follower's allocations of the biquad's rows, so no specified figure
+needs to catch it. A check of the Vds match between MP_X and every MP_Zk at the operating point
+would catch it (23 to 35 mV here, under 0.2 mV in the landed cells), but that check is not written.
+
+THD has no mismatch row in the follower's configuration. In a scratch run of the ``tran`` bench
+with 30 mismatch samples at tt, -40 C, 3.0 V (schematic), the landed cells already go over 0.3 %
+in 68 of 180 values, up to 1.35 % (cf2) and 0.86 % for cf3. The mutant takes cf3 to 1.03 % and 50
+of its 90 values over 0.3 %, against 38 landed. The biquad's thd_lp_mc row is where this is
+judged.
+
+cf3_x_capacitor_narrow
+----------------------
+
+The mutation draws cf3's X capacitor MP_CX 21 um wide instead of 30 um (three fingers of 7/10
+instead of 10/10) over the triode NMOS MN_RZ. Cx falls to 0.7 times, so the loop's crossover
+G/Cx and the zero at 1/(Rz Cx) both move up by 1.43 times. On the schematic the gate-node pole
+lies far enough above them that no output peaks. After extraction the gate nodes' wiring lowers
+that pole, and the zero no longer cancels it: with X open, cf3's - output peaks 2.1 dB near 45 MHz
+at tt, 27 C, 3.3 V. The 10 pF fixture sets the loop with its own capacitor, so row alpha_peak does
+not move.
+
+Run E of the mutant uses a layout drawn by the generator with the capacitor's finger at 7 um (a
+copy of the design table, which also changes cf1 and cf2, of which only cf3 was taken), extracted
+by signoff with DRC and LVS clean. cf3's wiring is therefore the mutant's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 24 16 16
+
+   * - figure (run)
+     - limit
+     - point
+     - landed
+     - mutated
+   * - alpha_peak_open, cf3 Z3 (E, own row)
+     - 1 dB
+     - fs, -40 C, 3.6 V
+     - 0.302 dB
+     - 2.224 dB
+   * - alpha_peak_open, cf3, worst output (E, own row)
+     - 1 dB
+     - least of 45 points (sf, 125 C, 3.0 V)
+     - 0.018 dB
+     - 1.858 dB
+   * - alpha_peak_load, cf3 Z3 (E, own row)
+     - 1 dB
+     - fs, -40 C, 3.6 V
+     - 0 dB
+     - 1.260 dB (30 of 45 points over 1 dB)
+   * - alpha_peak, cf3 (E)
+     - 1 dB
+     - ss, 125 C, 3.0 V
+     - 0.0050 dB
+     - 0.0047 dB
+   * - alpha_peak_open, cf3 (S)
+     - 1 dB
+     - fs, 125 C, 3.0 V
+     - 0.00007 dB
+     - 0.00002 dB
+   * - alpha_bw, cf3 Z1 (E)
+     - at least 50 MHz
+     - sf, 125 C, 3.0 V
+     - 53.28 MHz
+     - 57.63 MHz
+   * - rx, cf3 (E, row pending)
+     - 200 ohm
+     - ss, 125 C, 3.0 V
+     - 5630 ohm
+     - 5633 ohm
+   * - cf3 \|Zx\| at 10 MHz (E, run Z)
+     - not a row
+     - ss, 125 C, 3.0 V
+     - 5916 ohm
+     - 6167 ohm
+   * - rz, cf3 Z3 (E)
+     - at least 5 Mohm
+     - fs, -40 C, 3.0 V
+     - 40.66 Mohm
+     - 39.52 Mohm
+   * - psr_z, cf3 (E, row pending)
+     - 3 nA/V
+     - ss, 125 C, 3.0 V
+     - 8.52 nA/V
+     - 8.96 nA/V
+   * - thd, cf3 (S)
+     - 0.3 %
+     - ff, 125 C, 3.0 V
+     - 0.114 %
+     - 0.113 %
+
+The project's own rows alpha_peak_open and alpha_peak_load catch this mutation in the extracted
+sign-off (``signoff run signoff/cf.toml``, run by ``make test``). alpha_peak_open fails at every
+one of the 45 points (cf3 1.86 to 2.22 dB) and alpha_peak_load at 30 of them (up to 1.26 dB). No
+row of the specification catches it, and no row fails on the schematic. A mutation of the netlist
+alone, with the layout left at 30 um, fails LVS (MP_CX W=21 in the schematic against W=30 drawn).
+The same holds for MPC_X above.
