@@ -280,7 +280,7 @@ that run covers.
        and 80 fF at A, CF2's X impedance at 10 MHz may be at most 0.97 kohm at 35 kohm and 1.00 kohm at
        40 kohm. CF2 has 5.99 kohm there (Rx 5.63 kohm, ``incufo model`` at that point), and the
        model gives HP at 10 MHz of -1.82 dB at 35 kohm. Stage 5: cf2's pairs at five times
-       cf1's current with a zero in X's admittance give |Zx| at 10 MHz of 1164 ohm at ss, 125 C,
+       cf1's current with a zero in X's admittance give \|Zx\| at 10 MHz of 1164 ohm at ss, 125 C,
        3.0 V after extraction (row zx2_10m of the cf configuration, at most 1300 ohm, met at 45
        points). The 0.97 kohm of the 35 kohm level with 80 fF at A is not met; it stands in
        pending under cf:spec:rx. The model then gives HP at 10 MHz of -0.53 dB at 35 kohm, and
@@ -549,7 +549,7 @@ alpha_peak 0.362 dB, alpha_peak_open 0.392 dB, rz 40.66 Mohm, thd 0.115 %).
    * - E
      - the same without ``--schematic``, on signoff's extraction.
    * - H
-     - the deck of ``make sat`` at 3.0 V on the five processes at -40 and 125 C, schematic.
+     - the deck of ``make sat`` (DR-20) at 3.0 V on the five processes at -40 and 125 C, schematic.
    * - P
      - a scratch deck printing Vds and Vdsat of cf3's X-side PMOS stack and of its copies at the
        points of run H, and their least margin during the THD transient of the ``tran`` bench.
@@ -629,12 +629,12 @@ the landed layout's.
      - 8.52 nA/V
      - 8.50 nA/V
    * - least saturation margin of cf3 (H)
-     - 50 mV (planned check)
+     - 50 mV (``make sat``)
      - sf, -40 C, 3.0 V
      - 57.3 mV (MP_AT_5)
      - 57.3 mV; within 0.16 mV of the landed cell at all ten points
    * - MP_X and MPC_X margin, quiescent (P), least of ten points
-     - 50 mV (planned check)
+     - 50 mV (``make sat``)
      - ff and sf, -40 C, 3.0 V
      - 193.0 and 142.9 mV
      - 170.1 and 136.2 mV
@@ -648,8 +648,8 @@ No row of the specification fails after extraction at any of the 45 points. The 
 most is thd, which keeps 6 % of its limit at sf, -40 C, 3.0 V. The current gains stay inside row
 alpha's 2 %, which is the followers' share of the biquad's f0 error, and by hand a 0.31 % rise of
 cf3's gains moves f0 by about 0.15 %. The bias check passes (``incufo bias``, no current moves),
-and the planned saturation check with its 50 mV limit will not catch the mutation either, because
-it reads the quiescent point, where MP_X and MPC_X keep 170 and 136 mV. The limits that the
+and the saturation check (``make sat``) with its 50 mV limit does not catch the mutation either,
+because it reads the quiescent point, where MP_X and MPC_X keep 170 and 136 mV. The limits that the
 mutation stays within are the follower's allocations of the biquad's rows, so no specified figure
 needs to catch it. A check of the Vds match between MP_X and every MP_Zk at the operating point
 would catch it (23 to 35 mV here, under 0.2 mV in the landed cells), but that check is not written.
@@ -746,3 +746,26 @@ one of the 45 points (cf3 1.86 to 2.22 dB) and alpha_peak_load at 30 of them (up
 row of the specification catches it, and no row fails on the schematic. A mutation of the netlist
 alone, with the layout left at 30 um, fails LVS (MP_CX W=21 in the schematic against W=30 drawn).
 The same holds for MPC_X above.
+
+cf1_vcp2_keeper_gate_wrong and cf1_z1_second_cascode_long
+---------------------------------------------------------
+
+The other two survivors are caught by the checks that DR-19 and DR-20 asked for, each with its
+mutation as a patch that a test applies to fresh netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - mutation
+     - check and figure
+     - test
+   * - cf1_vcp2_keeper_gate_wrong: MP_KVCP2's gate on spd_Z1 instead of EN
+     - ``make powerdown``: with EN low vcp2 sits at 2.767 V, 533 mV from AVDD at tt, 27 C, 3.3 V
+       (722 mV at ss, -40 C, 3.0 V and 343 mV at ff, 125 C, 3.6 V), against 50 mV; fails naming
+       cf1 vcp2
+     - ``tests/powerdown_mutants.rs``, patch in ``tests/mutants/powerdown``
+   * - cf1_z1_second_cascode_long: MPOC2_Z1 1 um long instead of 0.5 um
+     - ``make sat``: MPOC_Z1, the cascode under the lengthened device, keeps 19.0 mV at ss, -40 C,
+       3.0 V (6.8 to 24.8 mV over the ten points), against 50 mV; fails naming cf1 MPOC_Z1
+     - ``tests/sat_mutants.rs``, patch in ``tests/mutants/sat``
