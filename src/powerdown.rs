@@ -7,9 +7,6 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
-/// The kit's combined model library, under the kit's root folder.
-const MODEL_LIB: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
-
 /// Farthest a clamped net may sit from its rail with EN low, mV.
 pub const LIMIT_MV: f64 = 50.0;
 
@@ -413,7 +410,7 @@ pub fn check(cells: &[Cell], netlists: &Path, work: &Path, jobs: usize) -> Resul
     let mut allowed: Vec<&str> = folders.iter().map(String::as_str).collect();
     allowed.push("summary.txt");
     ngspice::refuse_foreign(work, &allowed, "power-down run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))?;
-    let lib = bias::pdk_root()?.join(MODEL_LIB);
+    let lib = bias::pdk_root()?.join(bias::MODEL_LIB);
     if !lib.is_file() {
         bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
     }
