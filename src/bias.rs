@@ -95,13 +95,7 @@ impl Verdict {
     }
 
     fn cells(&self) -> Vec<&str> {
-        let mut out: Vec<&str> = Vec::new();
-        for r in &self.rows {
-            if !out.contains(&r.cell.as_str()) {
-                out.push(&r.cell);
-            }
-        }
-        out
+        first_seen(self.rows.iter().map(|r| r.cell.as_str()))
     }
 
     /// Every device: role, design, measured, deviation, band.
@@ -165,6 +159,17 @@ impl Verdict {
         }
         o
     }
+}
+
+/// Each name once, in the order of first appearance.
+pub fn first_seen<'a>(names: impl IntoIterator<Item = &'a str>) -> Vec<&'a str> {
+    let mut out: Vec<&str> = Vec::new();
+    for n in names {
+        if !out.contains(&n) {
+            out.push(n);
+        }
+    }
+    out
 }
 
 /// The deck line name of a device's drain current in the cell instance XS`k`.

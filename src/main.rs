@@ -230,13 +230,18 @@ fn bias(netlists: &Path, work: &Path, sizes_file: Option<&Path>, all: bool) -> R
     let z = sizes(sizes_file)?;
     let cells = incufo::circuits::cf::cells(&z)?;
     let verdict = incufo::bias::check(&cells, &z, netlists, work)?;
-    let table = verdict.table();
-    std::fs::write(work.join("table.txt"), &table)?;
+    report(work, &verdict.table(), &verdict.summary(), all)?;
+    Ok(verdict.pass())
+}
+
+/// Writes a check's table to WORK/table.txt, prints it when asked, and prints the summary.
+fn report(work: &Path, table: &str, summary: &str, all: bool) -> Result<()> {
+    std::fs::write(work.join("table.txt"), table)?;
     if all {
         print!("{table}");
     }
-    print!("{}", verdict.summary());
-    Ok(verdict.pass())
+    print!("{summary}");
+    Ok(())
 }
 
 /// Runs the power-down check; the summary goes to WORK/summary.txt as well.
@@ -254,12 +259,7 @@ fn sat(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usize, all
     let z = sizes(sizes_file)?;
     let cells = incufo::circuits::cf::cells(&z)?;
     let verdict = incufo::sat::check(&cells, z.ib, netlists, work, &incufo::sat::POINTS, jobs)?;
-    let table = verdict.table();
-    std::fs::write(work.join("table.txt"), &table)?;
-    if all {
-        print!("{table}");
-    }
-    print!("{}", verdict.summary());
+    report(work, &verdict.table(), &verdict.summary(), all)?;
     Ok(verdict.pass())
 }
 

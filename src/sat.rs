@@ -1,5 +1,5 @@
 use crate::benches::{enabled_fixture, saturated};
-use crate::bias::{MODEL_LIB, netlist_devices, pdk_root};
+use crate::bias::{MODEL_LIB, first_seen, netlist_devices, pdk_root};
 use crate::circuits::cf::Cell;
 use crate::ngspice;
 use crate::sizing::headroom::Condition;
@@ -180,13 +180,7 @@ impl Verdict {
     }
 
     fn cells(&self) -> Vec<&str> {
-        let mut out: Vec<&str> = Vec::new();
-        for r in &self.rows {
-            if !out.contains(&r.cell.as_str()) {
-                out.push(&r.cell);
-            }
-        }
-        out
+        first_seen(self.rows.iter().map(|r| r.cell.as_str()))
     }
 
     /// Every device's margin at every point, mV.
