@@ -11,7 +11,7 @@ Senani and Gupta).
 | command | what it does |
 |---|---|
 | `make build` | the main job: `incufo gmid` sweeps the kit's 5 V devices into gm/ID tables (`build/gmid/`), `incufo size` sizes the followers from them and `specs/cf_sizing.toml` (`build/cf/design.toml`, with the headroom at ss, -40 C, 3.0 V), and `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths; `JOBS=N` runs N sweeps at a time |
-| `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
+| `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, the saturation, bias and power-down checks, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
 | `make sat` | the saturation check (part of `make test`): `incufo sat` runs the operating point of the built netlists (schematic) at 3.0 V on the five processes at -40 and 125 C, one ngspice run a point in `build/sat/`, `JOBS` at a time, prints each follower's least \|Vds\| - \|Vdsat\| with its device and point, writes every device's margin to `build/sat/table.txt`, and fails when any device that must be saturated has less than 50 mV |
 | `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
@@ -53,6 +53,6 @@ netlists within a band of its design current at tt, 27 C, 3.3 V.
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD). `incufo build` writes the `ac` deck that signoff runs into `build/bench/cf_ac.sp`, with a nodeset line for every inner net of each cell, so that the fixtures after the first share its operating point |
 | `benches/biquad/` | the biquad core's `ac` deck (f0, Q0, gains, notch, allpass, supply current and rejection) |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
-| `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy, `tests/mutants/` mutations (patches) that the tests of the bias check (and of the saturation check, in `sat/`) apply to a copy |
+| `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy, `tests/mutants/` mutations (patches) that the tests of the bias check, and in `sat/` and `powerdown/` those of the saturation and power-down checks, apply to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
 | `doc/` | `equations.md` (the biquad's equations and their checks), `biquad.md` (the core, its macromodel and the resistor level), `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |
