@@ -282,6 +282,36 @@ pub fn deck(cells: &[Cell], sizes: &Sizes, model_lib: &Path, netlists: &[PathBuf
     o
 }
 
+/// The cells' netlist files `<cell>.spice` as built: their absolute paths, the devices each holds,
+/// and the devices a netlist holds that its cell's design lacks (cell, device).
+pub struct Built {
+    pub files: Vec<PathBuf>,
+    pub present: BTreeMap<String, BTreeSet<String>>,
+    pub strangers: Vec<(String, String)>,
+}
+
+impl Built {
+    pub fn read(cells: &[Cell], netlists: &Path) -> Result<Built> {
+        let mut built = Built { files: Vec::new(), present: BTreeMap::new(), strangers: Vec::new() };
+        for cell in cells {
+            let name = &cell.subckt.name;
+            let path = netlists.join(format!("{name}.spice"));
+            let path = std::fs::canonicalize(&path).with_context(|| format!("{name}: no netlist {}", path.display()))?;
+            let devices = netlist_devices(&path, name)?;
+            let known: BTreeSet<String> = cell.subckt.devices.iter().map(|d| d.name.to_ascii_uppercase()).collect();
+            built.strangers.extend(devices.difference(&known).map(|d| (name.clone(), d.clone())));
+            built.present.insert(name.clone(), devices);
+            built.files.push(path);
+        }
+        Ok(built)
+    }
+
+    /// Whether the netlist of `cell` holds `device`.
+    pub fn has(&self, cell: &str, device: &str) -> bool {
+        self.present.get(cell).is_some_and(|d| d.contains(&device.to_ascii_uppercase()))
+    }
+}
+
 /// The kit's root folder, from $PDK_ROOT.
 pub fn pdk_root() -> Result<PathBuf> {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).context("PDK_ROOT is not set: it must name the folder that holds sky130A")
@@ -290,24 +320,11 @@ pub fn pdk_root() -> Result<PathBuf> {
 /// Runs the check on the netlists `<cell>.spice` in `netlists`, in the folder `work` (made anew).
 pub fn check(cells: &[Cell], sizes: &Sizes, netlists: &Path, work: &Path) -> Result<Verdict> {
     let mut design = designed(cells)?;
-
-    // NETLISTS AS BUILT
-    let mut files = Vec::new();
-    let mut present = BTreeMap::new();
-    let mut strangers = Vec::new();
-    for cell in cells {
-        let name = &cell.subckt.name;
-        let path = netlists.join(format!("{name}.spice"));
-        let path = std::fs::canonicalize(&path).with_context(|| format!("{name}: no netlist {}", path.display()))?;
-        let devices = netlist_devices(&path, name)?;
-        let known: BTreeSet<String> = cell.subckt.devices.iter().map(|d| d.name.to_ascii_uppercase()).collect();
-        strangers.extend(devices.difference(&known).map(|d| (name.clone(), d.clone())));
-        present.insert(name.clone(), devices);
-        files.push(path);
-    }
+    let built = Built::read(cells, netlists)?;
     for d in &mut design {
-        d.in_netlist = present[&d.cell].contains(&d.device.to_ascii_uppercase());
+        d.in_netlist = built.has(&d.cell, &d.device);
     }
+    let Built { files, strangers, .. } = built;
 
     // OPERATING POINT
     ngspice::refuse_foreign(work, &["table.txt"], "bias run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))?;

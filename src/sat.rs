@@ -1,10 +1,10 @@
 use crate::benches::{enabled_fixture, saturated};
-use crate::bias::{MODEL_LIB, first_seen, netlist_devices, pdk_root};
+use crate::bias::{Built, MODEL_LIB, first_seen, pdk_root};
 use crate::circuits::cf::Cell;
 use crate::ngspice;
 use crate::sizing::headroom::Condition;
 use anyhow::{Context, Result, bail};
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
@@ -351,24 +351,11 @@ pub fn check(cells: &[Cell], ib_ua: f64, netlists: &Path, work: &Path, points: &
         bail!("sat: jobs must be at least 1");
     }
     let mut devices = required(cells);
-
-    // NETLISTS AS BUILT
-    let mut files = Vec::new();
-    let mut present = BTreeMap::new();
-    let mut strangers = Vec::new();
-    for cell in cells {
-        let name = &cell.subckt.name;
-        let path = netlists.join(format!("{name}.spice"));
-        let path = std::fs::canonicalize(&path).with_context(|| format!("{name}: no netlist {}", path.display()))?;
-        let found = netlist_devices(&path, name)?;
-        let known: BTreeSet<String> = cell.subckt.devices.iter().map(|d| d.name.to_ascii_uppercase()).collect();
-        strangers.extend(found.difference(&known).map(|d| (name.clone(), d.clone())));
-        present.insert(name.clone(), found);
-        files.push(path);
-    }
+    let built = Built::read(cells, netlists)?;
     for d in &mut devices {
-        d.in_netlist = present[&d.cell].contains(&d.device.to_ascii_uppercase());
+        d.in_netlist = built.has(&d.cell, &d.device);
     }
+    let Built { files, strangers, .. } = built;
 
     // OPERATING POINTS
     let folders: Vec<String> = points.iter().map(folder).collect();
@@ -393,6 +380,7 @@ pub fn check(cells: &[Cell], ib_ua: f64, netlists: &Path, work: &Path, points: &
 mod tests {
     use super::*;
     use crate::circuits::cf::{Sizes, cells};
+    use std::collections::BTreeSet;
 
     #[test]
     fn ten_points_at_the_low_supply() {
