@@ -263,6 +263,18 @@ fn sat(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usize, all
     Ok(verdict.pass())
 }
 
+/// Exits 1 when a check fails or could not run; a check that could not run says so.
+fn judged(check: &str, verdict: Result<bool>) -> Result<()> {
+    match verdict {
+        Ok(true) => Ok(()),
+        Ok(false) => std::process::exit(1),
+        Err(e) => {
+            println!("{check}: FAIL the check did not run: {e:#}");
+            std::process::exit(1)
+        }
+    }
+}
+
 fn main() -> Result<()> {
     match Cli::parse().command {
         Cmd::Gmid { out, jobs } => {
@@ -310,29 +322,8 @@ fn main() -> Result<()> {
             }
         },
         Cmd::Build { out, sizes, netlist_only } => build(&out, sizes.as_deref(), netlist_only),
-        Cmd::Bias { netlists, work, sizes, all } => match bias(&netlists, &work, sizes.as_deref(), all) {
-            Ok(true) => Ok(()),
-            Ok(false) => std::process::exit(1),
-            Err(e) => {
-                println!("bias: FAIL the check did not run: {e:#}");
-                std::process::exit(1)
-            }
-        },
-        Cmd::Powerdown { netlists, work, sizes, jobs } => match powerdown(&netlists, &work, sizes.as_deref(), jobs) {
-            Ok(true) => Ok(()),
-            Ok(false) => std::process::exit(1),
-            Err(e) => {
-                println!("powerdown: FAIL the check did not run: {e:#}");
-                std::process::exit(1)
-            }
-        },
-        Cmd::Sat { netlists, work, sizes, jobs, all } => match sat(&netlists, &work, sizes.as_deref(), jobs, all) {
-            Ok(true) => Ok(()),
-            Ok(false) => std::process::exit(1),
-            Err(e) => {
-                println!("sat: FAIL the check did not run: {e:#}");
-                std::process::exit(1)
-            }
-        },
+        Cmd::Bias { netlists, work, sizes, all } => judged("bias", bias(&netlists, &work, sizes.as_deref(), all)),
+        Cmd::Powerdown { netlists, work, sizes, jobs } => judged("powerdown", powerdown(&netlists, &work, sizes.as_deref(), jobs)),
+        Cmd::Sat { netlists, work, sizes, jobs, all } => judged("sat", sat(&netlists, &work, sizes.as_deref(), jobs, all)),
     }
 }
