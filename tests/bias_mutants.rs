@@ -1,8 +1,8 @@
+mod common;
+use common::root;
 use incufo::bias::{Verdict, check};
 use incufo::circuits::cf::{Cell, Sizes, cells};
-use incufo::circuits::netlist_file;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 use std::sync::Mutex;
 
 /// Every patch of tests/mutants and the cell and device the check must name.
@@ -18,32 +18,9 @@ const MUTANTS: [(&str, &str, &str); 9] = [
     ("cf1_bias_diode_unit_missing", "cf1", "MN_B_5"),
 ];
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
 /// Fresh netlists from the generator in `dir`/netlist, with the named patch applied; then the check.
 fn run(cells: &[Cell], sizes: &Sizes, dir: &Path, mutant: Option<&str>) -> Result<Verdict, String> {
-    let netlists = dir.join("netlist");
-    if dir.exists() {
-        std::fs::remove_dir_all(dir).map_err(|e| format!("emptying {}: {e}", dir.display()))?;
-    }
-    std::fs::create_dir_all(&netlists).map_err(|e| e.to_string())?;
-    for c in cells {
-        std::fs::write(netlists.join(format!("{}.spice", c.subckt.name)), netlist_file(&c.subckt)).map_err(|e| e.to_string())?;
-    }
-    if let Some(name) = mutant {
-        let patch = root().join("tests/mutants").join(format!("{name}.patch"));
-        let out = Command::new("patch")
-            .args(["-p1", "--batch", "--forward", "-i"])
-            .arg(&patch)
-            .current_dir(&netlists)
-            .output()
-            .map_err(|e| format!("patch could not be started: {e}"))?;
-        if !out.status.success() {
-            return Err(format!("{} does not apply: {}", patch.display(), String::from_utf8_lossy(&out.stdout)));
-        }
-    }
+    let netlists = common::fresh_netlists(cells, dir, mutant)?;
     check(cells, sizes, &netlists, &dir.join("work")).map_err(|e| format!("{e:#}"))
 }
 

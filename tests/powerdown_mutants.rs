@@ -1,36 +1,18 @@
+mod common;
+use common::root;
 use incufo::circuits::cf::{Cell, Sizes, cells};
-use incufo::circuits::netlist_file;
 use incufo::powerdown::{Verdict, check, structure};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 const KEEPER: &str = "cf1_vcp2_keeper_gate_wrong";
 const TAIL: &str = "cf1_tail_unit_gate_off_nb";
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn jobs() -> usize {
     std::thread::available_parallelism().map_or(1, |n| n.get())
 }
 
-/// Fresh netlists from the generator in `dir`/netlist, with the named patch applied.
 fn netlists(cells: &[Cell], dir: &Path, mutant: Option<&str>) -> PathBuf {
-    let out = dir.join("netlist");
-    if dir.exists() {
-        std::fs::remove_dir_all(dir).unwrap();
-    }
-    std::fs::create_dir_all(&out).unwrap();
-    for c in cells {
-        std::fs::write(out.join(format!("{}.spice", c.subckt.name)), netlist_file(&c.subckt)).unwrap();
-    }
-    if let Some(name) = mutant {
-        let patch = root().join("tests/mutants/powerdown").join(format!("{name}.patch"));
-        let run = Command::new("patch").args(["-p1", "--batch", "--forward", "-i"]).arg(&patch).current_dir(&out).output().unwrap();
-        assert!(run.status.success(), "{} does not apply: {}", patch.display(), String::from_utf8_lossy(&run.stdout));
-    }
-    out
+    common::fresh_netlists(cells, dir, mutant.map(|m| format!("powerdown/{m}")).as_deref()).unwrap()
 }
 
 fn run(case: &str, mutant: Option<&str>) -> Verdict {

@@ -1,16 +1,12 @@
+mod common;
+use common::root;
 use incufo::circuits::cf::{Cell, Sizes, cells};
-use incufo::circuits::netlist_file;
 use incufo::sat::{POINTS, Verdict, check};
 use incufo::sizing::command::sizes_from_design;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
 /// Every patch of tests/mutants/sat and the cell and device the check must name.
 const MUTANTS: [(&str, &str, &str); 1] = [("cf1_z1_second_cascode_long", "cf1", "MPOC_Z1")];
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 /// The landed sizes, which the review's figures are from.
 fn landed() -> Sizes {
@@ -20,24 +16,7 @@ fn landed() -> Sizes {
 
 /// Fresh netlists from the generator in `dir`/netlist, with the named patch applied; then the check.
 fn run(cells: &[Cell], sizes: &Sizes, dir: &Path, mutant: Option<&str>, points: &[incufo::sizing::headroom::Condition]) -> Verdict {
-    let netlists = dir.join("netlist");
-    if dir.exists() {
-        std::fs::remove_dir_all(dir).unwrap();
-    }
-    std::fs::create_dir_all(&netlists).unwrap();
-    for c in cells {
-        std::fs::write(netlists.join(format!("{}.spice", c.subckt.name)), netlist_file(&c.subckt)).unwrap();
-    }
-    if let Some(name) = mutant {
-        let patch = root().join("tests/mutants/sat").join(format!("{name}.patch"));
-        let out = Command::new("patch")
-            .args(["-p1", "--batch", "--forward", "-i"])
-            .arg(&patch)
-            .current_dir(&netlists)
-            .output()
-            .expect("patch could not be started");
-        assert!(out.status.success(), "{} does not apply: {}", patch.display(), String::from_utf8_lossy(&out.stdout));
-    }
+    let netlists = common::fresh_netlists(cells, dir, mutant.map(|m| format!("sat/{m}")).as_deref()).unwrap();
     check(cells, sizes.ib, &netlists, &dir.join("work"), points, 2).unwrap_or_else(|e| panic!("the check did not run: {e:#}"))
 }
 

@@ -1,0 +1,34 @@
+use incufo::circuits::cf::Cell;
+use incufo::circuits::netlist_file;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Fresh netlists from the generator in `dir`/netlist (`dir` emptied first), with the patch
+/// `tests/mutants/<patch>.patch` applied when one is named.
+pub fn fresh_netlists(cells: &[Cell], dir: &Path, patch: Option<&str>) -> Result<PathBuf, String> {
+    let netlists = dir.join("netlist");
+    if dir.exists() {
+        std::fs::remove_dir_all(dir).map_err(|e| format!("emptying {}: {e}", dir.display()))?;
+    }
+    std::fs::create_dir_all(&netlists).map_err(|e| e.to_string())?;
+    for c in cells {
+        std::fs::write(netlists.join(format!("{}.spice", c.subckt.name)), netlist_file(&c.subckt)).map_err(|e| e.to_string())?;
+    }
+    if let Some(name) = patch {
+        let patch = root().join("tests/mutants").join(format!("{name}.patch"));
+        let out = Command::new("patch")
+            .args(["-p1", "--batch", "--forward", "-i"])
+            .arg(&patch)
+            .current_dir(&netlists)
+            .output()
+            .map_err(|e| format!("patch could not be started: {e}"))?;
+        if !out.status.success() {
+            return Err(format!("{} does not apply: {}", patch.display(), String::from_utf8_lossy(&out.stdout)));
+        }
+    }
+    Ok(netlists)
+}
