@@ -1,3 +1,4 @@
+pub mod bias;
 pub mod biquad_core;
 pub mod cf;
 
