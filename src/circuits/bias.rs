@@ -32,6 +32,9 @@ pub struct BiasSizes {
     /// VREF diode (NMOS) and the number of units that feed it
     pub vref: (f64, f64),
     pub vref_units: u32,
+    /// NMOS capacitor units at VREF (gate on VREF)
+    pub cref: (f64, f64),
+    pub cref_units: u32,
     /// cascode bias diodes: NMOS for vcn, PMOS for vcp
     pub vcn: (f64, f64),
     pub vcp: (f64, f64),
@@ -52,15 +55,17 @@ impl Default for BiasSizes {
             unit_ua: 2.0,
             pu: (8.0, 4.0),
             pc: (4.0, 1.0),
-            nm: (20.0, 2.0),
+            nm: (60.0, 2.0),
             ratio: 8,
             nc: (4.0, 1.0),
             rn: (1.4, 4.45),
             rp: (0.6, 4.45),
             gn: (0.5, 4.0),
             gp: (1.0, 2.0),
-            vref: (0.45, 4.0),
-            vref_units: 1,
+            vref: (0.9, 4.0),
+            vref_units: 2,
+            cref: (20.0, 20.0),
+            cref_units: 40,
             vcn: (0.5, 8.0),
             vcp: (0.5, 4.0),
             out_units: 5,
@@ -145,8 +150,11 @@ pub fn cell(z: &BiasSizes) -> Result<Subckt> {
     c.n("N_INV", "enb", "EN", "AVSS", (0.42, 0.5), "EN inverter", None);
 
     // BETA MULTIPLIER
-    c.p("P_1", "n1", "pb", "AVDD", z.pu, "reference mirror", unit);
-    c.p("P_2", "pb", "pb", "AVDD", z.pu, "reference mirror diode", unit);
+    // The mirror is cascoded: its drains sit at n1 and pb, and a Vds that follows AVDD on one side
+    // alone moves the current some 4 %/V.
+    c.source("1", "n1", z, "reference mirror");
+    c.p("P_2", "s2", "pb", "AVDD", z.pu, "reference mirror diode", unit);
+    c.p("PC_2", "pb", "vcp", "s2", z.pc, "reference mirror diode, cascode", unit);
     c.n("NC_1", "n1", "vcn", "ng1", z.nc, "reference cascode", unit);
     c.n("N_1", "ng1", "n1", "AVSS", z.nm, "reference diode", unit);
     let wide = (z.nc.0 * z.ratio as f64, z.nc.1);
@@ -177,6 +185,11 @@ pub fn cell(z: &BiasSizes) -> Result<Subckt> {
         c.source(&tag, "VREF", z, "VREF source");
     }
     c.n("N_REF", "VREF", "VREF", "AVSS", z.vref, "VREF diode", Some(z.unit_ua * z.vref_units as f64));
+    // VREF feeds the gates of every follower's pair, whose capacitance carries the signal of the
+    // tails into it; the capacitor holds VREF at 10 MHz and against AVDD at 100 kHz.
+    for k in 1..=z.cref_units {
+        c.n(&format!("N_CREF_{k}"), "AVSS", "VREF", "AVSS", z.cref, "MOS capacitor at VREF", None);
+    }
 
     // OUTPUTS
     // No cascodes: a follower's IBIAS sits two NMOS Vgs above AVSS, up to 2.54 V at fs -40 C,
