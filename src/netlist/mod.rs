@@ -69,6 +69,54 @@ impl Subckt {
     }
 }
 
+/// An instance of a subcircuit: its name (with the X), its nets in the cell's port order, the cell
+/// and the instance parameters.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub cell: String,
+    pub params: Vec<(&'static str, String)>,
+}
+
+impl Instance {
+    pub fn new(name: &str, nets: &[&str], cell: &str) -> Instance {
+        Instance { name: name.into(), nets: nets.iter().map(|n| n.to_string()).collect(), cell: cell.into(), params: vec![] }
+    }
+
+    pub fn line(&self) -> String {
+        let mut o = format!("{} {} {}", self.name, self.nets.join(" "), self.cell);
+        for (key, value) in &self.params {
+            write!(o, " {key} = {value}").unwrap();
+        }
+        o
+    }
+}
+
+/// A cell made of instances: a block's top cell.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Block {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub instances: Vec<Instance>,
+}
+
+impl Block {
+    pub fn spice(&self) -> String {
+        let mut o = format!(".subckt {} {}\n", self.name, self.ports.join(" "));
+        for i in &self.instances {
+            o.push_str(&i.line());
+            o.push('\n');
+        }
+        writeln!(o, ".ends {}", self.name).unwrap();
+        o
+    }
+
+    pub fn instance(&self, name: &str) -> Option<&Instance> {
+        self.instances.iter().find(|i| i.name == name)
+    }
+}
+
 /// Formats a length in um the way the kit's netlists do: no trailing zeros, at most 3 decimals.
 pub fn um(v: f64) -> String {
     let s = format!("{:.3}", v);
