@@ -1,3 +1,6 @@
+// The bias cell's stand-in until its own module lands
+#[path = "bias_stand_in.rs"]
+pub mod bias;
 pub mod biquad_core;
 pub mod cf;
 
