@@ -7,7 +7,7 @@ CELLS   := cf1 cf2 cf3
 JOBS    ?= 2
 DESIGN  := build/cf/design.toml
 
-.PHONY: build test unit views signoff-cf pending clean sat compliance bias equations gmid size model core core-sim level
+.PHONY: build test unit views signoff-cf pending clean sat compliance bias equations gmid size model core core-sim biquad-sim level
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -25,7 +25,8 @@ gmid: $(GMID)
 size: $(GMID) $(INCUFO)
 	$(INCUFO) size --out build
 
-# The main job: every view of every cell from the sized design, into build/.
+# The main job: every view of every follower from the sized design, their macromodels and the
+# biquad's netlist, into build/.
 build: size
 	$(INCUFO) build --out build --sizes $(DESIGN)
 
@@ -80,10 +81,9 @@ equations: $(INCUFO)
 	$(INCUFO) equations specs/paper_example.toml --out build
 	$(INCUFO) equations specs/onchip_1mhz.toml --out build
 
-# The followers' macromodels at tt, 27 C, 3.3 V (schematic), and the biquad core drawn from
-# specs/biquad_1mhz.toml with their Rx taken off R1 and R2.
+# The followers' macromodels at tt, 27 C, 3.3 V (schematic) are extracted by incufo build, which draws
+# the biquad from them. The core is drawn from specs/biquad_1mhz.toml with their Rx taken off R1 and R2.
 model: build
-	$(INCUFO) model --netlists build/netlist --out build
 
 core: model
 	$(INCUFO) core --out build
@@ -95,6 +95,13 @@ core-sim: core
 	-signoff sim signoff/biquad_core.toml ac --schematic --corner tt --samples 0 --at temp=27 --at vdd=3.3
 	-signoff sim signoff/biquad_core.toml ac --schematic --corner ss --samples 0 --at temp=125 --at vdd=3.0
 	-signoff sim signoff/biquad_core.toml ac --schematic --corner ff --samples 0 --at temp=-40 --at vdd=3.6
+
+# The biquad's ac bench through signoff on the schematic at the three points of the model study. Not in
+# make test until the biquad is laid out (stage 9); read each run's "missed" and "not measured" lines.
+biquad-sim: build
+	-signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0 --at temp=27 --at vdd=3.3
+	-signoff sim signoff/biquad.toml ac --schematic --corner ss --samples 0 --at temp=125 --at vdd=3.0
+	-signoff sim signoff/biquad.toml ac --schematic --corner ff --samples 0 --at temp=-40 --at vdd=3.6
 
 # The resistor-level study over the 45 points (45 extractions, about 430 s of ngspice: not in make test).
 level: core

@@ -35,12 +35,7 @@ pub fn enabled_fixture(cells: &[Cell], vdd: &str, ibias: &str) -> String {
 /// point's solution and resets, so that every later analysis starts from that point. An instance is
 /// a line `XN ... cell` whose last word names one of `cells`.
 pub fn with_nodesets(deck: &str, cells: &[Cell]) -> Result<String> {
-    for marker in [NODESET_LINES, NODESET_NETS] {
-        let count = deck.lines().filter(|l| l.trim() == marker).count();
-        if count != 1 {
-            bail!("the deck has {count} lines '{marker}', expected one");
-        }
-    }
+    check_markers(deck)?;
     let mut nets = Vec::new();
     for line in deck.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -59,6 +54,43 @@ pub fn with_nodesets(deck: &str, cells: &[Cell]) -> Result<String> {
     if nets.is_empty() {
         bail!("the deck holds no instance of {}", cells.iter().map(|c| c.subckt.name.as_str()).collect::<Vec<_>>().join(", "));
     }
+    Ok(fill(deck, &nets))
+}
+
+/// As `with_nodesets`, for a cell of subcells: `nets` are every net inside `cell` as ngspice names
+/// them under an instance (`b`, `xcf1.gn`), and each instance of `cell` in the deck gets them all.
+pub fn with_instance_nodesets(deck: &str, cell: &str, nets: &[String]) -> Result<String> {
+    check_markers(deck)?;
+    if nets.is_empty() {
+        bail!("no inner nets of {cell}");
+    }
+    let mut all = Vec::new();
+    for line in deck.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let (Some(first), Some(last)) = (words.first(), words.last()) else { continue };
+        if words.len() >= 2 && first.to_ascii_lowercase().starts_with('x') && last.eq_ignore_ascii_case(cell) {
+            let instance = first.to_ascii_lowercase();
+            all.extend(nets.iter().map(|n| format!("{instance}.{}", n.to_ascii_lowercase())));
+        }
+    }
+    if all.is_empty() {
+        bail!("the deck holds no instance of {cell}");
+    }
+    Ok(fill(deck, &all))
+}
+
+fn check_markers(deck: &str) -> Result<()> {
+    for marker in [NODESET_LINES, NODESET_NETS] {
+        let count = deck.lines().filter(|l| l.trim() == marker).count();
+        if count != 1 {
+            bail!("the deck has {count} lines '{marker}', expected one");
+        }
+    }
+    Ok(())
+}
+
+/// The deck with the nodeset lines and the control block's list of `nets` in place of the markers.
+fn fill(deck: &str, nets: &[String]) -> String {
     let mut lines = String::new();
     for (k, chunk) in nets.chunks(12).enumerate() {
         let params: Vec<String> = (0..chunk.len()).map(|i| format!("ns{}=0", 12 * k + i + 1)).collect();
@@ -79,7 +111,7 @@ pub fn with_nodesets(deck: &str, cells: &[Cell]) -> Result<String> {
             }
         }
     }
-    Ok(out)
+    out
 }
 
 #[cfg(test)]
@@ -125,5 +157,17 @@ mod tests {
         assert!(with_nodesets(&format!("t\n{NODESET_LINES}\n{NODESET_NETS}\n"), &cells).is_err(), "no instance");
         let short = format!("t\n{NODESET_LINES}\nX1 a 0 en ib vref x z1 cf1\n{NODESET_NETS}\n");
         assert!(with_nodesets(&short, &cells).is_err(), "an instance with a port missing");
+    }
+
+    #[test]
+    fn nodesets_under_a_cell_of_subcells() {
+        let nets: Vec<String> = ["b", "xcf1.gn"].iter().map(|n| n.to_string()).collect();
+        let deck = format!("t\n{NODESET_LINES}\nX1 a b c biquad\n.control\n{NODESET_NETS}\n.endc\n");
+        let out = with_instance_nodesets(&deck, "biquad", &nets).unwrap();
+        assert!(out.contains(".param ns1=0 ns2=0\n.nodeset v(x1.b)={ns1}\n.nodeset v(x1.xcf1.gn)={ns2}\n"));
+        assert!(out.contains("set nodeset_nets = ( x1.b x1.xcf1.gn )\n"));
+        assert!(with_instance_nodesets(&deck, "cf1", &nets).is_err(), "no instance");
+        assert!(with_instance_nodesets(&deck, "biquad", &[]).is_err(), "no nets");
+        assert!(with_instance_nodesets(&deck.replace(NODESET_NETS, ""), "biquad", &nets).is_err(), "a marker missing");
     }
 }

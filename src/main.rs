@@ -11,14 +11,16 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// Writes the netlist, GDS and LEF of every cell into OUT (the main job).
+    /// Writes the netlist, GDS and LEF of every follower into OUT, extracts their macromodels at tt,
+    /// 27 C, 3.3 V, and writes the biquad's netlist and drawn passives from them (the main job).
     Build {
         #[arg(long, default_value = "build")]
         out: PathBuf,
         /// A TOML file whose keys override the follower's built-in sizes (keys of circuits::cf::Sizes).
         #[arg(long)]
         sizes: Option<PathBuf>,
-        /// Writes only the netlists and design tables, for quick simulation while sizing.
+        /// Writes the netlists, design tables, macromodels and the biquad, without GDS or LEF, for quick
+        /// simulation while sizing.
         #[arg(long)]
         netlist_only: bool,
     },
@@ -186,7 +188,7 @@ fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool) -> Result<()
     let deck = incufo::benches::with_nodesets(&deck, &cells).with_context(|| template.display().to_string())?;
     write_atomic(&ac, deck.as_bytes())?;
     wrote.push(ac);
-    for cell in cells {
+    for cell in &cells {
         let c = &cell.subckt;
         println!("incufo: {} ({} devices, outputs {})", c.name, c.devices.len(), cell.polarity_text());
         let netlist = out.join("netlist").join(format!("{}.spice", c.name));
@@ -219,10 +221,46 @@ fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool) -> Result<()
         );
         wrote.extend([netlist, design, gds, lef]);
     }
+
+    // BIQUAD
+    // The passives take the followers' Rx off R1 and R2, so the macromodels come from the netlists
+    // just written and never from an earlier build's.
+    wrote.extend(models(&out.join("netlist"), out, TYPICAL)?);
+    let bias = incufo::circuits::bias::cell(&incufo::circuits::bias::BiasSizes::default()).context("the bias cell")?;
+    let (paths, text, drawn) = incufo::circuits::biquad::build(out, &cells, &bias, Path::new(BIQUAD_SPEC), out, Path::new(BIQUAD_LIMITS))?;
+    print!("{text}");
+    wrote.extend(paths);
+    let template = Path::new("benches/biquad/ac.sp");
+    let deck = std::fs::read_to_string(template).with_context(|| format!("reading the deck {}", template.display()))?;
+    let nets = incufo::circuits::biquad::inner_nets(&bias, &cells, &drawn)?;
+    let deck = incufo::benches::with_instance_nodesets(&deck, incufo::circuits::biquad::NAME, &nets).with_context(|| template.display().to_string())?;
+    let ac = out.join("bench").join("biquad_ac.sp");
+    write_atomic(&ac, deck.as_bytes())?;
+    wrote.push(ac);
+
     for p in wrote {
         println!("wrote {}", p.display());
     }
     Ok(())
+}
+
+const TYPICAL: incufo::sizing::headroom::Condition<'static> = incufo::sizing::headroom::Condition { corner: "tt", temp_c: 27.0, vdd: 3.3 };
+const BIQUAD_SPEC: &str = "specs/biquad_1mhz.toml";
+const BIQUAD_LIMITS: &str = "signoff/biquad.limits.toml";
+
+/// The followers' macromodels at `at` from the netlists in `netlists`, into OUT/CELL/macromodel.toml.
+fn models(netlists: &Path, out: &Path, at: incufo::sizing::headroom::Condition) -> Result<Vec<std::path::PathBuf>> {
+    let work = out.join("model").join(format!("{}_{}_{}", at.corner, at.temp_c, at.vdd));
+    let e = incufo::nonideal::extract::run(netlists, &work, at)?;
+    let mut wrote = Vec::new();
+    for f in &e.followers {
+        let path = out.join(&f.name).join("macromodel.toml");
+        write_atomic(&path, f.to_toml()?.as_bytes())?;
+        println!("{}: Rx {:.0} ohm, pole {:.1} MHz, Cx {:.3} pF; wrote {}", f.name, 1.0 / f.g_x, f.wp_x / 6.283185307179586e6, f.c_x * 1e12, path.display());
+        wrote.push(path);
+    }
+    print!("{}", e.table());
+    Ok(wrote)
 }
 
 /// Runs the bias check; the table goes to WORK/table.txt as well.
@@ -284,15 +322,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Cmd::Model { netlists, corner, temp, vdd, out } => {
-            let at = incufo::sizing::headroom::Condition { corner: &corner, temp_c: temp, vdd };
-            let work = out.join("model").join(format!("{corner}_{temp}_{vdd}"));
-            let e = incufo::nonideal::extract::run(&netlists, &work, at)?;
-            for f in &e.followers {
-                let path = out.join(&f.name).join("macromodel.toml");
-                incufo::files::write_atomic(&path, f.to_toml()?.as_bytes())?;
-                println!("{}: Rx {:.0} ohm, pole {:.1} MHz, Cx {:.3} pF; wrote {}", f.name, 1.0 / f.g_x, f.wp_x / 6.283185307179586e6, f.c_x * 1e12, path.display());
-            }
-            print!("{}", e.table());
+            models(&netlists, &out, incufo::sizing::headroom::Condition { corner: &corner, temp_c: temp, vdd })?;
             Ok(())
         }
         Cmd::Level { build, work, jobs } => {

@@ -26,7 +26,7 @@ const LISTED_SPREAD: f64 = 0.05;
 /// The deck as signoff runs it: its title, the kit's tt models, tt 27 C 3.3 V, the core, the rest.
 fn deck(core_netlist: &std::path::Path) -> String {
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
-    let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/benches/biquad/ac.sp")).unwrap();
+    let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/benches/biquad/core_ac.sp")).unwrap();
     let (title, rest) = text.split_once('\n').unwrap();
     format!(
         "{title}\n{}.temp 27\n.param vdd=3.3\n.include {}\n{rest}",

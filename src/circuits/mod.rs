@@ -1,8 +1,10 @@
 // The bias cell's stand-in until its own module lands
 #[path = "bias_stand_in.rs"]
 pub mod bias;
+pub mod biquad;
 pub mod biquad_core;
 pub mod cf;
+pub mod enbuf;
 
 use crate::netlist::{Subckt, um, write_spice};
 use std::fmt::Write;

@@ -31,7 +31,7 @@ pub const NOTCH_REFERENCE_HZ: f64 = 100e3;
 pub const SOURCES: [&str; 3] = ["i(vlp)", "i(vbp)", "i(vhp)"];
 
 const RESPONSES_FILE: &str = "responses.txt";
-const BENCH_IBIAS: &str = "10u"; // as benches/biquad/ac.sp
+const BENCH_IBIAS: &str = "10u"; // as benches/biquad/core_ac.sp
 const HOLD_V: f64 = 1.5;
 
 // POLY SUBSTRATE CAPACITANCE
@@ -125,7 +125,7 @@ pub fn condition_text(at: Condition) -> String {
     format!("{} {} C {:.1} V", at.corner, at.temp_c, at.vdd)
 }
 
-/// One core biased as in benches/biquad/ac.sp at `at`, 1 A ac into IIN, and the three held outputs
+/// One core biased as in benches/biquad/core_ac.sp at `at`, 1 A ac into IIN, and the three held outputs
 /// written with wrdata.
 pub fn deck(lib: &Path, core_netlist: &Path, at: Condition) -> String {
     let mut o = String::new();

@@ -10,16 +10,18 @@ Senani and Gupta).
 
 | command | what it does |
 |---|---|
-| `make build` | the main job: `incufo gmid` sweeps the kit's 5 V devices into gm/ID tables (`build/gmid/`), `incufo size` sizes the followers from them and `specs/cf_sizing.toml` (`build/cf/design.toml`, with the headroom at ss, -40 C, 3.0 V), and `incufo build` writes every cell's netlist, GDS and LEF into `build/` and prints the paths; `JOBS=N` runs N sweeps at a time |
+| `make build` | the main job: `incufo gmid` sweeps the kit's 5 V devices into gm/ID tables (`build/gmid/`), `incufo size` sizes the followers from them and `specs/cf_sizing.toml` (`build/cf/design.toml`, with the headroom at ss, -40 C, 3.0 V), and `incufo build` writes every follower's netlist, GDS and LEF into `build/`, extracts the followers' macromodels at tt, 27 C, 3.3 V (`build/cfN/macromodel.toml`), writes the biquad's netlist (`build/netlist/biquad.spice`), its drawn passives (`build/biquad/design.toml`) and its `ac` deck (`build/bench/biquad_ac.sp`), and prints the paths; `JOBS=N` runs N sweeps at a time |
 | `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, the saturation, bias and power-down checks, `signoff run signoff/cf.toml`, and the open items in `signoff/pending` (printed also when sign-off fails) |
 | `make sat` | the saturation check (part of `make test`): `incufo sat` runs the operating point of the built netlists (schematic) at 3.0 V on the five processes at -40 and 125 C, one ngspice run a point in `build/sat/`, `JOBS` at a time, prints each follower's least \|Vds\| - \|Vdsat\| with its device and point, writes every device's margin to `build/sat/table.txt`, and fails when any device that must be saturated has less than 50 mV |
 | `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
-`make core` (part of `make test`) extracts the followers' macromodels at tt, 27 C, 3.3 V
-(`incufo model`, into `build/cfN/macromodel.toml`) and draws the biquad core from
+`make core` (part of `make test`) draws the biquad core from
 `specs/biquad_1mhz.toml` with their Rx taken off R1 and R2 (`incufo core`, into
 `build/netlist/biquad_core.spice`). `make core-sim` runs the core's ac bench through
-`signoff sim signoff/biquad_core.toml` on the schematic at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. `make level` runs the
+`signoff sim signoff/biquad_core.toml` on the schematic at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V,
+and `make biquad-sim` runs the whole biquad's the same way through `signoff/biquad.toml` (not in
+`make test` until the biquad is laid out). `incufo model` extracts the macromodels at other
+conditions. `make level` runs the
 resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice, not in `make test`),
 and `incufo versus` compares the core's nodal model with an ngspice run at one point.
 
@@ -49,9 +51,9 @@ netlists within a band of its design current at tt, 27 C, 3.3 V.
 |---|---|
 | `specs/` | filter specifications (the paper's example, the 1 MHz on-chip biquad) and the followers' sizing targets (`cf_sizing.toml`) |
 | `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `gmid/` (sweeps, tables, look-ups, mismatch), `sizing/` (the followers from the tables), `nonideal/` (the follower macromodel, its extraction from ngspice, the nodal solution and Appendix A's corrected forms, the comparison with ngspice), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells and the biquad core), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
-| `signoff/` | configurations (`cf.toml`; `biquad_core.toml` for the core's schematic runs), the locked `*.limits.toml` (the specification) and `pending` |
+| `signoff/` | configurations (`cf.toml`; `biquad.toml`, schematic only until the biquad is laid out; `biquad_core.toml` for the core's schematic runs), the locked `*.limits.toml` (the specification) and `pending` |
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD). `incufo build` writes the `ac` deck that signoff runs into `build/bench/cf_ac.sp`, with a nodeset line for every inner net of each cell, so that the fixtures after the first share its operating point |
-| `benches/biquad/` | the biquad core's `ac` deck (f0, Q0, gains, notch, allpass, supply current and rejection) |
+| `benches/biquad/` | the biquad's `ac` deck (`ac.sp`: supply current, power-down, offset, f0, Q0, gains, notch, allpass, AVDD and DVDD rejection, noise), which `incufo build` writes with its nodesets into `build/bench/biquad_ac.sp`, and the core's (`core_ac.sp`) |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
 | `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy, `tests/mutants/` mutations (patches) that the tests of the bias check, and in `sat/` and `powerdown/` those of the saturation and power-down checks, apply to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
