@@ -36,7 +36,7 @@ the follower's redesign.
 
 ## The core's ac rows
 
-`make core-sim` runs `benches/biquad/ac.sp` through `signoff sim signoff/biquad_core.toml` on the
+`make core-sim` runs `benches/biquad/core_ac.sp` through `signoff sim signoff/biquad_core.toml` on the
 schematic with bench bias (2026-12-24, on the tree of commit b630863). The rows belong to the whole
 biquad, which stage 6 builds, so these are the core's figures, not a sign-off. The combined
 library keeps R flat over temperature, so f0 moves here by the followers alone.
@@ -280,3 +280,97 @@ decibel at ss, 125 C, 3.0 V. Corrected by that much, HP at 35 kohm with R(T) and
 -1.0 dB on the schematic. cf2's extracted gain droops less at 10 MHz, and the same estimate with
 cf2 extracted is about -0.6 dB. Stage 6 fixes the level on the biquad's own bench, not on the
 model alone.
+
+## The whole biquad
+
+The top cell `biquad` holds the EN buffer, the bias cell, cf1, cf2 and cf3 joined exactly as in the
+core, R1, R2, C1 and C2. `incufo build` writes it into `build/netlist/biquad.spice` (en_buffer, bias,
+cf1, cf2, cf3, biquad), with the passives drawn as `incufo core` draws them and the followers'
+macromodels extracted from the netlists of the same build.
+
+| pin | what |
+|---|---|
+| AVDD, AVSS | analog supply |
+| DVDD, DVSS | supply of the EN buffer alone |
+| EN | power-down from the digital domain, high enabled |
+| IIN | node A |
+| ILP, IBP, IHP | z32 (+), z12 (-), z21 (+), held at 1.5 V by the next stage |
+
+Inside, the bias cell drives VREF (`vref`) and one reference current into each follower's IBIAS
+(`ib1`, `ib2`, `ib3`). The EN buffer is two inverters of 5 V devices on DVDD/DVSS (1.0/0.5 and
+0.5/0.5 um, then 4.0/0.5 and 2.0/0.5 um). Its output `ena` reaches the bias cell's and every
+follower's EN pin, and nothing else. `incufo build` refuses a biquad in which `ena` meets a drain,
+source or body inside any cell but the buffer, or in which EN, DVDD or DVSS reaches any cell but the
+buffer. With the whole biquad on `ena`, its edges take 0.2 ns and it follows EN by 0.25 ns (tt,
+27 C, 3.3 V, `tests/en_buffer.rs`).
+
+Until the bias cell is built, a stand-in with its ports takes its place: a PMOS mirror whose
+reference a long NMOS with its gate on EN sets, and VREF from one NMOS diode. It is no design. Its
+current follows AVDD and temperature, and its VREF has the impedance of one diode.
+
+### The ac bench
+
+`benches/biquad/ac.sp` holds one instance of the biquad with AVDD, DVDD and EN at {vdd}, the outputs
+held at 1.5 V and IIN driven by an ideal source. It prints the supply current of AVDD and DVDD with
+EN high and again with EN low, the LP offset, VREF, the core's signal figures, the input-referred
+supply rejection of AVDD on each output and of DVDD (with EN) on the worst output, and the LP noise
+current from 100 Hz to 10 MHz (ILP's current turned into a voltage across 1 ohm for `.noise`).
+`incufo build` writes it with a nodeset on every inner net of the biquad into
+`build/bench/biquad_ac.sp`, so that every analysis after the first operating point starts from that
+point. A run then takes 3.0 s on one core at tt, 27 C, 3.3 V (schematic), against 6.0 to 7.4 s
+without the nodesets. Every measure succeeded at all 45 points with both biases below.
+
+The lines are tested on a cell of known answers (ideal followers, noiseless resistors, one 100 kohm
+noise resistor at ILP, capacitors from AVDD and DVDD to each output), including the pick of the worst
+output in each order (`tests/biquad_ac_lines.rs`).
+
+### Figures on the schematic
+
+Runs of `signoff sim signoff/biquad.toml ac --schematic` on the tree of commit 8a81ec4
+(2026-12-25). "Ideal bias" replaces the stand-in's devices by ideal sources (VREF 1.5 V and 10 uA
+into each IBIAS while EN is high) in a copy of the netlist, which is not committed.
+
+| figure (row limit) | stand-in, tt 27 C 3.3 V | ideal bias, tt 27 C 3.3 V | ideal bias, 45 points |
+|---|---|---|---|
+| idd_ua (600) | 483.9 | 477.6 | 463.8 to 487.8 |
+| pd_idd_ua (1) | 0.00035 | 0.00033 | 0.00025 to 0.0135 |
+| lp_offset_ua (0.5, stretch) | 0.038 | 0.040 | 0.030 to 0.049 |
+| vref_v | 1.475 | 1.5 | |
+| f0_mhz (0.95 to 1.05 at tt) | 0.9500 | 0.9538 | 0.920 to 0.979 |
+| q0 (0.601 to 0.813) | 0.7324 | 0.7326 | 0.729 to 0.737 |
+| lp_gain_db (-1 to 1) | -0.011 | -0.012 | -0.016 to -0.008 |
+| hp_gain_db (-1 to 1) | +0.661 | -0.523 | -0.740 to -0.390 |
+| notch_depth_db (30, stretch) | 32.5 | 32.3 | 31.6 to 33.1 |
+| ap_ripple_db (1, stretch) | 0.49 | 0.72 | 0.55 to 0.99 |
+| lp, bp, hp_ua_per_v (2) | 0.25, 1.50, 11.7 | 0.0022, 0.0097, 0.147 | hp at most 0.487 |
+| dvdd_ua_per_v (0.2, stretch) | 53.0 | 0.0052 | at most 0.078 |
+| lp_noise_na (8, stretch) | 13.3 | 11.0 | 10.8 to 11.3 |
+
+With ideal bias the biquad gives the core's figures (the section With the stage 5 followers), which
+checks the top cell's joins. The stand-in misses psr_hp because its currents and VREF follow AVDD,
+and psr_dvdd because EN sets its reference current. It also turns HP at 10 MHz from -0.52 to
++0.66 dB: signal reaches VREF through the pairs' gate capacitance, and one diode does not hold
+VREF at 10 MHz. With 20 pF from VREF to AVSS added to the stand-in (a scratch run), HP is -0.55 dB
+and the noise 10.9 nA. The bias cell's VREF must therefore hold a low impedance up to 10 MHz.
+
+The LP noise is that of cf3's LP copy (Z2) and X-side push-pull, and of cf1's + output (11.0 nA rms
+with ideal bias, of which cf3 gives 10.0 nA and cf1 4.6 nA). No device reads negative noise at tt,
+27 C, 3.3 V, although every follower's EN inverter holds a fully-on nfet_g5v0d10v5. The figure
+leaves out R1's and R2's thermal noise: the kit's res_xhigh_po body is a behavioural resistor, which
+ngspice treats as noiseless, so one 8.26 kohm segment gives 0.36 nA rms from 100 Hz to 10 MHz
+against 4.48 nA for 4kT/R (its two heads alone). The level table's nodal model puts R's share at
+ILP at about 2.1 nA at 35 to 40 kohm, which adds some 0.2 nA to 11 nA in quadrature.
+
+### Mismatch and the sign-off run
+
+`signoff run signoff/biquad.toml --only spec` (stand-in bias, the same tree, 114 s on two cores for
+75 runs, 3.0 s of a core a run) also runs the 30 mismatch samples at tt, 27 C, 3.3 V. f0 spans 0.937
+to 0.968 MHz and falls under 0.95 MHz in 15 of 30 samples, because the biquad lands 3 % under its
+drawn f0 (the section f0 of the core is 6 % under its drawing). The LP offset reaches 1.57 uA
+(stretch row 0.5 uA, 18 of 30 over), the notch depth falls to 29.9 dB in one sample, and Q0 spans
+0.721 to 0.752. Part of this spread is the stand-in's own mismatch.
+
+With `layout = ""` signoff judges each binding row's `ROW/schematic` item on the schematic, and
+fails each `ROW` item with "biquad has no layout yet". DRC, LVS, extraction and LEF make no item at
+all, only a note, and the rows of the tran bench fail with "there is no [[bench]] named tran yet"
+and make no `/schematic` item.
