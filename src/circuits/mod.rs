@@ -1,6 +1,8 @@
 pub mod bias;
+pub mod biquad;
 pub mod biquad_core;
 pub mod cf;
+pub mod enbuf;
 
 use crate::netlist::{Subckt, um, write_spice};
 use std::fmt::Write;
