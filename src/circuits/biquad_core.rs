@@ -165,44 +165,85 @@ mod tests {
     }
 }
 
-/// The whole `incufo core` command: the level and Q0 from the specification, f0 at the centre of
-/// the window that keeps f0_typ_mc and f0_corners under both sets of the kit's resistor
-/// coefficients, Rx1 and Rx3 from the followers' macromodels, the followers from their design file.
+/// The centring of a drawing, as TOML lines for the design file.
+pub fn centring_text(c: &crate::nonideal::centre::Centred, f0_sim_hz: f64) -> String {
+    format!(
+        "f0_target_hz = {:.1}\nf0_sim_hz = {:.1}\nf0_model_hz = {:.1}\nq0_model = {:.5}\n",
+        c.f0_target_hz, f0_sim_hz, c.f0_model_hz, c.q0_model
+    )
+}
+
+/// The whole `incufo core` command: the level and Q0 from the specification, the followers from
+/// their design file, and C1 and C2 drawn so that the core puts f0 at tt, 27 C, 3.3 V at the centre
+/// of the window that keeps f0_typ_mc and f0_corners under both sets of the kit's resistor
+/// coefficients. The nodal model with the followers' macromodels gives the first drawing; the core's
+/// ac deck (schematic) then measures it, and a drawing that misses the target by more than the
+/// centring's tolerance is moved once by the measured ratio and measured again. Rx1 and Rx3 come
+/// from the same macromodels.
 pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_path: &std::path::Path, design_path: &std::path::Path, out: &std::path::Path) -> Result<String> {
+    use crate::nonideal::centre::{self, TOLERANCE};
     use anyhow::Context;
     let spec = crate::spec::FilterSpec::load(spec_path)?;
     let Some(r) = spec.r_ohm else {
         bail!("{}: key r_ohm: the core is drawn from a resistor level, not from [elements]", spec_path.display());
     };
     let (lo, hi) = crate::filter::report::window_under_both(limits_path)?;
-    let f0 = 0.5 * (lo + hi) * 1e6;
-    let rx = |cell: &str| -> Result<f64> {
-        let m = crate::nonideal::macromodel::Follower::load(&models_dir.join(cell).join("macromodel.toml"))?;
-        Ok(1.0 / m.g_x)
-    };
-    let plan = Plan { r_ohm: r, f0_hz: f0, q0: spec.q0, rx1_ohm: rx("cf1")?, rx3_ohm: rx("cf3")? };
-    let d = draw(&plan)?;
+    let target = 0.5 * (lo + hi) * 1e6;
+    let followers = ["cf1", "cf2", "cf3"]
+        .iter()
+        .map(|cell| crate::nonideal::macromodel::Follower::load(&models_dir.join(cell).join("macromodel.toml")))
+        .collect::<Result<Vec<_>>>()?;
     let text = std::fs::read_to_string(design_path).with_context(|| format!("reading {}", design_path.display()))?;
     let sizes = crate::sizing::command::sizes_from_design(&text).with_context(|| design_path.display().to_string())?;
     let cells = super::cf::cells(&sizes)?;
     let netlist_path = out.join("netlist").join(format!("{NAME}.spice"));
-    crate::files::write_atomic(&netlist_path, netlist(&cells, &d)?.as_bytes())?;
+
+    // MODEL, THEN THE CORE'S OWN AC DECK
+    let model = centre::centre(r, target, spec.q0, &followers)?;
+    let mut c = model.clone();
+    let mut measured = Vec::new();
+    for run in ["first", "second"] {
+        crate::files::write_atomic(&netlist_path, netlist(&cells, &c.drawn)?.as_bytes())?;
+        let f0 = centre::simulated_f0(&netlist_path, &out.join(NAME).join("centring").join(run))?;
+        measured.push(f0);
+        if (f0 / target - 1.0).abs() <= TOLERANCE {
+            break;
+        }
+        if run == "second" {
+            bail!(
+                "the core's f0 did not settle: {:.6} MHz and then {:.6} MHz against the target {:.6} MHz (tolerance {} %)",
+                measured[0] / 1e6,
+                f0 / 1e6,
+                target / 1e6,
+                100.0 * TOLERANCE
+            );
+        }
+        c = centre::moved(&c, f0, &followers)?;
+    }
+    let f0_sim = *measured.last().expect("one run at least");
+    let (plan, d) = (&c.plan, &c.drawn);
     let design = out.join(NAME).join("design.toml");
-    crate::files::write_atomic(&design, design_text(&plan, &d).as_bytes())?;
+    crate::files::write_atomic(&design, (design_text(plan, d) + &centring_text(&c, f0_sim)).as_bytes())?;
+    let runs: Vec<String> = measured.iter().map(|f| format!("{:.4}", f / 1e6)).collect();
     Ok(format!(
-        "incufo core: {NAME} from {}\n  R = {} ohm, f0 drawn at {:.4} MHz (the centre of {lo:.4} to {hi:.4} MHz), Q0 {}\n  \
+        "incufo core: {NAME} from {}\n  R = {} ohm, Q0 {}, f0 target {:.4} MHz (the centre of {lo:.4} to {hi:.4} MHz)\n  \
          Rx1 {:.0} ohm, Rx3 {:.0} ohm taken off: R1 {:.0} ohm, R2 {:.0} ohm drawn in {SEGMENTS} segments of 5.73 x {} and {} um\n  \
-         C1 {:.4} pF ({C1_UNITS} units), C2 {:.4} pF ({} units) of {} x {} um\n  f0 seen {:.4} MHz, Q0 seen {:.5}\nwrote {}\nwrote {}\n",
+         the nodal model (followers at {}) puts f0 on the target when drawn for {:.4} MHz; ngspice then gives {} MHz\n  \
+         C1 {:.4} pF ({C1_UNITS} units), C2 {:.4} pF ({} units) of {} x {} um, drawn for f0 {:.4} MHz at R + Rx (Q0 {:.5})\n  \
+         f0 at tt, 27 C, 3.3 V: {:.4} MHz by ngspice, {:.4} MHz by the model (Q0 {:.4})\nwrote {}\nwrote {}\n",
         spec_path.display(),
         r,
-        f0 / 1e6,
         spec.q0,
+        target / 1e6,
         plan.rx1_ohm,
         plan.rx3_ohm,
         d.drawn.r1,
         d.drawn.r2,
         um(d.r1_segment_l_um),
         um(d.r2_segment_l_um),
+        followers[0].condition,
+        model.plan.f0_hz / 1e6,
+        runs.join(" and then "),
         d.drawn.c1 * 1e12,
         d.drawn.c2 * 1e12,
         d.c2_units,
@@ -210,6 +251,9 @@ pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_p
         um(d.c_unit_side_um),
         d.seen.f0_hz() / 1e6,
         d.seen.q0(),
+        f0_sim / 1e6,
+        c.f0_model_hz / 1e6,
+        c.q0_model,
         netlist_path.display(),
         design.display()
     ))

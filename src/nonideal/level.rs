@@ -1,7 +1,9 @@
+use super::centre::{Centred, centre, end_caps};
+use super::compliance::Compliance;
 use super::extract;
 use super::macromodel::Follower;
 use super::nodal::{self, Core};
-use crate::circuits::biquad_core::{Drawn, Plan, draw};
+use crate::circuits::biquad_core::Drawn;
 use crate::sizing::headroom::Condition;
 use crate::sky130::resistor::{ModelCard, TNOM_C, Tempco};
 use anyhow::{Context, Result, bail, ensure};
@@ -15,16 +17,13 @@ use std::time::Instant;
 
 // CONDITIONS AND LIMITS
 
-/// The resistor levels tabulated, ohm at 27 C.
-pub const LEVELS_OHM: [f64; 5] = [25e3, 30e3, 35e3, 40e3, 45e3];
+/// The resistor levels tabulated, ohm at 27 C, finer near the level drawn and where the swing
+/// bound falls.
+pub const LEVELS_OHM: [f64; 14] = [25e3, 30e3, 32e3, 33e3, 34e3, 35e3, 36e3, 37e3, 38e3, 40e3, 42e3, 43e3, 44e3, 45e3];
 pub const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 pub const TEMPS_C: [f64; 3] = [-40.0, 27.0, 125.0];
 pub const SUPPLIES_V: [f64; 3] = [3.0, 3.3, 3.6];
 
-/// f0 drawn at tt, 27 C: the centre of the window under both sets of resistor coefficients.
-pub const F0_HZ: f64 = 0.9842e6;
-#[allow(clippy::approx_constant)] // the specification's figure, not 1/sqrt(2)
-pub const Q0: f64 = 0.7071;
 /// Everything on node A in the front end (window 5), of which the input stage at most 30 fF.
 pub const C_A_BOUND_F: f64 = 80e-15;
 pub const INPUT_STAGE_C_F: f64 = 30e-15;
@@ -36,8 +35,7 @@ pub const BUDGET: f64 = 0.06;
 pub const HP_LIMIT_DB: f64 = 1.0;
 pub const NOTCH_STRETCH_DB: f64 = 30.0;
 
-/// Output compliance edge at 3.0 V, VREF, and the margin DR-16 keeps below the edge.
-pub const V_TOP: f64 = 2.1;
+/// VREF, and the margin DR-16 keeps inside the outputs' compliance.
 pub const VREF: f64 = 1.5;
 pub const SWING_MARGIN_V: f64 = 0.05;
 pub const VX_OFFSET_V: f64 = 0.010; // row vx_offset
@@ -84,8 +82,8 @@ fn folder(at: Condition) -> String {
     format!("{}_{}_{:.1}", at.corner, at.temp_c, at.vdd)
 }
 
-const TYPICAL: Condition<'static> = Condition { corner: "tt", temp_c: 27.0, vdd: 3.3 };
-const HOT: Condition<'static> = Condition { corner: "ss", temp_c: 125.0, vdd: 3.0 };
+pub const TYPICAL: Condition<'static> = Condition { corner: "tt", temp_c: 27.0, vdd: 3.3 };
+pub const HOT: Condition<'static> = Condition { corner: "ss", temp_c: 125.0, vdd: 3.0 };
 
 // EXTRACTION AT THE 45 POINTS
 
@@ -340,9 +338,13 @@ pub fn zx2_bound_ohm(r_ohm: f64, c1_f: f64, c_a_f: f64, hot_ratio: f64) -> Resul
 
 // ONE CORE
 
-/// The core drawn at one level, with its resistors at R(T)/R(27 C) = `ratio` and one point's followers.
+/// The core drawn at one level, with its resistors at R(T)/R(27 C) = `ratio` and one point's
+/// followers. Node A carries `c_a` but never less than R1's first end capacitance, which it holds
+/// in any case, and node B R2's.
 pub fn core_at(drawn: &Drawn, ratio: f64, followers: &[Follower], c_a: f64) -> Result<Core> {
     ensure!(ratio.is_finite() && ratio > 0.0, "R(T)/R(27 C) = {ratio}");
+    ensure!(c_a.is_finite() && c_a >= 0.0, "C_A = {c_a} F");
+    let (end_a, end_b) = end_caps(drawn)?;
     let names: Vec<&str> = followers.iter().map(|f| f.name.as_str()).collect();
     ensure!(names == ["cf1", "cf2", "cf3"], "the core needs cf1, cf2 and cf3, given {names:?}");
     Ok(Core {
@@ -350,8 +352,8 @@ pub fn core_at(drawn: &Drawn, ratio: f64, followers: &[Follower], c_a: f64) -> R
         r2: drawn.drawn.r2 * ratio,
         c1: drawn.drawn.c1,
         c2: drawn.drawn.c2,
-        c_a,
-        c_b: 0.0,
+        c_a: c_a.max(end_a),
+        c_b: end_b,
         cf1: followers[0].clone(),
         cf2: followers[1].clone(),
         cf3: followers[2].clone(),
@@ -371,7 +373,7 @@ pub struct Figures {
     pub r1_ohm: f64,  // R1(T) + Rx1
 }
 
-pub fn figures(core: &Core, at: Condition<'static>) -> Result<Figures> {
+pub fn figures_of(core: &Core, at: Condition<'static>) -> Result<Figures> {
     let response = |f: f64| nodal::solve(core, f);
     let hp_db = 20.0 * response(HIGH_HZ)?.hp.norm().log10();
     let (notch_db, notch_hz) = notch_depth(&|f| Ok(response(f)?.notch()))?;
@@ -390,12 +392,11 @@ pub struct Swing {
     pub b_signal_v: f64,
     pub b_signal_hz: f64,
     pub b_offset_v: f64,
+    /// what DR-16 lets A and B move from VREF: the outputs' compliance less its margin
+    pub limit_v: f64,
 }
 
 impl Swing {
-    /// What DR-16 lets A and B move from VREF: the compliance edge less its margin.
-    pub const LIMIT_V: f64 = V_TOP - VREF - SWING_MARGIN_V;
-
     pub fn a_v(&self) -> f64 {
         self.a_signal_v + self.a_offset_v
     }
@@ -406,15 +407,16 @@ impl Swing {
 
     /// Room left under the limit by the larger of the two; negative where the bound fails.
     pub fn room_v(&self) -> f64 {
-        Swing::LIMIT_V - self.a_v().max(self.b_v())
+        self.limit_v - self.a_v().max(self.b_v())
     }
 }
 
 /// The offsets follow from DC: i_x1 = -(I11 + I31) and i_x3 = I11 + I31 - I33, so A carries
 /// (R1 + Rx1) times two outputs' offsets and B (R2 + Rx3) times three, each at 3 sigma, on top of
-/// the X offset.
-pub fn swing(core: &Core, at: Condition<'static>, sigma_iz_a: f64) -> Result<Swing> {
+/// the X offset. `limit_v` is how far the two may move from VREF.
+pub fn swing(core: &Core, at: Condition<'static>, sigma_iz_a: f64, limit_v: f64) -> Result<Swing> {
     ensure!(sigma_iz_a.is_finite() && sigma_iz_a >= 0.0, "sigma(Iz) = {sigma_iz_a} A");
+    ensure!(limit_v.is_finite() && limit_v > 0.0, "a swing limit of {limit_v} V");
     let (lo, hi) = SWING_BAND_HZ;
     let (a, a_hz) = peak(&|f| Ok(nodes(core, f, INPUT)?.v_a), lo, hi)?;
     let (b, b_hz) = peak(&|f| Ok(nodes(core, f, INPUT)?.v_b), lo, hi)?;
@@ -428,6 +430,7 @@ pub fn swing(core: &Core, at: Condition<'static>, sigma_iz_a: f64) -> Result<Swi
         b_signal_v: b * SIGNAL_A,
         b_signal_hz: b_hz,
         b_offset_v: VX_OFFSET_V + r2 * 3.0 * OUTPUTS_INTO_X3.sqrt() * sigma_iz_a,
+        limit_v,
     })
 }
 
@@ -456,34 +459,105 @@ pub fn noise(core: &Core, temp_c: f64) -> Result<Noise> {
 
 // THE STUDY
 
+/// R(T)/R(27 C) at the three temperatures under one set of the kit's coefficients.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Law {
+    pub name: &'static str,
+    pub tc1: f64, // 1/K
+    pub tc2: f64, // 1/K^2
+    pub tnom_c: f64,
+    pub ratios: [f64; 3], // at TEMPS_C
+}
+
+impl Law {
+    /// The combined library's body model card, which signoff's runs do not apply.
+    pub fn card(c: &ModelCard) -> Law {
+        Law { name: "the combined library's model card", tc1: c.tc1, tc2: c.tc2, tnom_c: c.tnom_c, ratios: TEMPS_C.map(|t| c.ratio(t)) }
+    }
+
+    /// The ngspice library's inline body coefficients.
+    pub fn inline(t: &Tempco) -> Law {
+        Law {
+            name: "the ngspice library's inline set",
+            tc1: t.body_tc1,
+            tc2: t.body_tc2,
+            tnom_c: TNOM_C,
+            ratios: TEMPS_C.map(|c| t.body_ratio(c, TNOM_C)),
+        }
+    }
+
+    pub fn ratio(&self, temp_c: f64) -> Result<f64> {
+        let k = TEMPS_C.iter().position(|&t| t == temp_c).with_context(|| format!("{}: no R(T) at {temp_c} C", self.name))?;
+        Ok(self.ratios[k])
+    }
+
+    pub fn cold(&self) -> f64 {
+        self.ratios[0]
+    }
+
+    pub fn hot(&self) -> f64 {
+        self.ratios[2]
+    }
+
+    fn validate(&self) -> Result<()> {
+        for (t, r) in TEMPS_C.iter().zip(self.ratios) {
+            ensure!(r.is_finite() && r > 0.0, "{} gives R({t} C)/R(27 C) = {r}", self.name);
+        }
+        ensure!((self.ratio(27.0)? - 1.0).abs() < 1e-12, "{} is not 1 at 27 C", self.name);
+        Ok(())
+    }
+}
+
 /// What the table is made from.
 #[derive(Clone, Debug)]
 pub struct Study<'a> {
     pub levels_ohm: &'a [f64],
     pub points: &'a [PointModels],
-    /// the combined library's body model card: R(T) of every point
-    pub card: ModelCard,
-    /// the ngspice library's inline body coefficients, for comparison only
-    pub inline: Tempco,
+    /// R(T) of every point, each set in turn
+    pub laws: &'a [Law],
     pub sigma_iz_a: f64,
+    /// where the model puts f0 at tt, 27 C, 3.3 V, and the drawn Q0
+    pub f0_target_hz: f64,
+    pub q0: f64,
+    /// the outputs' compliance, which bounds the swing
+    pub compliance: &'a Compliance,
+}
+
+/// The figures of one level under one set of coefficients.
+#[derive(Clone, Debug)]
+pub struct UnderLaw {
+    /// the 45 points with R1's end alone at A, then with C_A = 80 fF
+    pub figures: [Vec<Figures>; 2],
+    /// the 45 points, each the worse of the two C_A
+    pub swing: Vec<Swing>,
+}
+
+impl UnderLaw {
+    pub fn swing_holds(&self) -> bool {
+        self.swing.iter().all(|s| s.room_v() >= 0.0)
+    }
 }
 
 /// Everything at one level.
 #[derive(Clone, Debug)]
 pub struct Level {
     pub r_ohm: f64,
-    pub drawn: Drawn,
-    /// the 45 points with C_A = 0, then with C_A = 80 fF
-    pub figures: [Vec<Figures>; 2],
-    /// the 45 points, each the worse of the two C_A
-    pub swing: Vec<Swing>,
-    pub noise: Noise, // tt, 27 C, 3.3 V, C_A = 0
+    pub centred: Centred,
+    /// one a law, in the study's order
+    pub laws: Vec<UnderLaw>,
+    /// tt, 27 C, 3.3 V and ss, 125 C, 3.0 V with R flat, then ss, 125 C, 3.0 V under each law (R1's end alone at A)
+    pub bench: Vec<Figures>,
+    pub noise: Noise, // tt, 27 C, 3.3 V, R1's end alone at A
     pub zx2_bound_ohm: f64,
 }
 
 impl Level {
+    pub fn drawn(&self) -> &Drawn {
+        &self.centred.drawn
+    }
+
     pub fn swing_holds(&self) -> bool {
-        self.swing.iter().all(|s| s.room_v() >= 0.0)
+        self.laws.iter().all(UnderLaw::swing_holds)
     }
 }
 
@@ -492,21 +566,34 @@ pub struct Evaluation {
     pub levels: Vec<Level>,
     pub rx1_ohm: f64, // tt, 27 C, 3.3 V, taken off R1
     pub rx3_ohm: f64,
-    pub card: ModelCard,
-    pub inline: Tempco,
+    pub laws: Vec<Law>,
     pub sigma_iz_a: f64,
+    pub f0_target_hz: f64,
+    pub q0: f64,
+    pub compliance: Compliance,
+    /// V_top less VREF or VREF less the bottom edge, the lesser, less DR-16's margin
+    pub swing_limit_v: f64,
     /// cf2 at ss, 125 C, 3.0 V: 1/g_x and |Zx| at 10 MHz
     pub hot_rx2_ohm: f64,
     pub hot_zx2_ohm: f64,
     /// cf2's least alpha bandwidth over the points and where
     pub fa21_hz: f64,
     pub fa21_at: Condition<'static>,
-    /// index into `levels`: the largest R whose swing bound holds at every point
+    /// index into `levels`: the largest R whose swing bound holds at every point under every law
     pub favoured: Option<usize>,
     pub seconds: f64,
 }
 
+impl Evaluation {
+    /// The law with the least R at 125 C, the worse for window 5.
+    pub fn hot_law(&self) -> Result<&Law> {
+        let hot: Vec<f64> = self.laws.iter().map(Law::hot).collect();
+        Ok(&self.laws[least_index(&hot)?])
+    }
+}
+
 pub const C_A_CASES_F: [f64; 2] = [0.0, C_A_BOUND_F];
+const C_A_CASES: [&str; 2] = ["C_A of R1's end alone", "C_A = 80 fF"];
 
 fn check_points(models: &[PointModels]) -> Result<()> {
     let want = points();
@@ -529,16 +616,39 @@ fn models_at<'a>(models: &'a [PointModels], at: Condition) -> &'a [Follower] {
     &models.iter().find(|p| p.at == at).expect("every point is checked to be there").followers
 }
 
+/// One law's figures and swings of a drawn core over the points.
+fn under_law(drawn: &Drawn, law: &Law, study: &Study, limit_v: f64) -> Result<UnderLaw> {
+    let mut figures: [Vec<Figures>; 2] = [Vec::new(), Vec::new()];
+    let mut swings = Vec::new();
+    for p in study.points {
+        let ratio = law.ratio(p.at.temp_c)?;
+        let mut worst: Option<Swing> = None;
+        for (case, &c_a) in C_A_CASES_F.iter().enumerate() {
+            let core = core_at(drawn, ratio, &p.followers, c_a)?;
+            let context = || format!("{}, {}, {}", law.name, C_A_CASES[case], label(p.at));
+            figures[case].push(figures_of(&core, p.at).with_context(context)?);
+            let s = swing(&core, p.at, study.sigma_iz_a, limit_v).with_context(context)?;
+            if worst.is_none_or(|w| s.room_v() < w.room_v()) {
+                worst = Some(s);
+            }
+        }
+        swings.push(worst.expect("two cases"));
+    }
+    Ok(UnderLaw { figures, swing: swings })
+}
+
 pub fn evaluate(study: &Study) -> Result<Evaluation> {
     let start = Instant::now();
     check_points(study.points)?;
     ensure!(!study.levels_ohm.is_empty(), "no resistor levels");
     ensure!(study.levels_ohm.windows(2).all(|w| w[0] < w[1]), "the levels {:?} must rise", study.levels_ohm);
     ensure!(study.sigma_iz_a.is_finite() && study.sigma_iz_a >= 0.0, "sigma(Iz) = {}", study.sigma_iz_a);
-    for t in TEMPS_C {
-        let r = study.card.ratio(t);
-        ensure!(r.is_finite() && r > 0.0, "the model card gives R({t} C)/R(27 C) = {r}");
+    ensure!(!study.laws.is_empty(), "no R(T) law");
+    for law in study.laws {
+        law.validate()?;
     }
+    let swing_limit_v = study.compliance.room_v()? - SWING_MARGIN_V;
+    ensure!(swing_limit_v > 0.0, "the outputs' compliance leaves {swing_limit_v} V of swing after DR-16's margin");
 
     let typical = models_at(study.points, TYPICAL);
     let (rx1_ohm, rx3_ohm) = (1.0 / typical[0].g_x, 1.0 / typical[2].g_x);
@@ -548,39 +658,32 @@ pub fn evaluate(study: &Study) -> Result<Evaluation> {
     let wa: Vec<f64> = study.points.iter().map(|p| p.followers[1].outputs[0].wa).collect();
     let k = least_index(&wa)?;
     let (fa21_hz, fa21_at) = (wa[k] / (2.0 * PI), study.points[k].at);
+    let hot_ratio = study.laws.iter().map(Law::hot).fold(f64::INFINITY, f64::min);
 
     let mut levels = Vec::new();
     for &r_ohm in study.levels_ohm {
-        let drawn = draw(&Plan { r_ohm, f0_hz: F0_HZ, q0: Q0, rx1_ohm, rx3_ohm }).with_context(|| format!("drawing R = {r_ohm} ohm"))?;
-        let mut by_case: [Vec<Figures>; 2] = [Vec::new(), Vec::new()];
-        let mut swings = Vec::new();
-        for p in study.points {
-            let ratio = study.card.ratio(p.at.temp_c);
-            let mut worst: Option<Swing> = None;
-            for (case, &c_a) in C_A_CASES_F.iter().enumerate() {
-                let core = core_at(&drawn, ratio, &p.followers, c_a)?;
-                let context = || format!("R = {r_ohm} ohm, C_A = {} fF, {}", c_a * 1e15, label(p.at));
-                by_case[case].push(figures(&core, p.at).with_context(context)?);
-                let s = swing(&core, p.at, study.sigma_iz_a).with_context(context)?;
-                if worst.is_none_or(|w| s.room_v() < w.room_v()) {
-                    worst = Some(s);
-                }
-            }
-            swings.push(worst.expect("two cases"));
+        let centred = centre(r_ohm, study.f0_target_hz, study.q0, typical).with_context(|| format!("drawing R = {r_ohm} ohm"))?;
+        let drawn = &centred.drawn;
+        let laws = study.laws.iter().map(|law| under_law(drawn, law, study, swing_limit_v)).collect::<Result<Vec<_>>>()?;
+        let mut bench = vec![figures_of(&core_at(drawn, 1.0, typical, 0.0)?, TYPICAL)?, figures_of(&core_at(drawn, 1.0, hot, 0.0)?, HOT)?];
+        for law in study.laws {
+            bench.push(figures_of(&core_at(drawn, law.hot(), hot, 0.0)?, HOT)?);
         }
-        let core = core_at(&drawn, 1.0, typical, 0.0)?;
-        let noise = noise(&core, TYPICAL.temp_c)?;
-        let zx2_bound_ohm = zx2_bound_ohm(r_ohm, drawn.drawn.c1, C_A_BOUND_F, study.card.ratio(125.0))?;
-        levels.push(Level { r_ohm, drawn, figures: by_case, swing: swings, noise, zx2_bound_ohm });
+        let noise = noise(&core_at(drawn, 1.0, typical, 0.0)?, TYPICAL.temp_c)?;
+        let zx2_bound_ohm = zx2_bound_ohm(r_ohm, drawn.drawn.c1, C_A_BOUND_F, hot_ratio)?;
+        levels.push(Level { r_ohm, centred, laws, bench, noise, zx2_bound_ohm });
     }
     let favoured = levels.iter().rposition(Level::swing_holds);
     Ok(Evaluation {
         levels,
         rx1_ohm,
         rx3_ohm,
-        card: study.card,
-        inline: study.inline,
+        laws: study.laws.to_vec(),
         sigma_iz_a: study.sigma_iz_a,
+        f0_target_hz: study.f0_target_hz,
+        q0: study.q0,
+        compliance: study.compliance.clone(),
+        swing_limit_v,
         hot_rx2_ohm,
         hot_zx2_ohm,
         fa21_hz,
@@ -630,92 +733,124 @@ fn kohm(v: f64) -> String {
 /// All tables of the study as Markdown.
 pub fn table(e: &Evaluation) -> String {
     let mut o = String::new();
-    let hot = e.card.ratio(125.0);
-    let cold = e.card.ratio(-40.0);
-    let inline_hot = e.inline.body_ratio(125.0, TNOM_C);
-    let inline_cold = e.inline.body_ratio(-40.0, TNOM_C);
-    let worse = if hot < inline_hot { "the worse of the two for window 5" } else { "not the worse of the two for window 5" };
+    let hot_law = e.hot_law().ok().copied();
+    let hot = hot_law.map_or(f64::NAN, |l| l.hot());
 
     writeln!(o, "# Resistor level of the biquad over the 45 points\n").unwrap();
     writeln!(
         o,
-        "Every level is drawn at f0 {:.4} MHz and Q0 {Q0} with Rx1 {:.0} ohm and Rx3 {:.0} ohm (tt, 27 C, 3.3 V) taken off R1 and R2, \
-         so the drawn resistors stay fixed over the points and each point sees its own followers and R(T). \
-         R(T) is the combined library's body model card (tc1 {:.3e}/K, tc2 {:.2e}/K2, tnom {} C): {:.4}x at -40 C and {:.4}x at 125 C, \
-         {worse} (the ngspice library's inline coefficients give {:.4}x and {:.4}x). The whole drawn resistor follows the body's \
-         coefficients; the heads are under 1 % of it.\n",
-        F0_HZ / 1e6,
+        "Every level is centred: C1 and C2 are drawn so that the nodal model with the followers of tt, 27 C, 3.3 V puts f0 at {:.4} MHz \
+         (Q0 {}), and Rx1 {:.0} ohm and Rx3 {:.0} ohm of that point are taken off R1 and R2. The drawn values stay fixed over the points, \
+         and each point sees its own followers and R(T). R(T) is taken in turn from each set of the kit's body coefficients below. \
+         The whole drawn resistor follows the body's coefficients; the heads are under 1 % of it.\n",
+        e.f0_target_hz / 1e6,
+        e.q0,
         e.rx1_ohm,
-        e.rx3_ohm,
-        e.card.tc1,
-        e.card.tc2,
-        e.card.tnom_c,
-        cold,
-        hot,
-        inline_cold,
-        inline_hot
+        e.rx3_ohm
     )
     .unwrap();
+    writeln!(o, "| set | tc1, 1/K | tc2, 1/K2 | tnom, C | R(-40 C) | R(125 C) |\n|---|---|---|---|---|---|").unwrap();
+    for law in &e.laws {
+        writeln!(o, "| {} | {:.3e} | {:.2e} | {} | {:.4}x | {:.4}x |", law.name, law.tc1, law.tc2, law.tnom_c, law.cold(), law.hot()).unwrap();
+    }
+    o.push('\n');
 
     // WINDOW 5 AND F0
-    for (case, c_a) in C_A_CASES_F.iter().enumerate() {
-        writeln!(o, "## Rows over the 45 points, C_A = {:.0} fF\n", c_a * 1e15).unwrap();
-        writeln!(
-            o,
-            "| R, kohm | R1, R2 drawn, kohm | C1, C2, pF | HP at 10 MHz, worst dB | notch, least dB | f0 least, MHz | f0 most, MHz | Q0 least | Q0 most |\n\
-             |---|---|---|---|---|---|---|---|---|"
-        )
-        .unwrap();
-        for l in &e.levels {
-            let d = &l.drawn.drawn;
-            match worst(&l.figures[case]) {
-                Ok(w) => writeln!(
-                    o,
-                    "| {:.0} | {}, {} | {:.4}, {:.4} | {:+.3} ({}) | {:.1} ({}) | {:.4} ({}) | {:.4} ({}) | {:.4} ({}) | {:.4} ({}) |",
-                    l.r_ohm / 1e3,
-                    kohm(d.r1),
-                    kohm(d.r2),
-                    d.c1 * 1e12,
-                    d.c2 * 1e12,
-                    w.hp.hp_db,
-                    label(w.hp.at),
-                    w.notch.notch_db,
-                    label(w.notch.at),
-                    w.f0_least.f0_hz / 1e6,
-                    label(w.f0_least.at),
-                    w.f0_most.f0_hz / 1e6,
-                    label(w.f0_most.at),
-                    w.q0_least.q0,
-                    label(w.q0_least.at),
-                    w.q0_most.q0,
-                    label(w.q0_most.at)
-                )
-                .unwrap(),
-                Err(err) => writeln!(o, "| {:.0} | {err:#} | | | | | | | |", l.r_ohm / 1e3).unwrap(),
+    for (k, law) in e.laws.iter().enumerate() {
+        for (case, heading) in C_A_CASES.iter().enumerate() {
+            writeln!(o, "## Rows over the 45 points, {}, {heading}\n", law.name).unwrap();
+            writeln!(
+                o,
+                "| R, kohm | R1, R2 drawn, kohm | C1, C2, pF | f0 drawn, MHz | HP at 10 MHz, worst dB | notch, least dB | f0 least, MHz | f0 most, MHz | Q0 least | Q0 most |\n\
+                 |---|---|---|---|---|---|---|---|---|---|"
+            )
+            .unwrap();
+            for l in &e.levels {
+                let d = &l.drawn().drawn;
+                match worst(&l.laws[k].figures[case]) {
+                    Ok(w) => writeln!(
+                        o,
+                        "| {:.0} | {}, {} | {:.4}, {:.4} | {:.4} | {:+.3} ({}) | {:.1} ({}) | {:.4} ({}) | {:.4} ({}) | {:.4} ({}) | {:.4} ({}) |",
+                        l.r_ohm / 1e3,
+                        kohm(d.r1),
+                        kohm(d.r2),
+                        d.c1 * 1e12,
+                        d.c2 * 1e12,
+                        l.centred.plan.f0_hz / 1e6,
+                        w.hp.hp_db,
+                        label(w.hp.at),
+                        w.notch.notch_db,
+                        label(w.notch.at),
+                        w.f0_least.f0_hz / 1e6,
+                        label(w.f0_least.at),
+                        w.f0_most.f0_hz / 1e6,
+                        label(w.f0_most.at),
+                        w.q0_least.q0,
+                        label(w.q0_least.at),
+                        w.q0_most.q0,
+                        label(w.q0_most.at)
+                    )
+                    .unwrap(),
+                    Err(err) => writeln!(o, "| {:.0} | {err:#} | | | | | | | | |", l.r_ohm / 1e3).unwrap(),
+                }
             }
+            o.push('\n');
         }
-        o.push('\n');
     }
     writeln!(
         o,
         "HP is the model's |IHP/IIN| at 10 MHz, the worst being the largest |dB|. The notch is |LP + HP| at 100 kHz over its \
-         least from 100 kHz to 10 MHz. f0 and Q0 come from the BP -3 dB points. Rows: HP within {HP_LIMIT_DB} dB, notch at least \
-         {NOTCH_STRETCH_DB} dB (stretch), f0 0.70 to 1.30 MHz, Q0 0.601 to 0.813.\n"
+         least from 100 kHz to 10 MHz. f0 and Q0 come from the BP -3 dB points. f0 drawn is the f0 that C1 and C2 are drawn for \
+         at R, which the followers and the resistors' end capacitance take down to the target. Rows: HP within {HP_LIMIT_DB} dB, \
+         notch at least {NOTCH_STRETCH_DB} dB (stretch), f0 0.70 to 1.30 MHz, Q0 0.601 to 0.813.\n"
     )
     .unwrap();
+
+    // BENCH POINTS
+    writeln!(o, "## The model at the core bench's points\n").unwrap();
+    writeln!(
+        o,
+        "HP at 10 MHz, f0 and Q0 with R1's end alone at A, for comparison with `signoff sim signoff/biquad_core.toml ac`. signoff's library keeps \
+         R flat, so the R(T) columns compare with runs whose resistor segments are scaled to R(T).\n"
+    )
+    .unwrap();
+    let mut heads = vec![format!("{}, R at 27 C", label(TYPICAL)), format!("{}, R flat", label(HOT))];
+    heads.extend(e.laws.iter().map(|law| format!("{}, {} ({:.4}x)", label(HOT), law.name, law.hot())));
+    writeln!(o, "| R, kohm | {} |\n|---|{}", heads.join(" | "), "---|".repeat(heads.len())).unwrap();
+    for l in &e.levels {
+        let cells: Vec<String> = l.bench.iter().map(|f| format!("{:+.3} dB, {:.4} MHz, {:.4}", f.hp_db, f.f0_hz / 1e6, f.q0)).collect();
+        writeln!(o, "| {:.0} | {} |", l.r_ohm / 1e3, cells.join(" | ")).unwrap();
+    }
+    o.push('\n');
 
     // SWING
     let sigma_x3 = OUTPUTS_INTO_X3.sqrt() * e.sigma_iz_a;
     let sigma_x1 = OUTPUTS_INTO_X1.sqrt() * e.sigma_iz_a;
     writeln!(o, "## Swing of A and B (DR-16)\n").unwrap();
+    match (e.compliance.v_top(), e.compliance.v_bottom()) {
+        (Ok(top), Ok(bottom)) => writeln!(
+            o,
+            "The outputs' compliance comes from the runs of `make compliance` (every output of cf1, cf2 and cf3, five processes, \
+             -40 and 125 C, 3.0 V, schematic): V_top = {:.4} V ({}), and the bottom edge is {:.4} V ({}). A and B may move {:.3} V \
+             from VREF, the lesser of the two sides, less DR-16's {:.0} mV: {:.3} V.\n",
+            top.v,
+            top.label(),
+            bottom.v,
+            bottom.label(),
+            e.swing_limit_v + SWING_MARGIN_V,
+            SWING_MARGIN_V * 1e3,
+            e.swing_limit_v
+        )
+        .unwrap(),
+        (Err(err), _) | (_, Err(err)) => writeln!(o, "The outputs' compliance gives no edge: {err:#}\n").unwrap(),
+    }
     writeln!(
         o,
         "For {:.0} uA into IIN, the peak over {} Hz to {} MHz of |V_A| and |V_B| against VREF, at the point that leaves the least room \
-         (the worse of C_A = 0 and 80 fF). Offsets: the X offset of {:.0} mV plus 3 sigma of the X current offset through R + Rx at the point. \
+         (the worse of R1's end alone and 80 fF at A). Offsets: the X offset of {:.0} mV plus 3 sigma of the X current offset through R + Rx at the point. \
          At DC the offset currents settle as i_x3 = I11 + I31 - I33 and i_x1 = -(I11 + I31), so sigma(i_x3) = sqrt(3) x {:.3} uA = {:.3} uA \
          (3 sigma {:.2} uA) and sigma(i_x1) = {:.3} uA, from the {:.3} uA a Z output may have under row iz_offset_mc (1.5 uA over 3.5, doc/cf.md). \
-         The largest measured sigmas in doc/cf.md (0.39 uA for a + output, 0.35 uA for a - output) would give sigma(i_x3) = 0.65 uA. \
-         The limit is V_top - VREF = {:.1} V less DR-16's {:.0} mV, {:.2} V.\n",
+         The largest measured sigmas in doc/cf.md (0.39 uA for a + output, 0.35 uA for a - output) would give sigma(i_x3) = 0.65 uA.\n",
         SIGNAL_A * 1e6,
         SWING_BAND_HZ.0,
         SWING_BAND_HZ.1 / 1e6,
@@ -724,65 +859,59 @@ pub fn table(e: &Evaluation) -> String {
         sigma_x3 * 1e6,
         3.0 * sigma_x3 * 1e6,
         sigma_x1 * 1e6,
-        e.sigma_iz_a * 1e6,
-        V_TOP - VREF,
-        SWING_MARGIN_V * 1e3,
-        Swing::LIMIT_V
+        e.sigma_iz_a * 1e6
     )
     .unwrap();
-    writeln!(
-        o,
-        "| R, kohm | worst point | A: signal + offset, mV | B: signal + offset, mV | room, mV | holds at every point |\n|---|---|---|---|---|---|"
-    )
-    .unwrap();
-    for l in &e.levels {
-        match worst_swing(&l.swing) {
-            Ok(s) => writeln!(
-                o,
-                "| {:.0} | {} | {:.0} + {:.0} = {:.0} | {:.0} + {:.0} = {:.0} | {:+.0} | {} |",
-                l.r_ohm / 1e3,
-                label(s.at),
-                s.a_signal_v * 1e3,
-                s.a_offset_v * 1e3,
-                s.a_v() * 1e3,
-                s.b_signal_v * 1e3,
-                s.b_offset_v * 1e3,
-                s.b_v() * 1e3,
-                s.room_v() * 1e3,
-                if l.swing_holds() { "yes" } else { "no" }
-            )
-            .unwrap(),
-            Err(err) => writeln!(o, "| {:.0} | {err:#} | | | | |", l.r_ohm / 1e3).unwrap(),
+    for (k, law) in e.laws.iter().enumerate() {
+        writeln!(o, "### R(T) from {} ({:.4}x at -40 C)\n", law.name, law.cold()).unwrap();
+        writeln!(
+            o,
+            "| R, kohm | worst point | A: signal + offset, mV | B: signal + offset, mV | room, mV | holds at every point |\n|---|---|---|---|---|---|"
+        )
+        .unwrap();
+        for l in &e.levels {
+            let under = &l.laws[k];
+            match worst_swing(&under.swing) {
+                Ok(s) => writeln!(
+                    o,
+                    "| {:.0} | {} | {:.0} + {:.0} = {:.0} | {:.0} + {:.0} = {:.0} | {:+.0} | {} |",
+                    l.r_ohm / 1e3,
+                    label(s.at),
+                    s.a_signal_v * 1e3,
+                    s.a_offset_v * 1e3,
+                    s.a_v() * 1e3,
+                    s.b_signal_v * 1e3,
+                    s.b_offset_v * 1e3,
+                    s.b_v() * 1e3,
+                    s.room_v() * 1e3,
+                    if under.swing_holds() { "yes" } else { "no" }
+                )
+                .unwrap(),
+                Err(err) => writeln!(o, "| {:.0} | {err:#} | | | | |", l.r_ohm / 1e3).unwrap(),
+            }
         }
+        let closed = (e.swing_limit_v - VX_OFFSET_V) / (law.cold() * (SIGNAL_A + 3.0 * sigma_x3));
+        writeln!(
+            o,
+            "\nDR-16's closed form, R(27 C) <= (V_top - VREF - vx_offset - 50 mV) / ({:.3} (10 uA + 3 sigma(i_x3))), gives {:.1} kohm.\n",
+            law.cold(),
+            closed / 1e3
+        )
+        .unwrap();
     }
-    let closed = (V_TOP - VREF - VX_OFFSET_V - SWING_MARGIN_V) / (cold * (SIGNAL_A + 3.0 * sigma_x3));
-    writeln!(
-        o,
-        "\nDR-16's closed form, R(27 C) <= (V_top - VREF - vx_offset - 50 mV) / ({cold:.3} (10 uA + 3 sigma(i_x3))), gives {:.1} kohm.\n",
-        closed / 1e3
-    )
-    .unwrap();
 
     // NOISE
     writeln!(o, "## Thermal noise of R1 and R2 at ILP\n").unwrap();
     writeln!(
         o,
-        "4kT/R of the drawn R1 and R2 at tt, 27 C, 3.3 V (C_A = 0), through the model to ILP, integrated from {} Hz to {} MHz.\n",
+        "4kT/R of the drawn R1 and R2 at tt, 27 C, 3.3 V (R1's end alone at A), through the model to ILP, integrated from {} Hz to {} MHz.\n",
         NOISE_BAND_HZ.0,
         NOISE_BAND_HZ.1 / 1e6
     )
     .unwrap();
     writeln!(o, "| R, kohm | R1, nA rms | R2, nA rms | both, nA rms |\n|---|---|---|---|").unwrap();
     for l in &e.levels {
-        writeln!(
-            o,
-            "| {:.0} | {:.2} | {:.2} | {:.2} |",
-            l.r_ohm / 1e3,
-            l.noise.r1_a * 1e9,
-            l.noise.r2_a * 1e9,
-            l.noise.both_a() * 1e9
-        )
-        .unwrap();
+        writeln!(o, "| {:.0} | {:.2} | {:.2} | {:.2} |", l.r_ohm / 1e3, l.noise.r1_a * 1e9, l.noise.r2_a * 1e9, l.noise.both_a() * 1e9).unwrap();
     }
     o.push('\n');
 
@@ -790,9 +919,10 @@ pub fn table(e: &Evaluation) -> String {
     writeln!(o, "## What window 5 allows CF2\n").unwrap();
     writeln!(
         o,
-        "The largest |Zx2| (at 10 MHz, taken real) with |Zx2|/R1 + C_A/C1 <= {:.0} % at R1 = {hot:.3} R (125 C) and C_A = {:.0} fF, \
+        "The largest |Zx2| (at 10 MHz, taken real) with |Zx2|/R1 + C_A/C1 <= {:.0} % at R1 = {hot:.3} R (125 C, {}) and C_A = {:.0} fF, \
          against cf2 today at ss, 125 C, 3.0 V: Rx2 = 1/g_x = {} kohm and |Zx2| = {} kohm at 10 MHz.\n",
         100.0 * BUDGET,
+        hot_law.map_or("no law", |l| l.name),
         C_A_BOUND_F * 1e15,
         kohm(e.hot_rx2_ohm),
         kohm(e.hot_zx2_ohm)
@@ -805,7 +935,7 @@ pub fn table(e: &Evaluation) -> String {
     )
     .unwrap();
     for l in &e.levels {
-        let c1 = l.drawn.drawn.c1;
+        let c1 = l.drawn().drawn.c1;
         let share = e.hot_zx2_ohm / (hot * l.r_ohm) + C_A_BOUND_F / c1;
         writeln!(
             o,
@@ -826,13 +956,13 @@ pub fn table(e: &Evaluation) -> String {
     // FAVOURED LEVEL AND THE CHAIN
     writeln!(o, "## The favoured level\n").unwrap();
     let Some(k) = e.favoured else {
-        writeln!(o, "No level holds the swing bound at every point, so none is favoured and the 10 MHz chain is not printed.").unwrap();
+        writeln!(o, "No level holds the swing bound at every point under every set, so none is favoured and the 10 MHz chain is not printed.").unwrap();
         return o;
     };
     let l = &e.levels[k];
     writeln!(
         o,
-        "The largest level whose swing bound holds at every point is R = {:.0} kohm. It needs |Zx2| <= {} kohm at ss, 125 C, 3.0 V, \
+        "The largest level whose swing bound holds at every point under every set is R = {:.0} kohm. It needs |Zx2| <= {} kohm at ss, 125 C, 3.0 V, \
          where cf2 has {} kohm at 10 MHz today (Rx2 = 1/g_x = {} kohm).\n",
         l.r_ohm / 1e3,
         kohm(l.zx2_bound_ohm),
@@ -840,47 +970,50 @@ pub fn table(e: &Evaluation) -> String {
         kohm(e.hot_rx2_ohm)
     )
     .unwrap();
-    for (case, c_a) in C_A_CASES_F.iter().enumerate() {
-        let Ok(w) = worst(&l.figures[case]) else { continue };
-        let hp_ok = w.hp.hp_db.abs() <= HP_LIMIT_DB;
-        let notch_ok = w.notch.notch_db >= NOTCH_STRETCH_DB;
-        writeln!(
-            o,
-            "- C_A = {:.0} fF: HP at 10 MHz is {:+.3} dB at {} ({} the {HP_LIMIT_DB} dB row), the notch {:.1} dB at {} ({} {NOTCH_STRETCH_DB} dB).",
-            c_a * 1e15,
-            w.hp.hp_db,
-            label(w.hp.at),
-            if hp_ok { "within" } else { "outside" },
-            w.notch.notch_db,
-            label(w.notch.at),
-            if notch_ok { "at least" } else { "under" }
-        )
-        .unwrap();
-        if !hp_ok || !notch_ok {
-            let r1 = w.hp.r1_ohm;
+    for (n, law) in e.laws.iter().enumerate() {
+        for (case, c_a) in C_A_CASES_F.iter().enumerate() {
+            let Ok(w) = worst(&l.laws[n].figures[case]) else { continue };
+            let hp_ok = w.hp.hp_db.abs() <= HP_LIMIT_DB;
+            let notch_ok = w.notch.notch_db >= NOTCH_STRETCH_DB;
             writeln!(
                 o,
-                "  The cause is CF2's X impedance in series with C1: |Zx2| at 10 MHz is {} kohm at {}, {:.1} % of R1 + Rx1 there \
-                 ({} kohm), where the budget is {:.0} % less C_A/C1 ({:.2} %).",
-                kohm(w.hp.zx2_ohm),
+                "- {}, {}: HP at 10 MHz is {:+.3} dB at {} ({} the {HP_LIMIT_DB} dB row), the notch {:.1} dB at {} ({} {NOTCH_STRETCH_DB} dB).",
+                law.name,
+                C_A_CASES[case],
+                w.hp.hp_db,
                 label(w.hp.at),
-                100.0 * w.hp.zx2_ohm / r1,
-                kohm(r1),
-                100.0 * BUDGET,
-                100.0 * c_a / l.drawn.drawn.c1
+                if hp_ok { "within" } else { "outside" },
+                w.notch.notch_db,
+                label(w.notch.at),
+                if notch_ok { "at least" } else { "under" }
             )
             .unwrap();
+            if !hp_ok || !notch_ok {
+                let r1 = w.hp.r1_ohm;
+                writeln!(
+                    o,
+                    "  The cause is CF2's X impedance in series with C1: |Zx2| at 10 MHz is {} kohm at {}, {:.1} % of R1 + Rx1 there \
+                     ({} kohm), where the budget is {:.0} % less C_A/C1 ({:.2} %).",
+                    kohm(w.hp.zx2_ohm),
+                    label(w.hp.at),
+                    100.0 * w.hp.zx2_ohm / r1,
+                    kohm(r1),
+                    100.0 * BUDGET,
+                    100.0 * c_a / l.drawn().drawn.c1
+                )
+                .unwrap();
+            }
         }
     }
 
     let share_budget = BUDGET;
-    let share_today = e.hot_zx2_ohm / (hot * l.r_ohm) + C_A_BOUND_F / l.drawn.drawn.c1;
+    let share_today = e.hot_zx2_ohm / (hot * l.r_ohm) + C_A_BOUND_F / l.drawn().drawn.c1;
     let terms = [
         ("input stage bandwidth", format!("{:.0} MHz, one pole", INPUT_STAGE_POLE_HZ / 1e6), pole_db(HIGH_HZ, INPUT_STAGE_POLE_HZ), None),
         ("input stage gain", format!("within {:.0} %", 100.0 * INPUT_STAGE_GAIN_ERROR), gain_error_db(INPUT_STAGE_GAIN_ERROR), None),
         (
             "input stage output capacitance",
-            format!("{:.0} fF, {:.2} % of C1, counted in C_A", INPUT_STAGE_C_F * 1e15, 100.0 * INPUT_STAGE_C_F / l.drawn.drawn.c1),
+            format!("{:.0} fF, {:.2} % of C1, counted in C_A", INPUT_STAGE_C_F * 1e15, 100.0 * INPUT_STAGE_C_F / l.drawn().drawn.c1),
             0.0,
             None,
         ),
@@ -922,8 +1055,11 @@ pub fn table(e: &Evaluation) -> String {
 
 /// f0 of every core at every point must lie in this band, Hz, whatever the level.
 pub const F0_SANE_HZ: (f64, f64) = (0.6e6, 1.4e6);
-/// Tables with a row per level: both C_A cases, swing, noise and the |Zx2| bound.
-const TABLES_PER_LEVEL: usize = 5;
+/// Tables with a row per level: both C_A cases and the swing under each law, then the bench's
+/// points, noise and the |Zx2| bound.
+fn tables_per_level(laws: usize) -> usize {
+    3 * laws + 3
+}
 
 fn number(v: &toml::Value) -> Option<f64> {
     v.as_float().or_else(|| v.as_integer().map(|i| i as f64))
@@ -939,21 +1075,33 @@ pub fn inputs(build: &Path) -> Result<(PathBuf, toml::Table)> {
     let design = build.join("biquad_core/design.toml");
     let text = std::fs::read_to_string(&design).with_context(|| format!("{} is missing: it comes from `make core`", design.display()))?;
     let table: toml::Table = toml::from_str(&text).with_context(|| format!("{}: not TOML", design.display()))?;
-    for key in ["r_level_ohm", "rx1_ohm", "rx3_ohm"] {
+    for key in ["r_level_ohm", "rx1_ohm", "rx3_ohm", "f0_target_hz", "q0"] {
         ensure!(table.get(key).and_then(number).is_some(), "{}: no number {key}", design.display());
     }
     Ok((netlists, table))
 }
 
-/// The resistor levels over the 45 points from the netlists under `build`. The macromodels are
-/// extracted under `work`/points by `threads` ngspice runs at a time, and a point whose run is
-/// there already is read back. The tables are written to `work`/table.md and returned.
+/// The resistor levels over the 45 points from the netlists under `build`, centred on the f0 target
+/// and Q0 of the core `make core` drew, with the outputs' compliance of `make compliance`. The
+/// macromodels are extracted under `work`/points by `threads` ngspice runs at a time, and a point
+/// whose run is there already is read back. The tables are written to `work`/table.md and returned.
 pub fn study(build: &Path, work: &Path, threads: usize) -> Result<String> {
-    let (netlists, _) = inputs(build)?;
+    let (netlists, design) = inputs(build)?;
+    let compliance = super::compliance::read(build, &netlists)?;
     let models = extract_points(&netlists, &work.join("points"), threads)?;
     let (_, inline) = crate::sky130::resistor::from_kit()?;
     let (_, card) = crate::sky130::resistor::combined_from_kit()?;
-    let e = evaluate(&Study { levels_ohm: &LEVELS_OHM, points: &models, card, inline, sigma_iz_a: SIGMA_IZ_A })?;
+    let laws = [Law::card(&card), Law::inline(&inline)];
+    let key = |k: &str| design.get(k).and_then(number).expect("checked by inputs");
+    let e = evaluate(&Study {
+        levels_ohm: &LEVELS_OHM,
+        points: &models,
+        laws: &laws,
+        sigma_iz_a: SIGMA_IZ_A,
+        f0_target_hz: key("f0_target_hz"),
+        q0: key("q0"),
+        compliance: &compliance,
+    })?;
     let text = table(&e);
     let path = work.join("table.md");
     std::fs::write(&path, &text).with_context(|| format!("writing {}", path.display()))?;
@@ -978,64 +1126,72 @@ fn check(e: &Evaluation, levels_ohm: &[f64], text: &str) -> Result<()> {
     }
 
     // EACH LEVEL
+    let rows_wanted = tables_per_level(e.laws.len());
     for l in &e.levels {
         let r = l.r_ohm / 1e3;
-        let counts = [l.figures[0].len(), l.figures[1].len(), l.swing.len()];
-        if counts.iter().any(|&c| c != n) {
-            broken.push(format!("R = {r:.0} kohm: {counts:?} figures at C_A = 0 and 80 fF and swings, {n} of each expected"));
+        if l.laws.len() != e.laws.len() || l.bench.len() != 2 + e.laws.len() {
+            broken.push(format!("R = {r:.0} kohm: {} laws and {} bench points, {} and {} expected", l.laws.len(), l.bench.len(), e.laws.len(), 2 + e.laws.len()));
         }
-        let (lo, hi) = F0_SANE_HZ;
-        let outside: Vec<String> = l
-            .figures
-            .iter()
-            .flatten()
-            .filter(|f| !(lo..hi).contains(&f.f0_hz))
-            .map(|f| format!("{} with f0 {:.4} MHz", label(f.at), f.f0_hz / 1e6))
-            .collect();
-        first_of(&mut broken, &format!("R = {r:.0} kohm: f0 outside {} to {} MHz", lo / 1e6, hi / 1e6), outside);
+        for (law, under) in e.laws.iter().zip(&l.laws) {
+            let counts = [under.figures[0].len(), under.figures[1].len(), under.swing.len()];
+            if counts.iter().any(|&c| c != n) {
+                broken.push(format!("R = {r:.0} kohm, {}: {counts:?} figures at the two C_A and swings, {n} of each expected", law.name));
+            }
+            let (lo, hi) = F0_SANE_HZ;
+            let outside: Vec<String> = under
+                .figures
+                .iter()
+                .flatten()
+                .filter(|f| !(lo..hi).contains(&f.f0_hz))
+                .map(|f| format!("{} with f0 {:.4} MHz", label(f.at), f.f0_hz / 1e6))
+                .collect();
+            first_of(&mut broken, &format!("R = {r:.0} kohm, {}: f0 outside {} to {} MHz", law.name, lo / 1e6, hi / 1e6), outside);
+        }
         let rows = text.matches(&format!("\n| {r:.0} |")).count();
-        if rows != TABLES_PER_LEVEL {
-            broken.push(format!("R = {r:.0} kohm has {rows} table rows, {TABLES_PER_LEVEL} expected"));
+        if rows != rows_wanted {
+            broken.push(format!("R = {r:.0} kohm has {rows} table rows, {rows_wanted} expected"));
         }
     }
 
     // NEIGHBOURING LEVELS
     for pair in e.levels.windows(2) {
         let (low, high) = (&pair[0], &pair[1]);
-        let span = format!("from {:.0} to {:.0} kohm", low.r_ohm / 1e3, high.r_ohm / 1e3);
-        let complete = |l: &Level| l.figures[0].len() == n && l.swing.len() == n;
-        if !(complete(low) && complete(high)) {
-            continue;
-        }
-        let mut apart = Vec::new();
-        let mut hp = Vec::new();
-        let mut b = Vec::new();
-        for k in 0..n {
-            let (a, z) = (&low.figures[0][k], &high.figures[0][k]);
-            let (sa, sz) = (&low.swing[k], &high.swing[k]);
-            if a.at != z.at || sa.at != a.at || sz.at != a.at {
-                apart.push(label(a.at));
+        for (k, law) in e.laws.iter().enumerate() {
+            let span = format!("from {:.0} to {:.0} kohm, {}", low.r_ohm / 1e3, high.r_ohm / 1e3, law.name);
+            let complete = |l: &Level| l.laws.get(k).is_some_and(|u| u.figures[0].len() == n && u.swing.len() == n);
+            if !(complete(low) && complete(high)) {
                 continue;
             }
-            // each point keeps its followers, so HP loses more at the lower level
-            let rises = a.hp_db < z.hp_db;
-            if !rises {
-                hp.push(format!("{} with {:+.4} dB and {:+.4} dB", label(a.at), a.hp_db, z.hp_db));
+            let (lu, hu) = (&low.laws[k], &high.laws[k]);
+            let mut apart = Vec::new();
+            let mut hp = Vec::new();
+            let mut b = Vec::new();
+            for p in 0..n {
+                let (a, z) = (&lu.figures[0][p], &hu.figures[0][p]);
+                let (sa, sz) = (&lu.swing[p], &hu.swing[p]);
+                if a.at != z.at || sa.at != a.at || sz.at != a.at {
+                    apart.push(label(a.at));
+                    continue;
+                }
+                // each point keeps its followers, so HP loses more at the lower level
+                if a.hp_db >= z.hp_db {
+                    hp.push(format!("{} with {:+.4} dB and {:+.4} dB", label(a.at), a.hp_db, z.hp_db));
+                }
+                if !(sa.b_signal_v < sz.b_signal_v && sa.b_offset_v < sz.b_offset_v) {
+                    b.push(format!(
+                        "{} with {:.1} + {:.1} mV and {:.1} + {:.1} mV",
+                        label(a.at),
+                        sa.b_signal_v * 1e3,
+                        sa.b_offset_v * 1e3,
+                        sz.b_signal_v * 1e3,
+                        sz.b_offset_v * 1e3
+                    ));
+                }
             }
-            if !(sa.b_signal_v < sz.b_signal_v && sa.b_offset_v < sz.b_offset_v) {
-                b.push(format!(
-                    "{} with {:.1} + {:.1} mV and {:.1} + {:.1} mV",
-                    label(a.at),
-                    sa.b_signal_v * 1e3,
-                    sa.b_offset_v * 1e3,
-                    sz.b_signal_v * 1e3,
-                    sz.b_offset_v * 1e3
-                ));
-            }
+            first_of(&mut broken, &format!("the points' order differs {span}"), apart);
+            first_of(&mut broken, &format!("HP at 10 MHz with R1's end alone at A does not rise {span}"), hp);
+            first_of(&mut broken, &format!("B's signal and offset do not both grow {span}"), b);
         }
-        first_of(&mut broken, &format!("the points' order differs {span}"), apart);
-        first_of(&mut broken, &format!("HP at 10 MHz with C_A = 0 does not rise {span}"), hp);
-        first_of(&mut broken, &format!("B's signal and offset do not both grow {span}"), b);
     }
 
     // THE FAVOURED LEVEL
@@ -1176,21 +1332,22 @@ mod tests {
 
     fn swing_of(corner: &'static str, b_v: f64) -> Swing {
         let at = Condition { corner, temp_c: -40.0, vdd: 3.0 };
-        Swing { at, a_signal_v: 0.2, a_signal_hz: 1e6, a_offset_v: 0.03, b_signal_v: b_v - 0.05, b_signal_hz: 10.0, b_offset_v: 0.05 }
+        Swing { at, a_signal_v: 0.2, a_signal_hz: 1e6, a_offset_v: 0.03, b_signal_v: b_v - 0.05, b_signal_hz: 10.0, b_offset_v: 0.05, limit_v: LIMIT_V }
     }
+
+    const LIMIT_V: f64 = 0.55;
 
     #[test]
     fn swing_room_just_past_the_limit() {
-        assert!((Swing::LIMIT_V - 0.55).abs() < 1e-12);
-        assert!(swing_of("ss", Swing::LIMIT_V - 1e-6).room_v() > 0.0);
-        assert!(swing_of("ss", Swing::LIMIT_V + 1e-6).room_v() < 0.0);
+        assert!(swing_of("ss", LIMIT_V - 1e-6).room_v() > 0.0);
+        assert!(swing_of("ss", LIMIT_V + 1e-6).room_v() < 0.0);
         let (a, b) = (swing_of("ss", 0.52), swing_of("ff", 0.54));
         assert_eq!(worst_swing(&[a, b]).unwrap().at.corner, "ff");
         assert_eq!(worst_swing(&[b, a]).unwrap().at.corner, "ff");
         // A sets the room where it is larger than B
         let mut c = swing_of("fs", 0.1);
         c.a_offset_v = 0.4;
-        assert!((c.room_v() - (Swing::LIMIT_V - 0.6)).abs() < 1e-12);
+        assert!((c.room_v() - (LIMIT_V - 0.6)).abs() < 1e-12);
         assert!(worst_swing(&[]).is_err());
     }
 
@@ -1315,12 +1472,15 @@ mod tests {
         let e = Elements { r2: 30e3, c2: 7.5e-12, ..release() };
         let core = ideal(&e);
         let at = Condition { corner: "tt", temp_c: 27.0, vdd: 3.3 };
-        let s = swing(&core, at, 0.4e-6).unwrap();
+        let s = swing(&core, at, 0.4e-6, LIMIT_V).unwrap();
         assert!(close(s.a_signal_v, 20e3 * SIGNAL_A, 1e-6) && close(s.a_signal_hz, e.f0_hz(), 1e-3), "{s:?}");
         assert!(close(s.b_signal_v, 30e3 * SIGNAL_A, 1e-6) && s.b_signal_hz < 100.0, "{s:?}");
         assert!(close(s.a_offset_v, VX_OFFSET_V + 20e3 * 3.0 * 2f64.sqrt() * 0.4e-6, 1e-9));
         assert!(close(s.b_offset_v, VX_OFFSET_V + 30e3 * 3.0 * 3f64.sqrt() * 0.4e-6, 1e-9));
-        assert!(swing(&core, at, f64::NAN).is_err());
+        assert!(swing(&core, at, f64::NAN, LIMIT_V).is_err());
+        assert!(swing(&core, at, 0.4e-6, f64::NAN).is_err());
+        assert!(swing(&core, at, 0.4e-6, 0.0).is_err());
+        assert!(close(s.room_v(), LIMIT_V - s.a_v().max(s.b_v()), 1e-12));
     }
 
     // BUDGET AND CHAIN
@@ -1390,78 +1550,182 @@ mod tests {
         Tempco { body_tc1: -1.47e-3, body_tc2: 2.7e-6, head_tc1: -4.3e-4, head_tc2: -1.3e-5 }
     }
 
-    fn study<'a>(levels: &'a [f64], models: &'a [PointModels], sigma: f64) -> Study<'a> {
-        Study { levels_ohm: levels, points: models, card: card(), inline: inline(), sigma_iz_a: sigma }
+    fn laws() -> Vec<Law> {
+        vec![Law::card(&card()), Law::inline(&inline())]
+    }
+
+    fn edge(v: f64) -> crate::nonideal::compliance::Edge {
+        crate::nonideal::compliance::Edge { corner: "ss".into(), temp_c: 125.0, output: "cf2 Z1", v }
+    }
+
+    /// V_top 2.1 V and the bottom edge 0.7 V, as the plan had them: 0.55 V of swing after the margin.
+    fn compliance() -> Compliance {
+        Compliance { top: vec![edge(2.2), edge(2.1)], bottom: vec![edge(0.7), edge(0.6)] }
+    }
+
+    const TARGET_HZ: f64 = 0.9842e6;
+
+    fn study<'a>(levels: &'a [f64], models: &'a [PointModels], laws: &'a [Law], compliance: &'a Compliance, sigma: f64) -> Study<'a> {
+        Study { levels_ohm: levels, points: models, laws, sigma_iz_a: sigma, f0_target_hz: TARGET_HZ, q0: 0.7071, compliance }
     }
 
     #[test]
     fn a_synthetic_study() {
-        let models = synthetic_points();
+        let (models, laws, comp) = (synthetic_points(), laws(), compliance());
         // at 0.5 uA, B at -40 C holds at 30 kohm and not at 40 kohm
-        let e = evaluate(&study(&[30e3, 40e3], &models, 0.5e-6)).unwrap();
+        let e = evaluate(&study(&[30e3, 40e3], &models, &laws, &comp, 0.5e-6)).unwrap();
         assert_eq!((e.rx1_ohm, e.rx3_ohm), (4000.0, 4400.0));
         assert!(close(e.hot_rx2_ohm, 2750.0, 1e-12) && e.hot_zx2_ohm < e.hot_rx2_ohm);
         assert_eq!(label(e.fa21_at), "ff 27 C 3.6 V");
         assert!(close(e.fa21_hz, 45e6, 1e-12));
+        assert!(close(e.swing_limit_v, 0.55, 1e-12));
         assert_eq!(e.favoured, Some(0));
         assert!(e.levels[0].swing_holds() && !e.levels[1].swing_holds());
-        let b = worst_swing(&e.levels[1].swing).unwrap();
-        assert_eq!(b.at.temp_c, -40.0);
+        assert_eq!(e.hot_law().unwrap().name, Law::card(&card()).name);
 
-        for case in 0..2 {
-            let (low, high) = (worst(&e.levels[0].figures[case]).unwrap(), worst(&e.levels[1].figures[case]).unwrap());
-            // Rx2 is largest and R1 smallest at 125 C, so HP is worst there, and worse at the lower level
-            assert_eq!(low.hp.at.temp_c, 125.0);
-            assert!(low.hp.hp_db < high.hp.hp_db && high.hp.hp_db < 0.0, "{} {}", low.hp.hp_db, high.hp.hp_db);
-            assert_eq!((low.f0_least.at.temp_c, low.f0_most.at.temp_c), (-40.0, 125.0));
+        for l in &e.levels {
+            // every level is centred on the target with the tt, 27 C, 3.3 V followers
+            assert!((l.centred.f0_model_hz / TARGET_HZ - 1.0).abs() <= crate::nonideal::centre::TOLERANCE);
+            assert!(close(l.bench[0].f0_hz, l.centred.f0_model_hz, 1e-9), "{}", l.bench[0].f0_hz);
+            assert_eq!(l.bench.len(), 4);
+            // R(T) at 125 C raises f0 at ss, 125 C, 3.0 V, the more so under the card
+            assert!(l.bench[2].f0_hz > l.bench[3].f0_hz && l.bench[3].f0_hz > l.bench[1].f0_hz);
         }
-        // C_A takes HP further down
-        let (zero, bound) = (worst(&e.levels[1].figures[0]).unwrap(), worst(&e.levels[1].figures[1]).unwrap());
-        assert!(bound.hp.hp_db < zero.hp.hp_db);
+        for (k, law) in laws.iter().enumerate() {
+            let b = worst_swing(&e.levels[1].laws[k].swing).unwrap();
+            assert_eq!(b.at.temp_c, -40.0, "{}", law.name);
+            for case in 0..2 {
+                let (low, high) = (worst(&e.levels[0].laws[k].figures[case]).unwrap(), worst(&e.levels[1].laws[k].figures[case]).unwrap());
+                // Rx2 is largest and R1 smallest at 125 C, so HP is worst there, and worse at the lower level
+                assert_eq!(low.hp.at.temp_c, 125.0);
+                assert!(low.hp.hp_db < high.hp.hp_db && high.hp.hp_db < 0.0, "{} {}", low.hp.hp_db, high.hp.hp_db);
+                assert_eq!((low.f0_least.at.temp_c, low.f0_most.at.temp_c), (-40.0, 125.0));
+            }
+        }
+        // C_A takes HP further down, and the card's lower R at 125 C more than the inline set's
+        let under = |k: usize, case: usize| worst(&e.levels[1].laws[k].figures[case]).unwrap().hp.hp_db;
+        assert!(under(0, 1) < under(0, 0) && under(0, 0) < under(1, 0));
+        // the card's larger R at -40 C swings B further
+        let room = |k: usize| worst_swing(&e.levels[1].laws[k].swing).unwrap().room_v();
+        assert!(room(0) < room(1));
 
         let text = table(&e);
-        for heading in ["C_A = 0 fF", "C_A = 80 fF", "Swing of A and B", "Thermal noise", "What window 5 allows", "10 MHz chain"] {
+        for heading in [
+            "the combined library's model card, C_A of R1's end alone",
+            "the ngspice library's inline set, C_A = 80 fF",
+            "core bench's points",
+            "Swing of A and B",
+            "V_top = 2.1000 V (cf2 Z1 of ss 125 C 3.0 V)",
+            "Thermal noise",
+            "What window 5 allows",
+            "10 MHz chain",
+        ] {
             assert!(text.contains(heading), "{heading}");
         }
-        assert!(text.contains("R = 30 kohm") && text.contains("the worse of the two"), "{text}");
+        assert!(text.contains("R = 30 kohm"), "{text}");
+    }
+
+    #[test]
+    fn node_a_holds_at_least_the_end_capacitance() {
+        let models = synthetic_points();
+        let c = centre(40e3, TARGET_HZ, 0.7071, &models[0].followers).unwrap();
+        let (end_a, end_b) = end_caps(&c.drawn).unwrap();
+        assert!(end_a > 5e-15 && end_a < 10e-15, "{end_a}");
+        for (c_a, want) in [(0.0, end_a), (end_a * 0.999, end_a), (end_a * 1.001, end_a * 1.001), (80e-15, 80e-15)] {
+            let core = core_at(&c.drawn, 0.9, &models[0].followers, c_a).unwrap();
+            assert_eq!((core.c_a, core.c_b), (want, end_b));
+            assert!(close(core.r1, 0.9 * c.drawn.drawn.r1, 1e-12));
+        }
+        assert!(core_at(&c.drawn, 0.9, &models[0].followers, f64::NAN).is_err());
+        assert!(core_at(&c.drawn, 0.9, &models[0].followers, -1e-15).is_err());
+        assert!(core_at(&c.drawn, 0.0, &models[0].followers, 0.0).is_err());
+    }
+
+    #[test]
+    fn the_nearer_compliance_edge_sets_the_swing() {
+        let (models, laws) = (synthetic_points(), laws());
+        let low = Compliance { top: vec![edge(2.1)], bottom: vec![edge(0.95)] };
+        let e = evaluate(&study(&[30e3], &models, &laws, &low, 0.5e-6)).unwrap();
+        assert!(close(e.swing_limit_v, 0.5, 1e-12));
+        assert!(e.levels[0].laws[0].swing.iter().all(|s| s.limit_v == e.swing_limit_v));
+        let none = Compliance { top: vec![edge(1.52)], bottom: vec![edge(0.6)] };
+        assert!(format!("{:#}", evaluate(&study(&[30e3], &models, &laws, &none, 0.5e-6)).unwrap_err()).contains("swing after DR-16's margin"));
+    }
+
+    #[test]
+    fn every_law_must_hold_the_swing() {
+        let (models, comp) = (synthetic_points(), compliance());
+        // at 0.5 uA and 38 kohm the inline set's 1.11x at -40 C holds and the card's 1.18x does not
+        let both = laws();
+        for order in [vec![both[0], both[1]], vec![both[1], both[0]]] {
+            let e = evaluate(&study(&[38e3], &models, &order, &comp, 0.5e-6)).unwrap();
+            let holds: Vec<bool> = e.levels[0].laws.iter().map(UnderLaw::swing_holds).collect();
+            assert_eq!(holds.iter().filter(|&&h| h).count(), 1, "{holds:?}");
+            assert_eq!(e.favoured, None);
+            assert_eq!(e.hot_law().unwrap().name, both[0].name);
+        }
+        let inline_only = [both[1]];
+        let e = evaluate(&study(&[38e3], &models, &inline_only, &comp, 0.5e-6)).unwrap();
+        assert_eq!(e.favoured, Some(0));
+    }
+
+    #[test]
+    fn garbled_laws_fail() {
+        let law = Law::card(&card());
+        assert!(close(law.ratio(-40.0).unwrap(), 1.1778, 1e-4) && close(law.ratio(125.0).unwrap(), 0.7839, 1e-4));
+        assert_eq!(law.ratio(27.0).unwrap(), 1.0);
+        assert!(format!("{:#}", law.ratio(85.0).unwrap_err()).contains("no R(T) at 85 C"));
+        let (models, comp) = (synthetic_points(), compliance());
+        let mut nan = law;
+        nan.ratios[2] = f64::NAN;
+        assert!(evaluate(&study(&[30e3], &models, &[nan], &comp, 0.5e-6)).is_err());
+        let mut off = law;
+        off.ratios[1] = 1.01;
+        assert!(format!("{:#}", evaluate(&study(&[30e3], &models, &[off], &comp, 0.5e-6)).unwrap_err()).contains("not 1 at 27 C"));
+        assert!(evaluate(&study(&[30e3], &models, &[], &comp, 0.5e-6)).is_err());
     }
 
     #[test]
     fn no_level_is_favoured_when_the_swing_fails_everywhere() {
-        let models = synthetic_points();
-        let e = evaluate(&study(&[30e3], &models, 3e-6)).unwrap();
+        let (models, laws, comp) = (synthetic_points(), laws(), compliance());
+        let e = evaluate(&study(&[30e3], &models, &laws, &comp, 3e-6)).unwrap();
         assert_eq!(e.favoured, None);
         assert!(table(&e).contains("No level holds the swing bound"));
     }
 
     #[test]
     fn garbled_studies_fail() {
-        let models = synthetic_points();
+        let (models, laws, comp) = (synthetic_points(), laws(), compliance());
         let error = |s: Study| format!("{:#}", evaluate(&s).unwrap_err());
 
-        assert!(error(study(&[30e3], &models[1..], 0.4e-6)).contains("44 points"));
+        assert!(error(study(&[30e3], &models[1..], &laws, &comp, 0.4e-6)).contains("44 points"));
         let mut twice = models.clone();
         twice[3].at = twice[4].at;
-        assert!(error(study(&[30e3], &twice, 0.4e-6)).contains("tt 27 C 3.0 V is given 0 times"));
+        assert!(error(study(&[30e3], &twice, &laws, &comp, 0.4e-6)).contains("tt 27 C 3.0 V is given 0 times"));
         let mut swapped = models.clone();
         swapped[7].followers.swap(0, 1);
-        assert!(error(study(&[30e3], &swapped, 0.4e-6)).contains("expected cf1, cf2, cf3"));
+        assert!(error(study(&[30e3], &swapped, &laws, &comp, 0.4e-6)).contains("expected cf1, cf2, cf3"));
         let mut bad = models.clone();
         bad[9].followers[2].outputs[1].alpha = f64::NAN;
-        assert!(evaluate(&study(&[30e3], &bad, 0.4e-6)).is_err());
+        assert!(evaluate(&study(&[30e3], &bad, &laws, &comp, 0.4e-6)).is_err());
 
-        assert!(error(study(&[40e3, 30e3], &models, 0.4e-6)).contains("must rise"));
-        assert!(evaluate(&study(&[], &models, 0.4e-6)).is_err());
-        assert!(evaluate(&study(&[30e3], &models, -1e-9)).is_err());
+        assert!(error(study(&[40e3, 30e3], &models, &laws, &comp, 0.4e-6)).contains("must rise"));
+        assert!(evaluate(&study(&[], &models, &laws, &comp, 0.4e-6)).is_err());
+        assert!(evaluate(&study(&[30e3], &models, &laws, &comp, -1e-9)).is_err());
         // a level under Rx cannot be drawn
-        assert!(error(study(&[3e3], &models, 0.4e-6)).contains("drawing R = 3000 ohm"));
+        assert!(error(study(&[3e3], &models, &laws, &comp, 0.4e-6)).contains("drawing R = 3000 ohm"));
+        let empty = Compliance { top: vec![], bottom: vec![] };
+        assert!(evaluate(&study(&[30e3], &models, &laws, &empty, 0.4e-6)).is_err());
+        let mut target = study(&[30e3], &models, &laws, &comp, 0.4e-6);
+        target.f0_target_hz = f64::NAN;
+        assert!(error(target).contains("drawing R = 30000 ohm"));
     }
 
     // CHECKS ON THE STUDY
 
     fn checked() -> (Evaluation, String) {
-        let models = synthetic_points();
-        let e = evaluate(&study(&[30e3, 40e3], &models, 0.5e-6)).unwrap();
+        let (models, laws, comp) = (synthetic_points(), laws(), compliance());
+        let e = evaluate(&study(&[30e3, 40e3], &models, &laws, &comp, 0.5e-6)).unwrap();
         let text = table(&e);
         (e, text)
     }
@@ -1481,14 +1745,15 @@ mod tests {
     fn f0_just_past_either_edge_breaks() {
         let (lo, hi) = F0_SANE_HZ;
         for (f0, holds) in [(lo, true), (lo * (1.0 - 1e-9), false), (hi * (1.0 - 1e-9), true), (hi, false), (f64::NAN, false)] {
-            for case in 0..2 {
+            for (law, case) in [(0, 0), (0, 1), (1, 0), (1, 1)] {
                 let (mut e, text) = checked();
-                e.levels[1].figures[case][7].f0_hz = f0;
+                e.levels[1].laws[law].figures[case][7].f0_hz = f0;
                 let result = check(&e, &[30e3, 40e3], &text);
-                assert_eq!(result.is_ok(), holds, "{f0} Hz, case {case}: {result:?}");
+                assert_eq!(result.is_ok(), holds, "{f0} Hz, law {law}, case {case}: {result:?}");
                 if !holds {
                     let error = format!("{:#}", result.unwrap_err());
-                    assert!(error.contains("R = 40 kohm: f0 outside 0.6 to 1.4 MHz at 1 of the points, first tt 125 C 3.3 V"), "{error}");
+                    let name = e.laws[law].name;
+                    assert!(error.contains(&format!("R = 40 kohm, {name}: f0 outside 0.6 to 1.4 MHz at 1 of the points, first tt 125 C 3.3 V")), "{error}");
                 }
             }
         }
@@ -1498,21 +1763,24 @@ mod tests {
     fn hp_that_does_not_rise_with_r_breaks() {
         let (e, text) = checked();
         let k = 12;
-        let (low, high) = (e.levels[0].figures[0][k].hp_db, e.levels[1].figures[0][k].hp_db);
-        assert!(low < high);
+        for law in 0..2 {
+            let (low, high) = (e.levels[0].laws[law].figures[0][k].hp_db, e.levels[1].laws[law].figures[0][k].hp_db);
+            assert!(low < high);
 
-        // the two levels' HP swapped, then equal
-        for (a, b) in [(high, low), (high, high)] {
-            let mut e = e.clone();
-            e.levels[0].figures[0][k].hp_db = a;
-            e.levels[1].figures[0][k].hp_db = b;
-            let error = broken(&e, &text);
-            assert!(error.contains("HP at 10 MHz with C_A = 0 does not rise from 30 to 40 kohm at 1 of the points"), "{error}");
-            assert!(error.contains(&label(points()[k])), "{error}");
+            // the two levels' HP swapped, then equal
+            for (a, b) in [(high, low), (high, high)] {
+                let mut e = e.clone();
+                e.levels[0].laws[law].figures[0][k].hp_db = a;
+                e.levels[1].laws[law].figures[0][k].hp_db = b;
+                let error = broken(&e, &text);
+                let span = format!("from 30 to 40 kohm, {}", e.laws[law].name);
+                assert!(error.contains(&format!("HP at 10 MHz with R1's end alone at A does not rise {span} at 1 of the points")), "{error}");
+                assert!(error.contains(&label(points()[k])), "{error}");
+            }
         }
         // C_A = 80 fF is not held to it
         let mut e = e.clone();
-        e.levels[0].figures[1][k].hp_db = 0.0;
+        e.levels[0].laws[0].figures[1][k].hp_db = 0.0;
         check(&e, &[30e3, 40e3], &text).unwrap();
     }
 
@@ -1520,15 +1788,18 @@ mod tests {
     fn b_swing_that_does_not_grow_with_r_breaks() {
         let (e, text) = checked();
         let mut signal = e.clone();
-        signal.levels[1].swing[3].b_signal_v = signal.levels[0].swing[3].b_signal_v;
+        signal.levels[1].laws[1].swing[3].b_signal_v = signal.levels[0].laws[1].swing[3].b_signal_v;
         let error = broken(&signal, &text);
-        assert!(error.contains("B's signal and offset do not both grow from 30 to 40 kohm at 1 of the points, first tt 27 C 3.0 V"), "{error}");
+        assert!(
+            error.contains("B's signal and offset do not both grow from 30 to 40 kohm, the ngspice library's inline set at 1 of the points, first tt 27 C 3.0 V"),
+            "{error}"
+        );
         let mut offset = e.clone();
-        offset.levels[0].swing[3].b_offset_v = offset.levels[1].swing[3].b_offset_v * 1.001;
+        offset.levels[0].laws[0].swing[3].b_offset_v = offset.levels[1].laws[0].swing[3].b_offset_v * 1.001;
         assert!(broken(&offset, &text).contains("B's signal and offset"));
         let mut order = e.clone();
-        order.levels[1].swing.swap(3, 4);
-        assert!(broken(&order, &text).contains("the points' order differs from 30 to 40 kohm at 2 of the points"));
+        order.levels[1].laws[0].swing.swap(3, 4);
+        assert!(broken(&order, &text).contains("the points' order differs from 30 to 40 kohm, the combined library's model card at 2 of the points"));
     }
 
     #[test]
@@ -1540,9 +1811,9 @@ mod tests {
             wrong.favoured = favoured;
             assert!(broken(&wrong, &text).contains("the favoured level"), "{favoured:?}");
         }
-        // none favoured is right when no level holds
+        // none favoured is right when no level holds under one of the laws
         let mut none = e.clone();
-        none.levels[0].swing[0].a_offset_v = 1.0;
+        none.levels[0].laws[1].swing[0].a_offset_v = 1.0;
         none.favoured = None;
         check(&none, &[30e3, 40e3], &text).unwrap();
     }
@@ -1551,13 +1822,21 @@ mod tests {
     fn a_missing_figure_or_table_row_breaks() {
         let (e, text) = checked();
         let mut short = e.clone();
-        short.levels[0].figures[1].pop();
-        assert!(broken(&short, &text).contains("R = 30 kohm: [45, 44, 45] figures at C_A = 0 and 80 fF and swings, 45 of each expected"));
+        short.levels[0].laws[1].figures[1].pop();
+        assert!(broken(&short, &text).contains(
+            "R = 30 kohm, the ngspice library's inline set: [45, 44, 45] figures at the two C_A and swings, 45 of each expected"
+        ));
         let mut swings = e.clone();
-        swings.levels[1].swing.pop();
-        assert!(broken(&swings, &text).contains("R = 40 kohm: [45, 45, 44]"));
+        swings.levels[1].laws[0].swing.pop();
+        assert!(broken(&swings, &text).contains("R = 40 kohm, the combined library's model card: [45, 45, 44]"));
+        let mut law = e.clone();
+        law.levels[1].laws.pop();
+        assert!(broken(&law, &text).contains("R = 40 kohm: 1 laws and 4 bench points, 2 and 4 expected"));
+        let mut bench = e.clone();
+        bench.levels[0].bench.pop();
+        assert!(broken(&bench, &text).contains("R = 30 kohm: 2 laws and 3 bench points"));
         let cut = text.replacen("\n| 40 |", "\n| 41 |", 1);
-        assert!(broken(&e, &cut).contains("R = 40 kohm has 4 table rows, 5 expected"));
+        assert!(broken(&e, &cut).contains("R = 40 kohm has 8 table rows, 9 expected"));
     }
 
     // INPUTS
@@ -1589,7 +1868,9 @@ mod tests {
         assert!(format!("{:#}", inputs(&scratch).unwrap_err()).contains("no number rx3_ohm"));
         std::fs::write(&design, "r_level_ohm = 37500.0\nrx1_ohm = [4452.1\n").unwrap();
         assert!(format!("{:#}", inputs(&scratch).unwrap_err()).contains("not TOML"));
-        std::fs::write(&design, "r_level_ohm = 37500\nrx1_ohm = 4452.1\nrx3_ohm = 4452.1\n").unwrap();
+        std::fs::write(&design, "r_level_ohm = 37500\nrx1_ohm = 4452.1\nrx3_ohm = 4452.1\nq0 = 0.7071\n").unwrap();
+        assert!(format!("{:#}", inputs(&scratch).unwrap_err()).contains("no number f0_target_hz"));
+        std::fs::write(&design, "r_level_ohm = 37500\nrx1_ohm = 4452.1\nrx3_ohm = 4452.1\nf0_target_hz = 984215.3\nq0 = 0.7071\n").unwrap();
         let (netlists, table) = inputs(&scratch).unwrap();
         assert_eq!(netlists, scratch.join("netlist"));
         assert_eq!(table.get("r_level_ohm").and_then(number), Some(37500.0));

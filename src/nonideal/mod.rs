@@ -1,4 +1,6 @@
+pub mod centre;
 pub mod closed;
+pub mod compliance;
 pub mod extract;
 pub mod level;
 pub mod macromodel;

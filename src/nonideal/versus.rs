@@ -142,6 +142,9 @@ pub fn deck(lib: &Path, core_netlist: &Path, at: Condition) -> String {
         writeln!(o, "V{} i{output} 0 dc {HOLD_V} ac 0", output.to_uppercase()).unwrap();
     }
     writeln!(o, "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12").unwrap();
+    // The operating point starts with gmin stepping, as in the core's ac bench: from the junction
+    // guesses an iterate can overflow a resistor body's expression, an error that voids the run.
+    writeln!(o, "optran 0 1 1 100n 10u 0").unwrap();
     writeln!(o, "ac dec {POINTS_PER_DECADE} {}k {}meg", START_HZ / 1e3, STOP_HZ / 1e6).unwrap();
     writeln!(o, "wrdata {RESPONSES_FILE} {}\n.endc\n.end", SOURCES.join(" ")).unwrap();
     o
@@ -606,7 +609,7 @@ c2_pf = 6.0985
         assert_eq!(text.matches(" 10u\n").count(), 3);
         assert!(text.contains("IIN 0 iin dc 0 ac 1\n"));
         assert!(text.contains("VLP ilp 0 dc 1.5 ac 0\nVBP ibp 0 dc 1.5 ac 0\nVHP ihp 0 dc 1.5 ac 0\n"));
-        assert!(text.contains("\nac dec 50 10k 100meg\nwrdata responses.txt i(vlp) i(vbp) i(vhp)\n"));
+        assert!(text.contains("\noptran 0 1 1 100n 10u 0\nac dec 50 10k 100meg\nwrdata responses.txt i(vlp) i(vbp) i(vhp)\n"));
         assert!(text.contains("set num_threads=1\n") && text.contains("set wr_singlescale\nset wr_vecnames\n"));
     }
 
