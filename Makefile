@@ -81,7 +81,8 @@ equations: $(INCUFO)
 	$(INCUFO) equations specs/onchip_1mhz.toml --out build
 
 # The followers' macromodels at tt, 27 C, 3.3 V (schematic), and the biquad core drawn from
-# specs/biquad_1mhz.toml with their Rx taken off R1 and R2.
+# specs/biquad_1mhz.toml with their Rx taken off R1 and R2. incufo core centres f0 at tt, 27 C,
+# 3.3 V with the nodal model and then with two ngspice runs of the core (about 5 s each).
 model: build
 	$(INCUFO) model --netlists build/netlist --out build
 
@@ -97,5 +98,6 @@ core-sim: core
 	-signoff sim signoff/biquad_core.toml ac --schematic --corner ff --samples 0 --at temp=-40 --at vdd=3.6
 
 # The resistor-level study over the 45 points (45 extractions, about 430 s of ngspice: not in make test).
+# It reads the outputs' compliance from the runs of make compliance, which must be of today's netlists.
 level: core
 	$(INCUFO) level --build build --work build/level --jobs $(JOBS)

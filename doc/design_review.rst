@@ -170,8 +170,11 @@ The findings are those of the plan's design review, round 1.
        MHz at tt, 27 C, centre 0.9842 MHz (the plan's 0.965 to 0.999 takes 2 % of other shift on
        the hot side). The combined library, which signoff loads, simulates the resistor flat over
        temperature, so row f0_corners stands pending with a ``tool:`` reason and this window
-       stands in. See the note on the biquad's equations, section f0 over temperature. Not yet
-       for the biquad: stage 6, where the resistor level is fixed.
+       stands in. See the note on the biquad's equations, section f0 over temperature. Stage 6:
+       ``incufo core`` draws C1 and C2 from the nodal model's f0 and moves the drawing once by the
+       f0 of the core's own ac deck, so the core at 35 kohm lands at 0.9842 MHz at tt, 27 C, 3.3 V
+       (``make core-sim``, the note on the biquad core, section Centring). The model alone would
+       have put it at 0.9707 MHz, because it reads f0 1.4 % high with the stage 5 followers.
    * - DR-12
      - The stretch noise target lies below what R2 and the copies alone contribute, and a pending
        row for a stretch row would be refused because stretch rows never fail sign-off.
@@ -285,7 +288,10 @@ that run covers.
        points). The 0.97 kohm of the 35 kohm level with 80 fF at A is not met; it stands in
        pending under cf:spec:rx. The model then gives HP at 10 MHz of -0.53 dB at 35 kohm, and
        reads HP about 0.5 dB high there (the note on the biquad core, section With the stage 5
-       followers).
+       followers). Stage 6: the core's own ac deck with R(T) by segment length and an 80 fF MIM
+       at A gives HP at ss, 125 C, 3.0 V of -0.990 dB at 35 kohm with the model card's R(T), best
+       within 0.003 dB from 30 to 35 kohm and past -1 dB above 38 kohm, so the level is 35 kohm
+       (the note on the biquad core, section Resistor level, fixed).
    * - DR-15
      - The terms of the afe hp_gain row (input-stage pole and gain, CF2's alpha bandwidth and
        window 5) add up past its limit, and the input stage's output capacitance adds to node A.
@@ -317,7 +323,12 @@ that run covers.
        125 C, schematic) gives V_top of 2.403 V at least at -40 C and 2.169 V at 125 C (ss), and
        V_bottom of 0.554 V at most (the follower's design notes, section Output compliance). The
        bound rises to about 58 kohm. Stage 6 fixes R with it and runs thd_lp; the level study
-       still takes the plan's 2.1 V.
+       still takes the plan's 2.1 V. Stage 6: ``make compliance`` again gives V_top 2.169 V
+       (ss, 125 C) and the bottom edge 0.554 V, and ``make level`` reads them from the runs. With
+       the least V_top at every point the swing holds up to 43 kohm under the model card's R(T)
+       and 45 kohm under the ngspice library's set. At the 35 kohm chosen for window 5, 123 mV are left beyond
+       the 50 mV margin at ss, -40 C, 3.0 V (the note on the biquad core, section Resistor level,
+       fixed). thd_lp waits for the biquad's tran bench.
    * - DR-17
      - Raising the loop transconductance at the same X capacitance and gate-node pole raises the
        Q of the unloaded loop, so the follower peaks where row alpha_peak (10 pF at X) does not

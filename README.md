@@ -18,9 +18,11 @@ Senani and Gupta).
 `make core` (part of `make test`) extracts the followers' macromodels at tt, 27 C, 3.3 V
 (`incufo model`, into `build/cfN/macromodel.toml`) and draws the biquad core from
 `specs/biquad_1mhz.toml` with their Rx taken off R1 and R2 (`incufo core`, into
-`build/netlist/biquad_core.spice`). `make core-sim` runs the core's ac bench through
+`build/netlist/biquad_core.spice`), with C1 and C2 centred on f0 at tt, 27 C, 3.3 V by the nodal
+model and two ngspice runs of the core. `make core-sim` runs the core's ac bench through
 `signoff sim signoff/biquad_core.toml` on the schematic at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. `make level` runs the
-resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice, not in `make test`),
+resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice, not in `make test`,
+reading V_top from the runs of `make compliance`),
 and `incufo versus` compares the core's nodal model with an ngspice run at one point.
 
 `make powerdown` (part of `make test`) holds every net that a follower's power-down switches clamp

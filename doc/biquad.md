@@ -15,31 +15,77 @@ pins that the bench drives with ideal sources until stage 6 puts the bias cell i
 
 ## Values
 
-`incufo core` draws the core from `specs/biquad_1mhz.toml` (R = 37.5 kohm, Q0 0.7071). The drawn
-f0 is the centre of the window that keeps f0_typ_mc and f0_corners under both sets of the kit's
-resistor coefficients (the note on the biquad's equations, section f0 over temperature), 0.9842
-MHz. Each follower's Rx is taken off the resistor in series with its X, and the heads are counted
-in the segments.
+`incufo core` draws the core from `specs/biquad_1mhz.toml` at R = 35 kohm and Q0 0.7071 (section
+Resistor level, fixed). Each follower's Rx is taken off the resistor in series with its X, and the
+heads are counted in the segments. C1 and C2 are drawn so that f0 at tt, 27 C, 3.3 V lands on
+0.9842 MHz, the centre of the window that keeps f0_typ_mc and f0_corners under both sets of the
+kit's resistor coefficients (the note on the biquad's equations, section f0 over temperature).
 
 | element | drawn | as the filter sees it |
 |---|---|---|
-| R1 | 4 segments of 5.73 x 23.35 um, 33.05 kohm | 37.50 kohm with Rx1 4452 ohm |
-| R2 | 4 segments of 5.73 x 23.35 um, 33.05 kohm | 37.50 kohm with Rx3 4452 ohm |
-| C1 | 2 units of 27.46 x 27.46 um, 3.049 pF | |
-| C2 | 4 units, 6.098 pF | |
-| f0, Q0 | | 0.9841 MHz, 0.7071 |
+| R1 | 4 segments of 5.73 x 21.57 um, 30.54 kohm | 35.00 kohm with Rx1 4452 ohm |
+| R2 | 4 segments of 5.73 x 21.57 um, 30.54 kohm | 35.00 kohm with Rx3 4452 ohm |
+| C1 | 2 units of 27.98 x 27.98 um, 3.165 pF | |
+| C2 | 4 units, 6.330 pF | |
+| f0, Q0 | drawn for 1.0159 MHz and 0.7071 at R + Rx | 0.9841 MHz and 0.7329 (ngspice, tt, 27 C, 3.3 V) |
 
-Rx is read from the followers' macromodels at tt, 27 C, 3.3 V (`make core` in the CI run of commit
-b630863, 2026-12-24). The
-level is not fixed here. It is tabulated in section Resistor level and fixed in stage 6, after
-the follower's redesign.
+Rx is read from the followers' macromodels at tt, 27 C, 3.3 V (`make core` of 2026-12-25 on the
+tree of commit b189c08).
+
+### Centring
+
+The drawing is found in two steps, both inside `incufo core`:
+
+1. The nodal model (section Appendix A, corrected) with the followers' macromodels at tt, 27 C,
+   3.3 V and the resistors' first end capacitance at A and B gives the first drawing. C1 and C2
+   are scaled together by fixed-point steps on unquantized values until the model's f0 sits on
+   the target, and then drawn on the MIM's 0.01 um grid.
+2. The core's ac deck (the deck of `incufo versus`, schematic, bench bias, 50 points a decade)
+   measures that drawing at tt, 27 C, 3.3 V. A drawing more than 0.1 % from the target is moved
+   once by the ratio of the target to the measured f0, and a second run must then land within
+   0.1 %, or the command fails. Both runs stay in `build/biquad_core/centring/`.
+
+The second step is there because the model no longer holds f0 as well as it did. With the stage 5
+followers it reads f0 1.4 % high (0.9978 MHz against ngspice's 0.9841 MHz on the final drawing),
+against 0.7 % with the stage 4 followers. Drawn from the model alone, the core lands at 0.9707 MHz,
+inside the window but 1.4 % under its centre.
+
+| step at 35 kohm | f0 drawn at R + Rx, MHz | C1, pF | f0 by the model, MHz | f0 by ngspice, MHz |
+|---|---|---|---|---|
+| model | 1.0019 | 3.210 | 0.9842 | 0.9707 |
+| moved by the measured ratio | 1.0159 | 3.165 | 0.9978 | 0.9841 |
+
+Each ngspice run takes about 5 s, so `make core` is about 10 s longer than before. The design file
+`build/biquad_core/design.toml` records the target, the measured f0 (`f0_sim_hz`) and the model's f0
+of the final drawing. `make core-sim` measures f0 at 0.9842 MHz at tt, 27 C, 3.3 V on the same
+drawing (section The core's ac rows).
 
 ## The core's ac rows
 
 `make core-sim` runs `benches/biquad/ac.sp` through `signoff sim signoff/biquad_core.toml` on the
-schematic with bench bias (2026-12-24, on the tree of commit b630863). The rows belong to the whole
-biquad, which stage 6 builds, so these are the core's figures, not a sign-off. The combined
-library keeps R flat over temperature, so f0 moves here by the followers alone.
+schematic with bench bias. The rows belong to the whole biquad, which stage 6 builds, so these are
+the core's figures, not a sign-off. The combined library keeps R flat over temperature, so f0 moves
+here by the followers alone (section Resistor level, fixed, has the runs with R(T)). Figures of the
+centred core at 35 kohm, `make core-sim` of 2026-12-25 on the tree of commit b189c08:
+
+| row (limit) | tt, 27 C, 3.3 V | ss, 125 C, 3.0 V | ff, -40 C, 3.6 V |
+|---|---|---|---|
+| f0_typ (0.95 to 1.05 MHz) | 0.9842 MHz | 0.9471 MHz | 1.0117 MHz |
+| q0 (0.601 to 0.813) | 0.7329 | 0.7378 | 0.7291 |
+| lp_gain (-1 to 1 dB, at 100 kHz) | -0.012 dB | -0.009 dB | -0.015 dB |
+| hp_gain (-1 to 1 dB, at 10 MHz) | -0.529 dB | -0.749 dB | -0.414 dB |
+| idd (600 uA, bias cell not included) | 447.6 uA | 450.9 uA | 444.4 uA |
+| psr_lp, psr_bp, psr_hp (2 uA/V) | 0.0022, 0.0100, 0.156 uA/V | 0.0045, 0.0196, 0.232 uA/V | 0.013, 0.062, 0.495 uA/V |
+| notch_depth (stretch, 30 dB) | 33.9 dB | 31.2 dB | 34.7 dB |
+| ap_ripple (stretch, 1 dB) | 0.74 dB | 1.02 dB | 0.59 dB |
+
+The allpass ripple at ss, 125 C, 3.0 V is 0.02 dB past its stretch limit (0.99 dB at 37.5 kohm with
+the stage 5 followers drawn from Rx alone). Q0 from the LP phase slope reads 3.4 % over Q0 from the
+BP bandwidth at tt (0.7581 against 0.7329), the miss that `signoff/pending` lists under
+biquad:spec:q0. noise, lp_offset, pd_idd and the tran rows are not measured by this deck yet.
+
+The same deck at stage 4 (37.5 kohm, drawn from Rx alone, the stage 4 followers, 2026-12-24 on
+the tree of commit b630863):
 
 | row (limit) | tt, 27 C, 3.3 V | ss, 125 C, 3.0 V | ff, -40 C, 3.6 V |
 |---|---|---|---|
@@ -52,12 +98,9 @@ library keeps R flat over temperature, so f0 moves here by the followers alone.
 | notch_depth (stretch, 30 dB) | 29.1 dB | 26.9 dB | 30.6 dB |
 | ap_ripple (stretch, 1 dB) | 2.15 dB | 2.64 dB | 1.82 dB |
 
-f0 misses f0_typ at every point, because the core is drawn 6 % low (section The model against
-ngspice). hp_gain holds at R = 37.5 kohm at these three points but not at the 45 points with R(T),
-where the model puts it at -1.5 to -1.7 dB for 35 to 40 kohm (the model reads 0.3 to 0.4 dB low). Q0 from the BP bandwidth and Q0 from the
-LP phase slope at -90 degrees agree within 0.8 % (0.7198 against 0.7143 at tt,
-`tests/biquad_core_ac.rs`). noise, lp_offset, pd_idd and the tran rows are not measured by this
-deck yet.
+There f0 missed f0_typ at every point, because the core was drawn 6 % low (section The model against
+ngspice). Q0 from the BP bandwidth and Q0 from the LP phase slope agreed within 0.8 % (0.7198
+against 0.7143 at tt, `tests/biquad_core_ac.rs`).
 
 ## Follower macromodel
 
@@ -162,6 +205,7 @@ draw C1 and C2 from the model's f0, not from Rx alone.
 
 ## Resistor level
 
+This section records the stage 4 study; the level is fixed in section Resistor level, fixed.
 `make level` (`incufo level`) extracts the followers' macromodels at the 45 points (processes tt,
 ss, ff, sf, fs; -40, 27, 125 C; 3.0, 3.3, 3.6 V; schematic) and evaluates the core with the nodal
 model at R = 25 to 45 kohm. At each level C1 and C2 are drawn for 0.9842 MHz, and R1, R2 have
@@ -280,3 +324,132 @@ decibel at ss, 125 C, 3.0 V. Corrected by that much, HP at 35 kohm with R(T) and
 -1.0 dB on the schematic. cf2's extracted gain droops less at 10 MHz, and the same estimate with
 cf2 extracted is about -0.6 dB. Stage 6 fixes the level on the biquad's own bench, not on the
 model alone.
+
+## Resistor level, fixed
+
+We draw the core at R = 35 kohm. The swing bound of DR-16 allows up to 43 kohm with the measured
+output compliance, but the HP row at ss, 125 C, 3.0 V with R(T) and 80 fF at node A (window 5)
+holds on the core's own bench only up to 38 kohm, and it is flat within 0.003 dB from 30 to
+35 kohm. 35 kohm is the largest level of that flat part. It keeps 123 mV of swing room beyond
+DR-16's 50 mV margin and the notch above 30 dB with R(T).
+
+### Output compliance
+
+`make compliance` was run again on the stage 5 followers (3.0 V, five processes, -40 and 125 C,
+schematic, 2026-12-25 on the tree of commit 427a3fa). This change leaves the followers as they
+are. The ten runs took 1 min 46 s and give the figures of the follower's design notes, section
+Output compliance, to the printed digit:
+
+| edge | least room | where |
+|---|---|---|
+| V_top (the lowest voltage above VREF where an output's Rz falls under 5 Mohm) | 2.169 V | cf1 Z2, ss, 125 C (every output within 2.169 to 2.177 V there) |
+| V_top at -40 C | 2.403 V | ss, -40 C |
+| bottom edge (the highest voltage below VREF) | 0.554 V | cf1 Z1, ss, 125 C |
+
+`incufo level` now reads these runs from `build/signoff/cf-compliance.*` instead of the plan's
+2.1 V. It takes the least V_top and the highest bottom edge over every output, process and
+temperature, and A and B may move the lesser of V_top - VREF and VREF - bottom edge, less DR-16's
+50 mV: 0.619 V. The study fails when a run is missing, prints other than six edges of each kind,
+was made at another temperature or supply, or simulated other followers than those under
+`build/netlist`. The swing is largest at -40 C, where V_top is 2.403 V, so taking the least V_top
+at every point is 0.23 V conservative there.
+
+### The study over the 45 points
+
+`make level` evaluates the core with the nodal model at the 45 points (2026-12-25, tree of
+commit b189c08). The 45 extractions took 4 min 7 s on two cores at the first run and are read back
+afterwards, and the evaluation takes under 2 s. The study now centres every level as `incufo core`
+does in its first step, and it counts R1's and R2's first end capacitance at A and B. R(T) is taken
+from both sets of the kit's coefficients in turn:
+
+| set | tc1, 1/K | R(125 C) | R(-40 C) |
+|---|---|---|---|
+| the combined library's model card ("card") | -2.47e-3 | 0.784x | 1.178x |
+| the ngspice library's inline set ("inline") | -1.47e-3 | 0.882x | 1.111x |
+
+The worst point of every column is ss, 125 C, 3.0 V for HP and ss, -40 C, 3.0 V for the swing at
+every level.
+
+| R, kohm | HP at 10 MHz with 80 fF at A, card / inline | f0 over the 45 points, card, MHz | Q0 over the 45 points, card | swing room, card / inline |
+|---|---|---|---|---|
+| 30 | -0.542 / -0.516 dB | 0.8662 to 1.1385 | 0.7192 to 0.7249 | +195 / +216 mV |
+| 32 | -0.536 / -0.511 dB | 0.8631 to 1.1434 | 0.7197 to 0.7254 | +166 / +188 mV |
+| 33 | -0.534 / -0.509 dB | 0.8619 to 1.1458 | 0.7199 to 0.7257 | +151 / +175 mV |
+| 34 | -0.532 / -0.508 dB | 0.8606 to 1.1481 | 0.7201 to 0.7259 | +137 / +161 mV |
+| 35 | -0.531 / -0.507 dB | 0.8591 to 1.1497 | 0.7203 to 0.7262 | +123 / +148 mV |
+| 36 | -0.530 / -0.507 dB | 0.8583 to 1.1521 | 0.7205 to 0.7264 | +108 / +134 mV |
+| 37 | -0.529 / -0.507 dB | 0.8573 to 1.1541 | 0.7207 to 0.7267 | +94 / +121 mV |
+| 38 | -0.529 / -0.507 dB | 0.8561 to 1.1555 | 0.7209 to 0.7269 | +80 / +107 mV |
+| 40 | -0.530 / -0.508 dB | 0.8543 to 1.1590 | 0.7213 to 0.7274 | +51 / +80 mV |
+| 42 | -0.531 / -0.511 dB | 0.8521 to 1.1613 | 0.7217 to 0.7279 | +22 / +53 mV |
+| 43 | -0.532 / -0.512 dB | 0.8517 to 1.1633 | 0.7219 to 0.7281 | +8 / +39 mV |
+| 44 | -0.533 / -0.514 dB | 0.8508 to 1.1644 | 0.7221 to 0.7283 | -7 / +26 mV |
+| 45 | -0.535 / -0.516 dB | 0.8498 to 1.1654 | 0.7223 to 0.7286 | -21 / +12 mV |
+
+The f0 and Q0 columns are with 80 fF at A. The least f0 is at ss, -40 C, 3.0 V and the most at
+ff, 125 C, 3.6 V, inside f0_corners (0.70 to 1.30 MHz) at every level; under the inline set the
+range at 35 kohm is 0.9052 to 1.0456 MHz. The model reads f0 1.4 % high at tt, 27 C, 3.3 V, and the
+study's cores are centred on the model, so these ranges stand for the drawn core as far as the
+model's error is the same at every point. Where the runs below check it, it is not quite: at ss,
+125 C, 3.0 V the study gives 1.1555 MHz with the card's R(T) against ngspice's 1.150 MHz (0.5 %). The
+swing room is what is left of 0.619 V at ss, -40 C, 3.0 V, where B carries the signal (398 mV at
+35 kohm with the card) and 3 sigma of the X3 current offset (99 mV). DR-16's closed form gives
+42.3 kohm with the card and 44.8 kohm with the inline set. The model's least notch depth is 46 to
+59 dB from 30 to 45 kohm, far from ngspice's 29.6 to 32.3 dB below, so it is not used.
+
+### The HP row on the core's own bench
+
+The model cannot settle window 5. It reads HP 0.28 to 0.49 dB high, and it puts HP with 80 fF at A
+flat over the level, where ngspice has it fall above 35 kohm. The level was therefore taken from
+the core's ac deck: `incufo core` drew a core at each level, and `signoff sim
+signoff/biquad_core.toml ac --schematic` ran it at tt, 27 C, 3.3 V and at ss, 125 C, 3.0 V
+(2026-12-25, scratch runs in `build/signoff/lvl-*`, bench bias, every follower's schematic).
+signoff's library keeps the resistor flat, so R(T) at 125 C was emulated by scaling every
+segment's length by 0.7839 (card) or 0.8819 (inline), and 80 fF at A by a 6.18 x 6.18 um MIM from
+IIN to AVSS.
+
+| R, kohm | tt, 27 C, 3.3 V | ss, 125 C, 3.0 V, R flat | card | inline | card, 80 fF at A | inline, 80 fF at A | notch, card | f0 and Q0, card, 80 fF at A |
+|---|---|---|---|---|---|---|---|---|
+| 30 | -0.543 dB | -0.768 dB | -0.822 dB | -0.795 dB | -0.988 dB | -0.961 dB | 31.8 dB | 1.124 MHz, 0.750 |
+| 32 | -0.536 dB | -0.758 dB | -0.810 dB | -0.784 dB | -0.987 dB | -0.962 dB | 32.3 dB | 1.130 MHz, 0.751 |
+| 33 | -0.533 dB | -0.755 dB | -0.805 dB | -0.779 dB | -0.988 dB | -0.963 dB | 32.3 dB | 1.132 MHz, 0.752 |
+| 34 | -0.531 dB | -0.751 dB | -0.800 dB | -0.775 dB | -0.989 dB | -0.965 dB | 32.1 dB | 1.135 MHz, 0.752 |
+| 35 | -0.529 dB | -0.749 dB | -0.795 dB | -0.771 dB | -0.990 dB | -0.968 dB | 31.9 dB | 1.137 MHz, 0.753 |
+| 36 | -0.528 dB | -0.746 dB | -0.791 dB | -0.768 dB | -0.992 dB | -0.970 dB | 31.5 dB | 1.139 MHz, 0.753 |
+| 37 | -0.527 dB | -0.744 dB | -0.788 dB | -0.765 dB | -0.994 dB | -0.973 dB | 31.1 dB | 1.140 MHz, 0.754 |
+| 38 | -0.526 dB | -0.743 dB | -0.785 dB | -0.763 dB | -0.997 dB | -0.977 dB | 30.6 dB | 1.143 MHz, 0.754 |
+| 40 | -0.526 dB | -0.741 dB | -0.780 dB | -0.759 dB | -1.004 dB | -0.985 dB | 29.8 dB | 1.145 MHz, 0.755 |
+| 43 | -0.528 dB | -0.740 dB | -0.775 dB | -0.756 dB | -1.016 dB | -1.000 dB | 29.6 dB | 1.149 MHz, 0.757 |
+
+All figures are HP at 10 MHz but the last two columns. The notch is at ss, 125 C, 3.0 V with the
+card's R(T) and R1's end alone at A. f0 at tt, 27 C, 3.3 V is 0.9835 to 0.9843 MHz at every level,
+so every core is centred. HP at ss, 125 C, 3.0 V with the card's R(T) and 80 fF at A, the case of
+window 5, is best at 32 kohm (-0.987 dB) and within 0.003 dB of that from 30 to 35 kohm; it passes
+-1 dB between 38 and 40 kohm. At 35 kohm the row holds by 0.010 dB on the schematic.
+
+At the drawn level and at 43 kohm the model against these runs (the study's figures at the same
+point and R(T)):
+
+| case | 35 kohm, ngspice / model | 43 kohm, ngspice / model |
+|---|---|---|
+| tt, 27 C, 3.3 V | -0.529 / -0.246 dB | -0.528 / -0.224 dB |
+| ss, 125 C, 3.0 V, R flat | -0.749 / -0.306 dB | -0.740 / -0.277 dB |
+| card | -0.795 / -0.356 dB | -0.775 / -0.319 dB |
+| inline | -0.771 / -0.331 dB | -0.756 / -0.298 dB |
+| card, 80 fF at A | -0.990 / -0.531 dB | -1.016 / -0.532 dB |
+| inline, 80 fF at A | -0.968 / -0.507 dB | -1.000 / -0.512 dB |
+
+The model reads HP 0.28 to 0.30 dB high at tt and 0.44 to 0.49 dB high at ss, 125 C, 3.0 V, as
+the stage 5 runs found (section With the stage 5 followers). Its cores are the model-centred ones,
+whose capacitors are 1.4 % larger than the drawn core's. That does not move HP at the printed digit:
+`incufo versus` on the drawn core gives the model's HP at tt, 27 C, 3.3 V as -0.246 dB too.
+
+### What the choice leaves open
+
+- The HP row holds at ss, 125 C, 3.0 V with the card's R(T) and the full 80 fF at A by 0.010 dB, on
+  the schematic with bench bias. cf2's extracted netlist gave HP 0.43 dB better there at stage 5
+  (section With the stage 5 followers), and the biquad's own bench with its bias cell, R(T) and
+  mismatch (stage 6, DR-23) decides the row.
+- The allpass ripple at ss, 125 C, 3.0 V is 1.02 dB with R flat, 0.02 dB past its stretch limit.
+- The study's model misses both the level at which window 5 fails and the notch, so a change of
+  the followers needs the core's bench again, not the study alone.

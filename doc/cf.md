@@ -425,8 +425,8 @@ gives 5.75, 5.00 and 4.40 Mohm at V_top - 20 mV, V_top (2.1987 V) and V_top + 20
 with the printed edge. With these figures DR-16's bound R(27 C) <= (V_top - VREF - vx_offset -
 50 mV) / (1.178 (10 uA + 3 sigma(i_x3))) rises from 37.5 to about 58 kohm at -40 C, and the hot
 side allows about 63 kohm (R at 0.784 times, V_top 2.169 V). The swing therefore no longer limits
-the level between 35 and 45 kohm. The level study (`make level`) still takes the plan's 2.1 V,
-which stage 6 replaces when it fixes the level.
+the level between 35 and 45 kohm. The level study (`make level`) reads V_top from these runs
+(the note on the biquad core, section Resistor level, fixed).
 
 ## Current gain matching (row alpha_mc)
 
