@@ -181,7 +181,7 @@ pub fn centring_text(c: &crate::nonideal::centre::Centred, f0_sim_hz: f64) -> St
 /// centring's tolerance is moved once by the measured ratio and measured again. Rx1 and Rx3 come
 /// from the same macromodels.
 pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_path: &std::path::Path, design_path: &std::path::Path, out: &std::path::Path) -> Result<String> {
-    use crate::nonideal::centre::{self, TOLERANCE};
+    use crate::nonideal::centre;
     use anyhow::Context;
     let spec = crate::spec::FilterSpec::load(spec_path)?;
     let Some(r) = spec.r_ohm else {
@@ -206,17 +206,12 @@ pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_p
         crate::files::write_atomic(&netlist_path, netlist(&cells, &c.drawn)?.as_bytes())?;
         let f0 = centre::simulated_f0(&netlist_path, &out.join(NAME).join("centring").join(run))?;
         measured.push(f0);
-        if (f0 / target - 1.0).abs() <= TOLERANCE {
+        let landed = centre::settled(f0, target);
+        if landed.is_ok() {
             break;
         }
         if run == "second" {
-            bail!(
-                "the core's f0 did not settle: {:.6} MHz and then {:.6} MHz against the target {:.6} MHz (tolerance {} %)",
-                measured[0] / 1e6,
-                f0 / 1e6,
-                target / 1e6,
-                100.0 * TOLERANCE
-            );
+            landed.with_context(|| format!("the core's ac deck after one move ({:.6} MHz at first)", measured[0] / 1e6))?;
         }
         c = centre::moved(&c, f0, &followers)?;
     }
@@ -229,7 +224,7 @@ pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_p
         "incufo core: {NAME} from {}\n  R = {} ohm, Q0 {}, f0 target {:.4} MHz (the centre of {lo:.4} to {hi:.4} MHz)\n  \
          Rx1 {:.0} ohm, Rx3 {:.0} ohm taken off: R1 {:.0} ohm, R2 {:.0} ohm drawn in {SEGMENTS} segments of 5.73 x {} and {} um\n  \
          the nodal model (followers at {}) puts f0 on the target when drawn for {:.4} MHz; ngspice then gives {} MHz\n  \
-         C1 {:.4} pF ({C1_UNITS} units), C2 {:.4} pF ({} units) of {} x {} um, drawn for f0 {:.4} MHz at R + Rx (Q0 {:.5})\n  \
+         C1 {:.4} pF ({C1_UNITS} units), C2 {:.4} pF ({} units) of {} x {} um, drawn for f0 {:.4} MHz at R + Rx (Q0 {:.5} as drawn)\n  \
          f0 at tt, 27 C, 3.3 V: {:.4} MHz by ngspice, {:.4} MHz by the model (Q0 {:.4})\nwrote {}\nwrote {}\n",
         spec_path.display(),
         r,
@@ -249,7 +244,7 @@ pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_p
         d.c2_units,
         um(d.c_unit_side_um),
         um(d.c_unit_side_um),
-        d.seen.f0_hz() / 1e6,
+        plan.f0_hz / 1e6,
         d.seen.q0(),
         f0_sim / 1e6,
         c.f0_model_hz / 1e6,
