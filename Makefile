@@ -82,7 +82,8 @@ equations: $(INCUFO)
 	$(INCUFO) equations specs/onchip_1mhz.toml --out build
 
 # The followers' macromodels at tt, 27 C, 3.3 V (schematic) are extracted by incufo build, which draws
-# the biquad from them. The core is drawn from specs/biquad_1mhz.toml with their Rx taken off R1 and R2.
+# the core and the biquad from them: incufo core centres f0 at tt, 27 C, 3.3 V with the nodal model and
+# then with up to two ngspice runs of the core (about 5 s each).
 model: build
 
 core: model
@@ -104,5 +105,6 @@ biquad-sim: build
 	-signoff sim signoff/biquad.toml ac --schematic --corner ff --samples 0 --at temp=-40 --at vdd=3.6
 
 # The resistor-level study over the 45 points (45 extractions, about 430 s of ngspice: not in make test).
+# It reads the outputs' compliance from the runs of make compliance, which must be of today's netlists.
 level: core
 	$(INCUFO) level --build build --work build/level --jobs $(JOBS)

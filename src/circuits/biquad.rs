@@ -109,16 +109,18 @@ pub fn inner_nets(bias: &Subckt, cells: &[Cell], d: &Drawn) -> Result<Vec<String
     Ok(nets)
 }
 
-/// What `incufo build` writes for the biquad: its netlist and the drawn passives, from the
-/// specification's level and the followers' macromodels in `models_dir`.
+/// What `incufo build` writes for the biquad: its netlist and the drawn passives. The passives are
+/// the core's, centred on f0 at tt, 27 C, 3.3 V (biquad_core::centred, which also writes the core's
+/// netlist), from the specification's level and the followers' macromodels in `models_dir`.
 pub fn build(out: &Path, cells: &[Cell], bias: &Subckt, spec: &Path, models_dir: &Path, limits: &Path) -> Result<(Vec<PathBuf>, String, Drawn)> {
-    let (plan, window) = biquad_core::plan(spec, models_dir, limits)?;
-    let d = biquad_core::draw(&plan)?;
+    let k = biquad_core::centred(spec, models_dir, limits, cells, out)?;
+    let (plan, d) = (&k.centred.plan, k.centred.drawn.clone());
     let netlist_path = out.join("netlist").join(format!("{NAME}.spice"));
     crate::files::write_atomic(&netlist_path, netlist(bias, cells, &d)?.as_bytes())?;
     let design = out.join(NAME).join("design.toml");
-    crate::files::write_atomic(&design, design_text(&plan, &d).as_bytes())?;
-    let text = format!("incufo: {NAME} from {}\n{}", spec.display(), biquad_core::drawn_text(&plan, window, &d));
+    let f0_sim = *k.measured.last().expect("one run at least");
+    crate::files::write_atomic(&design, (design_text(plan, &d) + &biquad_core::centring_text(&k.centred, f0_sim)).as_bytes())?;
+    let text = format!("incufo: {NAME} from {}\n{}", spec.display(), biquad_core::centring_report(spec, &k));
     Ok((vec![netlist_path, design], text, d))
 }
 

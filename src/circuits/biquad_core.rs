@@ -197,23 +197,6 @@ mod tests {
     }
 }
 
-/// The plan of the passives: the level and Q0 from the specification, f0 at the centre of the window
-/// that keeps f0_typ_mc and f0_corners under both sets of the kit's resistor coefficients, and Rx1
-/// and Rx3 from the followers' macromodels in `models_dir`. Returns the window too, in MHz.
-pub fn plan(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_path: &std::path::Path) -> Result<(Plan, (f64, f64))> {
-    let spec = crate::spec::FilterSpec::load(spec_path)?;
-    let Some(r) = spec.r_ohm else {
-        bail!("{}: key r_ohm: the core is drawn from a resistor level, not from [elements]", spec_path.display());
-    };
-    let (lo, hi) = crate::filter::report::window_under_both(limits_path)?;
-    let f0 = 0.5 * (lo + hi) * 1e6;
-    let rx = |cell: &str| -> Result<f64> {
-        let m = crate::nonideal::macromodel::Follower::load(&models_dir.join(cell).join("macromodel.toml"))?;
-        Ok(1.0 / m.g_x)
-    };
-    Ok((Plan { r_ohm: r, f0_hz: f0, q0: spec.q0, rx1_ohm: rx("cf1")?, rx3_ohm: rx("cf3")? }, (lo, hi)))
-}
-
 /// The followers as sized in a design file.
 pub fn followers_from_design(design_path: &std::path::Path) -> Result<Vec<Cell>> {
     use anyhow::Context;
@@ -222,47 +205,118 @@ pub fn followers_from_design(design_path: &std::path::Path) -> Result<Vec<Cell>>
     super::cf::cells(&sizes)
 }
 
-/// What was drawn, for the command's report.
-pub fn drawn_text(plan: &Plan, window: (f64, f64), d: &Drawn) -> String {
-    let (lo, hi) = window;
+/// The centring of a drawing, as TOML lines for the design file.
+pub fn centring_text(c: &crate::nonideal::centre::Centred, f0_sim_hz: f64) -> String {
     format!(
-        "  R = {} ohm, f0 drawn at {:.4} MHz (the centre of {lo:.4} to {hi:.4} MHz), Q0 {}\n  \
+        "f0_target_hz = {:.1}\nf0_sim_hz = {:.1}\nf0_model_hz = {:.1}\nq0_model = {:.5}\n",
+        c.f0_target_hz, f0_sim_hz, c.f0_model_hz, c.q0_model
+    )
+}
+
+/// A drawing centred on f0 at tt, 27 C, 3.3 V, with the runs that measured it.
+pub struct Centring {
+    pub centred: crate::nonideal::centre::Centred,
+    /// the nodal model's first drawing
+    pub model: crate::nonideal::centre::Centred,
+    /// f0 of the core's ac deck for each drawing, Hz
+    pub measured: Vec<f64>,
+    /// the window whose centre is the target, MHz
+    pub window: (f64, f64),
+    pub condition: String,
+}
+
+/// C1 and C2 drawn so that the core puts f0 at tt, 27 C, 3.3 V at the centre of the window that
+/// keeps f0_typ_mc and f0_corners under both sets of the kit's resistor coefficients. The nodal model
+/// with the followers' macromodels in `models_dir` gives the first drawing; the core's ac deck
+/// (schematic, written to OUT/netlist) then measures it, and a drawing that misses the target by
+/// more than the centring's tolerance is moved once by the measured ratio and measured again.
+pub fn centred(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_path: &std::path::Path, cells: &[Cell], out: &std::path::Path) -> Result<Centring> {
+    use crate::nonideal::centre;
+    use anyhow::Context;
+    let spec = crate::spec::FilterSpec::load(spec_path)?;
+    let Some(r) = spec.r_ohm else {
+        bail!("{}: key r_ohm: the core is drawn from a resistor level, not from [elements]", spec_path.display());
+    };
+    let (lo, hi) = crate::filter::report::window_under_both(limits_path)?;
+    let target = 0.5 * (lo + hi) * 1e6;
+    let followers = ["cf1", "cf2", "cf3"]
+        .iter()
+        .map(|cell| crate::nonideal::macromodel::Follower::load(&models_dir.join(cell).join("macromodel.toml")))
+        .collect::<Result<Vec<_>>>()?;
+    let netlist_path = out.join("netlist").join(format!("{NAME}.spice"));
+
+    // MODEL, THEN THE CORE'S OWN AC DECK
+    let model = centre::centre(r, target, spec.q0, &followers)?;
+    let mut c = model.clone();
+    let mut measured = Vec::new();
+    for run in ["first", "second"] {
+        crate::files::write_atomic(&netlist_path, netlist(cells, &c.drawn)?.as_bytes())?;
+        let f0 = centre::simulated_f0(&netlist_path, &out.join(NAME).join("centring").join(run))?;
+        measured.push(f0);
+        let landed = centre::settled(f0, target);
+        if landed.is_ok() {
+            break;
+        }
+        if run == "second" {
+            landed.with_context(|| format!("the core's ac deck after one move ({:.6} MHz at first)", measured[0] / 1e6))?;
+        }
+        c = centre::moved(&c, f0, &followers)?;
+    }
+    Ok(Centring { centred: c, model, measured, window: (lo, hi), condition: followers[0].condition.to_string() })
+}
+
+/// What was centred and drawn, for the commands' reports.
+pub fn centring_report(spec_path: &std::path::Path, k: &Centring) -> String {
+    let (lo, hi) = k.window;
+    let (plan, d) = (&k.centred.plan, &k.centred.drawn);
+    let runs: Vec<String> = k.measured.iter().map(|f| format!("{:.4}", f / 1e6)).collect();
+    let f0_sim = *k.measured.last().expect("one run at least");
+    format!(
+        "  R = {} ohm, Q0 {}, f0 target {:.4} MHz (the centre of {lo:.4} to {hi:.4} MHz) from {}\n  \
          Rx1 {:.0} ohm, Rx3 {:.0} ohm taken off: R1 {:.0} ohm, R2 {:.0} ohm drawn in {SEGMENTS} segments of 5.73 x {} and {} um\n  \
-         C1 {:.4} pF ({C1_UNITS} units), C2 {:.4} pF ({} units) of {} x {} um\n  f0 seen {:.4} MHz, Q0 seen {:.5}\n",
+         the nodal model (followers at {}) puts f0 on the target when drawn for {:.4} MHz; the core's ngspice run then gives {} MHz\n  \
+         C1 {:.4} pF ({C1_UNITS} units), C2 {:.4} pF ({} units) of {} x {} um, drawn for f0 {:.4} MHz at R + Rx (Q0 {:.5} as drawn)\n  \
+         f0 of the core at tt, 27 C, 3.3 V: {:.4} MHz by ngspice, {:.4} MHz by the model (Q0 {:.4})\n",
         plan.r_ohm,
-        plan.f0_hz / 1e6,
         plan.q0,
+        k.centred.f0_target_hz / 1e6,
+        spec_path.display(),
         plan.rx1_ohm,
         plan.rx3_ohm,
         d.drawn.r1,
         d.drawn.r2,
         um(d.r1_segment_l_um),
         um(d.r2_segment_l_um),
+        k.condition,
+        k.model.plan.f0_hz / 1e6,
+        runs.join(" and then "),
         d.drawn.c1 * 1e12,
         d.drawn.c2 * 1e12,
         d.c2_units,
         um(d.c_unit_side_um),
         um(d.c_unit_side_um),
-        d.seen.f0_hz() / 1e6,
+        plan.f0_hz / 1e6,
         d.seen.q0(),
+        f0_sim / 1e6,
+        k.centred.f0_model_hz / 1e6,
+        k.centred.q0_model,
     )
 }
 
-/// The whole `incufo core` command: the plan, the followers from their design file, the netlist and
-/// the drawn values.
+/// The whole `incufo core` command: the followers from their design file, the centred drawing, the
+/// netlist and the drawn values.
 pub fn build(spec_path: &std::path::Path, models_dir: &std::path::Path, limits_path: &std::path::Path, design_path: &std::path::Path, out: &std::path::Path) -> Result<String> {
-    let (plan, window) = plan(spec_path, models_dir, limits_path)?;
-    let d = draw(&plan)?;
     let cells = followers_from_design(design_path)?;
-    let netlist_path = out.join("netlist").join(format!("{NAME}.spice"));
-    crate::files::write_atomic(&netlist_path, netlist(&cells, &d)?.as_bytes())?;
+    let k = centred(spec_path, models_dir, limits_path, &cells, out)?;
+    let (plan, d) = (&k.centred.plan, &k.centred.drawn);
+    let f0_sim = *k.measured.last().expect("one run at least");
     let design = out.join(NAME).join("design.toml");
-    crate::files::write_atomic(&design, design_text(&plan, &d).as_bytes())?;
+    crate::files::write_atomic(&design, (design_text(plan, d) + &centring_text(&k.centred, f0_sim)).as_bytes())?;
     Ok(format!(
         "incufo core: {NAME} from {}\n{}wrote {}\nwrote {}\n",
         spec_path.display(),
-        drawn_text(&plan, window, &d),
-        netlist_path.display(),
+        centring_report(spec_path, &k),
+        out.join("netlist").join(format!("{NAME}.spice")).display(),
         design.display()
     ))
 }
