@@ -48,7 +48,7 @@ pending:
 
 # The open items are printed also when signoff fails; make test then exits with signoff's status.
 test: build core unit equations sat bias powerdown
-	@rc=0; signoff run signoff/cf.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	@rc=0; signoff run signoff/cf.toml || rc=$$?; signoff run signoff/biquad.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
 	rm -rf build

@@ -477,9 +477,37 @@ source or body inside any cell but the buffer, or in which EN, DVDD or DVSS reac
 buffer. With the whole biquad on `ena`, its edges take 0.2 ns and it follows EN by 0.25 ns (tt,
 27 C, 3.3 V, `tests/en_buffer.rs`).
 
-Until the bias cell is built, a stand-in with its ports takes its place: a PMOS mirror whose
-reference a long NMOS with its gate on EN sets, and VREF from one NMOS diode. It is no design. Its
-current follows AVDD and temperature, and its VREF has the impedance of one diode.
+## The bias cell
+
+The bias cell (`circuits::bias`) holds a beta multiplier, VREF and one current source into each
+follower's IBIAS. It uses no resistor and no divider of AVDD.
+
+- The beta multiplier runs its NMOS pair (60/2 um, 1 : 8) near weak inversion, cascoded, under a
+  cascoded PMOS mirror of 8/4 um units at 2 uA. Its resistor is two NMOS in triode in parallel. One
+  is gated by an NMOS diode (vgn, whose voltage rises with temperature at this current density), the
+  other by a PMOS diode to AVSS (vgp, which falls). The channel conductances add, so the resistor sees
+  the weighted mean of the two gate voltages, and the width ratio (1.4 : 0.6 um at L = 4.45 um) sets
+  the current's temperature law. A single gate gave +15 % (NMOS diode) or -16 % (PMOS diode) from
+  -40 to 125 C in scratch runs; the pair holds the current within about 2.5 % over temperature at tt.
+- VREF is an NMOS diode (0.9/4 um) fed by two units. It sits at 1.45 V at tt, 27 C, 3.3 V and 1.49 V
+  at ss, -40 C, 3.0 V. It is kept under 1.5 V where the followers' PMOS pair tails have least room
+  (57 mV of saturation margin at sf, -40 C, 3.0 V with VREF at 1.5 V). VREF carries 40 NMOS
+  capacitor units of 20 x 20 um. Without them signal reaches VREF through the pairs' gate
+  capacitance (HP at 10 MHz -1.48 dB instead of -0.52 dB at tt, 27 C, 3.3 V), and AVDD moved VREF
+  by 10 mV/V at 100 kHz (psr_hp 2.2 to 2.5 uA/V). With them psr_hp is 1.1 uA/V.
+- Each output is five uncascoded units. A follower's IBIAS sits two NMOS Vgs above AVSS, up to
+  2.54 V at fs, -40 C, 3.0 V, which leaves too little room for a cascode.
+- A start-up pull-up (four 0.42/20 um PMOS in series, on while enabled) turns on a kick device at
+  pb until VREF rises and pulls the start-up node down.
+- EN low clamps pb and vcp to AVDD and n1, vcn, vgn, vgp, VREF and the start-up node to AVSS, so the
+  followers get no current in power-down.
+
+Over the 45 points (cell alone, outputs into 2.3 V, scratch runs) each output delivers 8.0 uA at
+fs, -40 C, 3.0 V to 11.9 uA at sf, -40 C, 3.6 V, 10.2 uA at tt, 27 C, 3.3 V. The spread is the NMOS
+against PMOS corners; temperature moves it by about 2.5 % and supply by about 1.5 %. The cell draws
+about 17 uA besides its three outputs.
+
+## The biquad's benches
 
 ### The ac bench
 
@@ -491,7 +519,7 @@ current from 100 Hz to 10 MHz (ILP's current turned into a voltage across 1 ohm 
 `incufo build` writes it with a nodeset on every inner net of the biquad into
 `build/bench/biquad_ac.sp`, so that every analysis after the first operating point starts from that
 point. A run then takes 3.0 s on one core at tt, 27 C, 3.3 V (schematic), against 6.0 to 7.4 s
-without the nodesets. Every measure succeeded at all 45 points with both biases below.
+without the nodesets. Every measure succeeds at all 45 points and 30 samples.
 
 The lines are tested on a cell of known answers (ideal followers, noiseless resistors, one 100 kohm
 noise resistor at ILP, capacitors from AVDD and DVDD to each output), including the pick of the worst
@@ -499,51 +527,62 @@ output in each order (`tests/biquad_ac_lines.rs`).
 
 ### Figures on the schematic
 
-Runs of `signoff sim signoff/biquad.toml ac --schematic` on the tree of commit 8a81ec4
-(2026-12-25). "Ideal bias" replaces the stand-in's devices by ideal sources (VREF 1.5 V and 10 uA
-into each IBIAS while EN is high) in a copy of the netlist, which is not committed.
+`signoff run signoff/biquad.toml` (stage 6, schematic, 45 points and 30 mismatch samples at tt,
+27 C, 3.3 V, 96 s on six cores for 150 runs) gives:
 
-| figure (row limit) | stand-in, tt 27 C 3.3 V | ideal bias, tt 27 C 3.3 V | ideal bias, 45 points |
+| row (limit) | 45 points | worst point | 30 samples |
 |---|---|---|---|
-| idd_ua (600) | 483.9 | 477.6 | 463.8 to 487.8 |
-| pd_idd_ua (1) | 0.00035 | 0.00033 | 0.00025 to 0.0135 |
-| lp_offset_ua (0.5, stretch) | 0.038 | 0.040 | 0.030 to 0.049 |
-| vref_v | 1.475 | 1.5 | |
-| f0_mhz (0.95 to 1.05 at tt) | 0.9500 | 0.9538 | 0.920 to 0.979 |
-| q0 (0.601 to 0.813) | 0.7324 | 0.7326 | 0.729 to 0.737 |
-| lp_gain_db (-1 to 1) | -0.011 | -0.012 | -0.016 to -0.008 |
-| hp_gain_db (-1 to 1) | +0.661 | -0.523 | -0.740 to -0.390 |
-| notch_depth_db (30, stretch) | 32.5 | 32.3 | 31.6 to 33.1 |
-| ap_ripple_db (1, stretch) | 0.49 | 0.72 | 0.55 to 0.99 |
-| lp, bp, hp_ua_per_v (2) | 0.25, 1.50, 11.7 | 0.0022, 0.0097, 0.147 | hp at most 0.487 |
-| dvdd_ua_per_v (0.2, stretch) | 53.0 | 0.0052 | at most 0.078 |
-| lp_noise_na (8, stretch) | 13.3 | 11.0 | 10.8 to 11.3 |
+| f0_typ, f0_corners (0.95 to 1.05, 0.7 to 1.3 MHz) | 0.9275 to 1.0266 MHz, tt 0.9868 | fs 125 C 3.0 V | 0.9594 to 1.0008 MHz |
+| q0 (0.601 to 0.813) | 0.7271 to 0.7402 | fs 125 C 3.0 V | 0.7212 to 0.7455 |
+| lp_gain (-1 to 1 dB) | -0.016 to -0.007 dB | sf -40 C 3.0 V | -0.270 to 0.370 dB |
+| hp_gain (-1 to 1 dB) | -0.857 to -0.344 dB | fs 125 C 3.0 V | -0.785 to -0.361 dB |
+| idd (600 uA) | 414.2 to 580.0 uA | sf -40 C 3.6 V | 421.3 to 583.5 uA |
+| thd_lp (1 %) | 0.084 to 0.245 % | fs 125 C 3.0 V | 0.064 to 1.100 %, one sample over |
+| psr_lp, psr_bp (2 uA/V) | at most 0.030, 0.181 uA/V | fs | at most 0.057, 0.328 uA/V |
+| psr_hp (2 uA/V) | 1.026 to 1.262 uA/V | fs -40 C 3.0 V | 0.638 to 3.198 uA/V, five samples over |
+| pd_idd (1 uA) | at most 0.0163 uA | sf 125 C 3.6 V | |
+| notch_depth (stretch, 30 dB) | 31.1 to 34.9 dB | ff 125 C 3.3 V | 29.0 to 37.3 dB |
+| ap_ripple (stretch, 1 dB) | 0.51 to 1.16 dB | fs 125 C 3.0 V | 0.60 to 1.01 dB |
+| noise (stretch, 8 nA rms) | 10.1 to 12.0 nA | sf 125 C 3.6 V | |
+| lp_offset (stretch, 0.5 uA) | 0.030 to 0.046 uA | sf -40 C 3.0 V | up to 1.37 uA, 11 over |
+| psr_dvdd (stretch, 0.2 uA/V) | at most 0.035 uA/V | fs 125 C 3.6 V | |
 
-With ideal bias the biquad gives the core's figures (the section With the stage 5 followers), which
-checks the top cell's joins. The stand-in misses psr_hp because its currents and VREF follow AVDD,
-and psr_dvdd because EN sets its reference current. It also turns HP at 10 MHz from -0.52 to
-+0.66 dB: signal reaches VREF through the pairs' gate capacitance, and one diode does not hold
-VREF at 10 MHz. With 20 pF from VREF to AVSS added to the stand-in (a scratch run), HP is -0.55 dB
-and the noise 10.9 nA. The bias cell's VREF must therefore hold a low impedance up to 10 MHz.
+The binding rows hold at every point on the schematic. Two `_mc` rows miss: thd_lp_mc in one sample
+and psr_hp_mc in five. idd has 20 uA of room at sf, -40 C, 3.6 V, where the bias cell delivers 16 %
+more than at tt. The start-up row has no figure yet, because the tran deck holds only the THD fixture
+(signoff/pending, biquad:spec:startup). The LP noise leaves out R1's and R2's thermal noise: the
+kit's res_xhigh_po body is a behavioural resistor, which ngspice treats as noiseless (one 8.26 kohm
+segment gives 0.36 nA rms from 100 Hz to 10 MHz against 4.48 nA for 4kT/R). The nodal model puts
+R's share at ILP at about 2.1 nA.
 
-The LP noise is that of cf3's LP copy (Z2) and X-side push-pull, and of cf1's + output (11.0 nA rms
-with ideal bias, of which cf3 gives 10.0 nA and cf1 4.6 nA). No device reads negative noise at tt,
-27 C, 3.3 V, although every follower's EN inverter holds a fully-on nfet_g5v0d10v5. The figure
-leaves out R1's and R2's thermal noise: the kit's res_xhigh_po body is a behavioural resistor, which
-ngspice treats as noiseless, so one 8.26 kohm segment gives 0.36 nA rms from 100 Hz to 10 MHz
-against 4.48 nA for 4kT/R (its two heads alone). The level table's nodal model puts R's share at
-ILP at about 2.1 nA at 35 to 40 kohm, which adds some 0.2 nA to 11 nA in quadrature.
+### Mismatch
 
-### Mismatch and the sign-off run
+The 30 samples at tt, 27 C, 3.3 V of the same run, mean and spread (one standard deviation) of each
+figure:
 
-`signoff run signoff/biquad.toml --only spec` (stand-in bias, the same tree, 114 s on two cores for
-75 runs, 3.0 s of a core a run) also runs the 30 mismatch samples at tt, 27 C, 3.3 V. f0 spans 0.937
-to 0.968 MHz and falls under 0.95 MHz in 15 of 30 samples, because the biquad lands 3 % under its
-drawn f0 (the section f0 of the core is 6 % under its drawing). The LP offset reaches 1.57 uA
-(stretch row 0.5 uA, 18 of 30 over), the notch depth falls to 29.9 dB in one sample, and Q0 spans
-0.721 to 0.752. Part of this spread is the stand-in's own mismatch.
+| row (limit) | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| f0_typ_mc (0.95 to 1.05 MHz) | 0.9846 MHz | 0.01099 MHz | 0.9594 | 1.001 |
+| q0_mc (0.601 to 0.813) | 0.7334  | 0.005711  | 0.7212 | 0.7455 |
+| lp_gain_mc (-1 to 1 dB) | 0.02752 dB | 0.1557 dB | -0.2696 | 0.3695 |
+| hp_gain_mc (-1 to 1 dB) | -0.535 dB | 0.1121 dB | -0.7846 | -0.3611 |
+| idd_mc (600 uA) | 500.6 uA | 40.85 uA | 421.3 | 583.5 |
+| thd_lp_mc (1 %) | 0.3217 % | 0.2372 % | 0.06393 | 1.1 |
+| psr_lp_mc (2 uA/V) | 0.02983 uA/V | 0.00903 uA/V | 0.02049 | 0.05699 |
+| psr_bp_mc (2 uA/V) | 0.1885 uA/V | 0.05359 uA/V | 0.1225 | 0.3283 |
+| psr_hp_mc (2 uA/V) | 1.447 uA/V | 0.6009 uA/V | 0.6375 | 3.198 |
+| notch_depth_mc (stretch, 30 dB) | 32.65 dB | 1.961 dB | 29.01 | 37.26 |
+| ap_ripple_mc (stretch, 1 dB) | 0.7637 dB | 0.1121 dB | 0.5992 | 1.009 |
+| lp_offset_mc (stretch, 0.5 uA) | 0.4506 uA | 0.3754 uA | 0.02553 | 1.366 |
 
-With `layout = ""` signoff judges each binding row's `ROW/schematic` item on the schematic, and
+idd spreads by 41 uA, about 8 %, most of it the bias cell's reference current: its triode resistor
+and gate diodes are small devices, and the current follows their threshold mismatch. With that
+spread idd reaches 583.5 uA in one sample of 30, and three standard deviations above the mean is
+623 uA, so the reference needs larger devices before the biquad is laid out. psr_hp spreads to
+3.2 uA/V and misses in five samples.
+
+### Sign-off with no layout
+
+With `layout = ""` signoff judges each binding row's `ROW/schematic` item on the schematic and
 fails each `ROW` item with "biquad has no layout yet". DRC, LVS, extraction and LEF make no item at
-all, only a note, and the rows of the tran bench fail with "there is no [[bench]] named tran yet"
-and make no `/schematic` item.
+all, only a note, so their pending rows are replaced by one project row until stage 9.
