@@ -1,3 +1,5 @@
+#![allow(dead_code)] // each test binary uses its own part
+
 use incufo::circuits::cf::Cell;
 use incufo::circuits::netlist_file;
 use std::path::{Path, PathBuf};
@@ -19,16 +21,22 @@ pub fn fresh_netlists(cells: &[Cell], dir: &Path, patch: Option<&str>) -> Result
         std::fs::write(netlists.join(format!("{}.spice", c.subckt.name)), netlist_file(&c.subckt)).map_err(|e| e.to_string())?;
     }
     if let Some(name) = patch {
-        let patch = root().join("tests/mutants").join(format!("{name}.patch"));
-        let out = Command::new("patch")
-            .args(["-p1", "--batch", "--forward", "-i"])
-            .arg(&patch)
-            .current_dir(&netlists)
-            .output()
-            .map_err(|e| format!("patch could not be started: {e}"))?;
-        if !out.status.success() {
-            return Err(format!("{} does not apply: {}", patch.display(), String::from_utf8_lossy(&out.stdout)));
-        }
+        apply_patch(&netlists, name)?;
     }
     Ok(netlists)
+}
+
+/// Applies `tests/mutants/<name>.patch` to the files in `folder`.
+pub fn apply_patch(folder: &Path, name: &str) -> Result<(), String> {
+    let patch = root().join("tests/mutants").join(format!("{name}.patch"));
+    let out = Command::new("patch")
+        .args(["-p1", "--batch", "--forward", "-i"])
+        .arg(&patch)
+        .current_dir(folder)
+        .output()
+        .map_err(|e| format!("patch could not be started: {e}"))?;
+    if !out.status.success() {
+        return Err(format!("{} does not apply: {}", patch.display(), String::from_utf8_lossy(&out.stdout)));
+    }
+    Ok(())
 }
