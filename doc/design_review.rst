@@ -91,7 +91,11 @@ The findings are those of the plan's design review, round 1.
        and both events in one run.
      - Start-up fixture of the biquad's tran deck. A test of the settle measure on a synthetic
        waveform with a known settle time.
-     - Not yet: stage 6.
+     - The measure holds its known answers (``tests/startup_lines.rs``): settle times to 1 ns
+       with either event last, bumps of 0.099 and 0.101 uA and of 14.9 and 15.1 mV on either
+       side of the bands. The deck runs on a stand-in biquad with a behavioural bias, 16.13 to
+       17.48 us over the 45 points on the schematic (the note on the biquad core, section The
+       tran bench). The real biquad is not yet run (stage 6).
    * - DR-6
      - With EN low only IBIAS and VREF are removed, so the push-pull gates float and the PMOS
        copies conduct into the outputs, or the operating point fails.
@@ -344,7 +348,11 @@ that run covers.
        the start-up fixture ramps from zero and keeps a quiet tail.
      - A test case in which the start-up fixture never starts must fail the tran deck's start-up
        figure.
-     - Not yet: stage 6. The follower's tran deck carries THD only.
+     - The tran deck voids the run unless VREF and the supply current end at the operating
+       point's after both events. On the stand-in biquad with its start-up removed
+       (``tests/startup_mutants.rs``) the run is void at tt, 27 C, 3.3 V, and by signoff sim also
+       at ss, -40 C, 3.0 V and ff, 125 C, 3.6 V. The case is pointed at the real bias cell when
+       it is built (stage 6).
 
 Round 3
 =======

@@ -51,8 +51,8 @@ netlists within a band of its design current at tt, 27 C, 3.3 V.
 | `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `gmid/` (sweeps, tables, look-ups, mismatch), `sizing/` (the followers from the tables), `nonideal/` (the follower macromodel, its extraction from ngspice, the nodal solution and Appendix A's corrected forms, the comparison with ngspice), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells and the biquad core), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
 | `signoff/` | configurations (`cf.toml`; `biquad_core.toml` for the core's schematic runs), the locked `*.limits.toml` (the specification) and `pending` |
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD). `incufo build` writes the `ac` deck that signoff runs into `build/bench/cf_ac.sp`, with a nodeset line for every inner net of each cell, so that the fixtures after the first share its operating point |
-| `benches/biquad/` | the biquad core's `ac` deck (f0, Q0, gains, notch, allpass, supply current and rejection) |
+| `benches/biquad/` | the biquad core's `ac` deck (f0, Q0, gains, notch, allpass, supply current and rejection) and the biquad's `tran` deck (LP THD, start-up from the AVDD ramp and from EN) |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
-| `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy, `tests/mutants/` mutations (patches) that the tests of the bias check, and in `sat/` and `powerdown/` those of the saturation and power-down checks, apply to a copy |
+| `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy, `tests/mutants/` mutations (patches) that the tests of the bias check, and in `sat/` and `powerdown/` those of the saturation and power-down checks, and in `startup/` those of the tran deck's start-up fixture, apply to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |
 | `doc/` | `equations.md` (the biquad's equations and their checks), `biquad.md` (the core, its macromodel and the resistor level), `cf.md` (design of the follower), `design_review.rst` (the review table: each finding, its fix and the test or run that covers it), `ci-budget.md` |

@@ -280,3 +280,106 @@ decibel at ss, 125 C, 3.0 V. Corrected by that much, HP at 35 kohm with R(T) and
 -1.0 dB on the schematic. cf2's extracted gain droops less at 10 MHz, and the same estimate with
 cf2 extracted is about -0.6 dB. Stage 6 fixes the level on the biquad's own bench, not on the
 model alone.
+
+## The tran bench
+
+`benches/biquad/tran.sp` holds one instance of `biquad` and runs two fixtures in turn, each on
+its own supplies. The THD fixture drives 10 uA at 100 kHz into IIN with AVDD = DVDD = vdd and EN
+high. The start-up fixture then alters the sources: IIN to zero, AVDD to a ramp from 0 to vdd
+over 10 us, EN low from 26 to 31 us. DVDD stays at vdd. Every output is held at 1.5 V by its own
+source throughout.
+
+| figure | unit | what it is |
+|---|---|---|
+| `lp_thd_pct` | % | THD of ILP, harmonics 2 to 9, over the last period of 1.3 (3 to 13 us, TMAX 20 ns) |
+| `settle_us` | us | the larger of `ramp_settle_us` and `en_settle_us` |
+| `ramp_settle_us`, `en_settle_us` | us | from the start of the ramp (0 us) and from EN rising (31 us) until ILP, IBP and IHP stay within 0.1 uA of their final values and VREF within 15 mV |
+| `ramp_vref_mv`, `en_vref_mv` | mV | final VREF less the operating point's |
+| `ramp_idd_pct`, `en_idd_pct` | % | final AVDD + DVDD current against the operating point's |
+| `en_low_idd_ua` | uA | AVDD + DVDD current over the last microsecond with EN low (no row reads it) |
+| `vref_op`, `idd_op` | V, A | the operating point of the THD fixture |
+
+Each event has a window of 25 us (the 20 us limit, 3 us of margin and the 2 us tail), and "final"
+is the mean over the window's last 2 us. A signal's settle time is where its last excursion out of
+the band crosses back in, interpolated between the two samples around it. A signal still out of
+its band at the window's end counts the whole window, 25 us.
+
+A bias that never starts also settles. The deck therefore compares each event's final VREF and
+supply current with the operating point of the THD fixture, and unless VREF is within 15 mV and
+the current within 10 % after both events, the measure `startup_live` finds nothing and
+`settle_us`, which rests on it, is not printed. signoff then voids the run ("the measure
+startup_live found nothing, and other figures rest on it"), and `lp_thd_pct` of that run goes with
+it. The comparison is only as good as the operating point, so the deck sets a nodeset of 1.5 V on
+VREF. Without it the operating point of the stand-in's dead variant (below) is the dead one
+(VREF 0 V, 0.5 nA), and only the 10 % band on a current of a nanoampere voided the run.
+
+### Numerical hazards of the start-up transient
+
+- The trapezoidal rule leaves an undamped alternating error on the output currents after the ramp.
+  At TMAX 100 ns and reltol 1e-4 ILP alternated between -0.135 and +0.056 uA from sample to sample
+  around its operating point of -0.040 uA, for the whole 150 us of a scratch run. The start-up
+  fixture therefore uses Gear integration.
+- With Gear at the default trtol of 7, 7 of the 18 points at tt and ff (-40, 27 and 125 C, 3.0, 3.3
+  and 3.6 V) ended in a state where the nets inside R1 or R2 sit at hundreds of volts (97 MV in one scratch run),
+  and the supply current at -15 to -48 mA. A single Newton solve threw those nets past about 100 V,
+  where the kit's res_xhigh_po body (bp2 = -0.1228) turns to negative resistance, in the same step
+  in which a follower's X node and its X capacitor's floating plate (cxb) jumped by several volts,
+  during the ramp or after EN rose. The gate voided every such run. A shunt of 1 Tohm on every net
+  (rshunt) still left 6 of the 18 voided. Of the 7, TMAX 20 ns left one voided, and TMAX 50 ns
+  left one of the two it was tried on. reltol 1e-4, maxord 1 and trtol 1 each ran all 7, and trtol 1 was the cheapest, so the deck uses it.
+
+### Checks of the deck
+
+| test | what it holds |
+|---|---|
+| `tests/startup_lines.rs` with `benches/tests/startup_check.sp` | the measuring lines, equal line for line to the bench's, on piecewise-linear waveforms of known settle time: either event last, by 0.1 and 0.3 us among others, with VREF, LP or HP last (14.0, 17.3, 16.2 and 19.5 us, to 1 ns), a late bump just inside and just outside each band (0.099 and 0.101 uA, 14.9 and 15.1 mV), a signal that never settles (25 us), final VREF 14 mV off (passes), 16 and 20 mV off after either event (void), supply current 9.5 % off (passes), 10.5 and 15 % off after either event (void), a dead bias (void), and a missing VREF probe, LP output source or DVDD source (void) |
+| `tests/thd_lines.rs` with `benches/tests/thd_check_lp.sp` | the THD lines, 1.3 periods from the start, on a current with 1 % at 2 f and 0.5 % at 3 f: 1.11797 % against 1.1180 % |
+| `tests/startup_mutants.rs` | the deck at tt, 27 C, 3.3 V on the stand-in: settle_us under 20 us; with `tests/mutants/startup/bias_startup_removed.patch` the run is void by the start-up gate |
+
+Just outside a band the crossing lies within a step of the bump's corner, and the interpolation
+put it 0.067 us early. The measure is good to one step (at most 100 ns), and an excursion shorter
+than a step can be missed.
+
+### Figures on the stand-in
+
+The bias cell is not built yet, so the deck was run on a stand-in
+(`tests/cases/startup/biquad_standin.spice`): the core from `make core` (`tests/startup_mutants.rs`
+draws it with the hand sizes instead), an EN buffer of two
+inverters on DVDD, and a behavioural self-biased bias whose VREF settles through a 1 us time
+constant, with a dead state at zero current and a start-up current source that lifts it out. The
+start-up figures are the stand-in's and say nothing of the real bias. Runs of
+`signoff sim ... tran --schematic` on a scratch configuration whose `biquad` is the stand-in, on
+this branch (2026-12-25):
+
+| point | lp_thd_pct | settle_us | ramp, EN settle | worst final VREF, current |
+|---|---|---|---|---|
+| tt, 27 C, 3.3 V | 0.1392 % | 16.737 us | 16.737, 10.075 us | -0.014 mV, -0.0006 % |
+| ss, -40 C, 3.0 V | 0.1156 % | 17.467 us | 17.467, 10.072 us | -0.023 mV, -0.0014 % |
+| ff, 125 C, 3.6 V | 0.2033 % | 16.147 us | 16.147, 10.081 us | -0.010 mV, -0.0004 % |
+
+Over the 45 points no run was void. THD is 0.1085 to 0.2187 % (worst ff, 125 C, 3.0 V) and settle_us
+16.13 to 17.48 us (worst ff, 125 C, 3.0 V). That sweep ran before `en_low_idd_ua` was added, which
+changes no analysis.
+
+THD over 1.3 periods against 5 periods (stand-in, the same runs' deck with only the stop time
+changed):
+
+| point | 1.2 periods | 1.3 periods | 5 periods |
+|---|---|---|---|
+| tt, 27 C, 3.3 V | 0.139456 % | 0.139214 % | 0.139218 % |
+| ss, -40 C, 3.0 V | 0.115805 % | 0.115610 % | 0.115614 % |
+| ff, 125 C, 3.6 V | 0.203639 % | 0.203318 % | 0.203323 % |
+
+The fourier window of 1.2 periods starts while the LP output is still settling and reads 1.6e-3 to
+1.7e-3 high. From 1.3 periods it agrees within 3.1e-5, and from 1.5 periods within 4e-7 (tt, 27 C,
+3.3 V).
+
+### Cost
+
+At tt, 27 C, 3.3 V on the stand-in, alone on one core with one thread (`rusage everything`, least
+of three runs, 9.5 to 11.7 s): reading and expanding 1.0 s, THD operating point and transient 2.6 s
+(658 steps), start-up 6.0 s (1907 steps, 6801 iterations), 9.5 s in all. The machine is shared,
+and five runs side by side with the followers' tran deck on the schematic took 10.1 to 17.6 s
+against 4.8 to 8.3 s, 1.2 to 2.7 times as long (median 2.2). The plan's budget is 14 s of a core
+inside CI. The real bias and EN buffer add devices and their own start-up, so the figure must be
+taken again on the built biquad.
