@@ -348,8 +348,8 @@ draws it with the hand sizes instead), an EN buffer of two
 inverters on DVDD, and a behavioural self-biased bias whose VREF settles through a 1 us time
 constant, with a dead state at zero current and a start-up current source that lifts it out. The
 start-up figures are the stand-in's and say nothing of the real bias. Runs of
-`signoff sim ... tran --schematic` on a scratch configuration whose `biquad` is the stand-in, on
-this branch (2026-12-25):
+`signoff sim ... tran --schematic` on a scratch configuration whose `biquad` is the stand-in, with
+the deck of commit e67a572 (2026-12-25):
 
 | point | lp_thd_pct | settle_us | ramp, EN settle | worst final VREF, current |
 |---|---|---|---|---|
