@@ -62,8 +62,8 @@ impl Default for BiasSizes {
             rp: (0.6, 4.45),
             gn: (0.5, 4.0),
             gp: (1.0, 2.0),
-            vref: (0.9, 4.0),
-            vref_units: 2,
+            vref: (1.35, 4.0),
+            vref_units: 3,
             cref: (20.0, 20.0),
             cref_units: 40,
             vcn: (0.5, 8.0),
@@ -71,7 +71,7 @@ impl Default for BiasSizes {
             out_units: 5,
             su_up: (0.42, 20.0),
             su_up_count: 4,
-            su_down: (1.0, 1.0),
+            su_down: (0.42, 10.0),
             su_kick: (0.42, 1.0),
             sw: (0.42, 0.5),
         }
@@ -175,9 +175,10 @@ pub fn cell(z: &BiasSizes) -> Result<Subckt> {
     // CASCODE BIASES
     c.p("P_VCN", "vcn", "pb", "AVDD", z.pu, "vcn source", unit);
     c.n("N_VCN", "vcn", "vcn", "AVSS", z.vcn, "vcn diode", unit);
+    // vcp's sink mirrors the vcn diode, not the loop: the loop's branches all pass cascodes on vcp,
+    // so a vcp that waited for the loop would hold it dead once the kick pulls pb down.
     c.p("P_VCP", "vcp", "vcp", "AVDD", z.vcp, "vcp diode", unit);
-    c.n("NC_VCP", "vcp", "vcn", "svcp", z.nc, "vcp sink cascode", unit);
-    c.n("N_VCP", "svcp", "n1", "AVSS", z.nm, "vcp sink", unit);
+    c.n("N_VCP", "vcp", "vcn", "AVSS", z.vcn, "vcp sink", unit);
 
     // VREF
     for k in 1..=z.vref_units {
