@@ -108,3 +108,9 @@ biquad-sim: build
 # It reads the outputs' compliance from the runs of make compliance, which must be of today's netlists.
 level: core
 	$(INCUFO) level --build build --work build/level --jobs $(JOBS)
+
+# The biquad's ac bench at tt with the resistor and capacitor corners both high and both low, at the
+# 45 points' temperatures and supplies (schematic, not in make test; signoff sim exits 1 on a missed row).
+crossings: build
+	-signoff sim signoff/biquad_crossings.toml ac --schematic --corner tt_rc_high --samples 0 --out build/signoff/crossings-high
+	-signoff sim signoff/biquad_crossings.toml ac --schematic --corner tt_rc_low --samples 0 --out build/signoff/crossings-low

@@ -71,7 +71,7 @@ impl Default for BiasSizes {
             out_units: 5,
             su_up: (0.42, 20.0),
             su_up_count: 4,
-            su_down: (0.42, 10.0),
+            su_down: (0.42, 4.0),
             su_kick: (0.42, 1.0),
             sw: (0.42, 0.5),
         }

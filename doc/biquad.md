@@ -489,7 +489,7 @@ follower's IBIAS. It uses no resistor and no divider of AVDD.
   the weighted mean of the two gate voltages, and the width ratio (1.4 : 0.6 um at L = 4.45 um) sets
   the current's temperature law. A single gate gave +15 % (NMOS diode) or -16 % (PMOS diode) from
   -40 to 125 C in scratch runs; the pair holds the current within about 2.5 % over temperature at tt.
-- VREF is an NMOS diode (0.9/4 um) fed by two units. It sits at 1.45 V at tt, 27 C, 3.3 V and 1.49 V
+- VREF is an NMOS diode (1.35/4 um) fed by three units. It sits at 1.45 V at tt, 27 C, 3.3 V and 1.49 V
   at ss, -40 C, 3.0 V. It is kept under 1.5 V where the followers' PMOS pair tails have least room
   (57 mV of saturation margin at sf, -40 C, 3.0 V with VREF at 1.5 V). VREF carries 40 NMOS
   capacitor units of 20 x 20 um. Without them signal reaches VREF through the pairs' gate
@@ -498,7 +498,12 @@ follower's IBIAS. It uses no resistor and no divider of AVDD.
 - Each output is five uncascoded units. A follower's IBIAS sits two NMOS Vgs above AVSS, up to
   2.54 V at fs, -40 C, 3.0 V, which leaves too little room for a cascode.
 - A start-up pull-up (four 0.42/20 um PMOS in series, on while enabled) turns on a kick device at
-  pb until VREF rises and pulls the start-up node down.
+  pb until VREF rises and a 0.42/4 um NMOS on VREF pulls the start-up node down. A weaker pull-down
+  (0.42/10 um) let VREF settle sooner, but at fs, -40 C, 3.6 V it left the kick half on (start-up
+  node at 0.97 V, psr_hp 48 uA/V, THD 2.2 %).
+- Every branch of the loop passes a PMOS cascode on vcp, so vcp's sink mirrors the vcn diode rather
+  than the loop. With vcp's sink on the loop, the kick pulled pb down and the loop stayed dead with
+  VREF at 0.07 V and the followers drawing 2 mA (tt, 27 C, 3.3 V, the first start-up transient).
 - EN low clamps pb and vcp to AVDD and n1, vcn, vgn, vgp, VREF and the start-up node to AVSS, so the
   followers get no current in power-down.
 
