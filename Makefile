@@ -7,7 +7,7 @@ CELLS   := cf1 cf2 cf3
 JOBS    ?= 2
 DESIGN  := build/cf/design.toml
 
-.PHONY: build test unit views signoff-cf pending clean sat compliance bias equations gmid size model core core-sim biquad-sim level
+.PHONY: build followers test unit views signoff-cf pending clean sat compliance bias equations gmid size model core core-sim biquad-sim level
 
 $(INCUFO): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -29,6 +29,10 @@ size: $(GMID) $(INCUFO)
 # biquad's netlist, into build/.
 build: size
 	$(INCUFO) build --out build --sizes $(DESIGN)
+
+# The followers' views alone: the build of a planted follower fault (signoff/cf.toml).
+followers: size
+	$(INCUFO) build --out build --sizes $(DESIGN) --followers-only
 
 unit:
 	$(CARGO) test --release --locked

@@ -480,8 +480,9 @@ the followers' runs fit their budget; the others name the stage that will show t
        triode whose gates follow an NMOS and a PMOS diode. Its output current stays within about
        2.5 % over temperature and 1.5 % over supply at tt, but the NMOS against PMOS corners move it
        from 8.0 uA (fs, -40 C, 3.0 V) to 11.9 uA (sf, -40 C, 3.6 V), so not within 10 % over the 45
-       points. idd holds on the schematic, 414.2 to 580.0 uA over the 45 points and at most
-       583.5 uA over 30 samples (signoff run signoff/biquad.toml, stage 6). The ac deck does not
+       points. idd holds on the schematic, 415.7 to 582.3 uA over the 45 points and at most
+       588.6 uA over 30 samples (signoff run signoff/biquad.toml, stage 6); its mismatch spread,
+       41 uA, comes mostly from the reference. The ac deck does not
        print the reference current yet, and the R(T) check is issue 17.
 
 Mutations let through by the met rows

@@ -23,6 +23,10 @@ enum Cmd {
         /// simulation while sizing.
         #[arg(long)]
         netlist_only: bool,
+        /// Writes the followers' views alone, without their macromodels and the biquad: what a
+        /// follower's planted fault needs, whose wrong cell may fail the macromodel extraction.
+        #[arg(long)]
+        followers_only: bool,
     },
     /// Prints f0, Q0, H0, the bandwidth and the sensitivities of a filter specification, writes
     /// its five responses (CSV) and their Bode plot (SVG) under OUT/equations/NAME/, and checks an
@@ -178,7 +182,7 @@ fn sizes(path: Option<&Path>) -> Result<incufo::circuits::cf::Sizes> {
     })
 }
 
-fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool) -> Result<()> {
+fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool, followers_only: bool) -> Result<()> {
     let z = sizes(sizes_file)?;
     let mut wrote = Vec::new();
     let cells = incufo::circuits::cf::cells(&z)?;
@@ -220,6 +224,13 @@ fn build(out: &Path, sizes_file: Option<&Path>, netlist_only: bool) -> Result<()
             drawn.height_um()
         );
         wrote.extend([netlist, design, gds, lef]);
+    }
+
+    if followers_only {
+        for p in wrote {
+            println!("wrote {}", p.display());
+        }
+        return Ok(());
     }
 
     // BIQUAD
@@ -351,7 +362,7 @@ fn main() -> Result<()> {
                 std::process::exit(1)
             }
         },
-        Cmd::Build { out, sizes, netlist_only } => build(&out, sizes.as_deref(), netlist_only),
+        Cmd::Build { out, sizes, netlist_only, followers_only } => build(&out, sizes.as_deref(), netlist_only, followers_only),
         Cmd::Bias { netlists, work, sizes, all } => judged("bias", bias(&netlists, &work, sizes.as_deref(), all)),
         Cmd::Powerdown { netlists, work, sizes, jobs } => judged("powerdown", powerdown(&netlists, &work, sizes.as_deref(), jobs)),
         Cmd::Sat { netlists, work, sizes, jobs, all } => judged("sat", sat(&netlists, &work, sizes.as_deref(), jobs, all)),

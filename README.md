@@ -25,6 +25,10 @@ resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice,
 reading V_top from the runs of `make compliance`),
 and `incufo versus` compares the core's nodal model with an ngspice run at one point.
 
+`make followers` writes the followers' views alone (the build of a follower's planted fault), and
+`make crossings` runs the biquad's ac bench at tt with the resistor and capacitor corners high and
+low (not in `make test`).
+
 `make powerdown` (part of `make test`) holds every net that a follower's power-down switches clamp
 within 50 mV of its rail with EN low, at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V on the
 schematic, and checks on the netlists that every biased device is cut.

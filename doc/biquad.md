@@ -501,9 +501,16 @@ follower's IBIAS. It uses no resistor and no divider of AVDD.
   pb until VREF rises and a 0.42/4 um NMOS on VREF pulls the start-up node down. A weaker pull-down
   (0.42/10 um) let VREF settle sooner, but at fs, -40 C, 3.6 V it left the kick half on (start-up
   node at 0.97 V, psr_hp 48 uA/V, THD 2.2 %).
-- Every branch of the loop passes a PMOS cascode on vcp, so vcp's sink mirrors the vcn diode rather
-  than the loop. With vcp's sink on the loop, the kick pulled pb down and the loop stayed dead with
+- Every branch of the loop passes a PMOS cascode on vcp, and vcp's sink is a copy of the loop's
+  diode. A second kick device pulls vcp down with pb. With the kick on pb alone the loop stayed dead,
   VREF at 0.07 V and the followers drawing 2 mA (tt, 27 C, 3.3 V, the first start-up transient).
+  With vcp's sink on the vcn diode instead the loop started, but vcp then moved 19 mV/V off AVDD at
+  100 kHz.
+- The loop feeds its own gate diodes, so a change of its current moves vgn and vgp, which moves the
+  current again. At 100 kHz AVDD moved vgn by 12.5 mV/V and VREF by 7.1 mV/V, and psr_hp read
+  1.66 uA/V at tt, 27 C, 3.3 V. Eight capacitor units on each gate diode bring psr_hp to 0.92 uA/V.
+  The same loop gain slows the last approach after start-up and multiplies the mismatch of the
+  small gate diodes and triode resistors.
 - EN low clamps pb and vcp to AVDD and n1, vcn, vgn, vgp, VREF and the start-up node to AVSS, so the
   followers get no current in power-down.
 
@@ -592,32 +599,33 @@ than a step can be missed.
 ### Figures on the schematic
 
 `signoff run signoff/biquad.toml` (stage 6, schematic, 45 points and 30 mismatch samples at tt,
-27 C, 3.3 V, 96 s on six cores for 150 runs) gives:
+27 C, 3.3 V, 473 s on four cores for 150 runs, the bias cell as committed with this note) gives:
 
 | row (limit) | 45 points | worst point | 30 samples |
 |---|---|---|---|
-| f0_typ, f0_corners (0.95 to 1.05, 0.7 to 1.3 MHz) | 0.9275 to 1.0266 MHz, tt 0.9868 | fs 125 C 3.0 V | 0.9594 to 1.0008 MHz |
-| q0 (0.601 to 0.813) | 0.7271 to 0.7402 | fs 125 C 3.0 V | 0.7212 to 0.7455 |
-| lp_gain (-1 to 1 dB) | -0.016 to -0.007 dB | sf -40 C 3.0 V | -0.270 to 0.370 dB |
-| hp_gain (-1 to 1 dB) | -0.857 to -0.344 dB | fs 125 C 3.0 V | -0.785 to -0.361 dB |
-| idd (600 uA) | 414.2 to 580.0 uA | sf -40 C 3.6 V | 421.3 to 583.5 uA |
-| thd_lp (1 %) | 0.084 to 0.245 % | fs 125 C 3.0 V | 0.064 to 1.100 %, one sample over |
-| psr_lp, psr_bp (2 uA/V) | at most 0.030, 0.181 uA/V | fs | at most 0.057, 0.328 uA/V |
-| psr_hp (2 uA/V) | 1.026 to 1.262 uA/V | fs -40 C 3.0 V | 0.638 to 3.198 uA/V, five samples over |
-| pd_idd (1 uA) | at most 0.0163 uA | sf 125 C 3.6 V | |
-| notch_depth (stretch, 30 dB) | 31.1 to 34.9 dB | ff 125 C 3.3 V | 29.0 to 37.3 dB |
-| ap_ripple (stretch, 1 dB) | 0.51 to 1.16 dB | fs 125 C 3.0 V | 0.60 to 1.01 dB |
-| noise (stretch, 8 nA rms) | 10.1 to 12.0 nA | sf 125 C 3.6 V | |
-| lp_offset (stretch, 0.5 uA) | 0.030 to 0.046 uA | sf -40 C 3.0 V | up to 1.37 uA, 11 over |
-| psr_dvdd (stretch, 0.2 uA/V) | at most 0.035 uA/V | fs 125 C 3.6 V | |
+| f0 (f0_corners 0.7 to 1.3 MHz; f0_typ 0.95 to 1.05 at tt) | 0.9275 to 1.027 MHz | fs 125 C 3.0 V | 0.9607 to 1.009 MHz |
+| q0 (0.601 to 0.813) | 0.7271 to 0.7402  | fs 125 C 3.0 V | 0.7173 to 0.7478  |
+| lp_gain (-1 to 1 dB) | -0.01574 to -0.006976 dB | sf -40 C 3.0 V | -0.3918 to 0.1696 dB |
+| hp_gain (-1 to 1 dB) | -0.857 to -0.3441 dB | fs 125 C 3.0 V | -0.7778 to -0.251 dB |
+| idd (600 uA) | 415.7 to 582.3 uA | sf -40 C 3.6 V | 427.4 to 588.6 uA |
+| thd_lp (1 %) | 0.08419 to 0.2435 % | fs 125 C 3.0 V | 0.06766 to 0.8438 % |
+| psr_lp (2 uA/V) | 0.02484 to 0.02874 uA/V | ff 27 C 3.0 V | 0.02107 to 0.06336 uA/V |
+| psr_bp (2 uA/V) | 0.1515 to 0.1827 uA/V | ff -40 C 3.0 V | 0.1175 to 0.2718 uA/V |
+| psr_hp (2 uA/V) | 1.017 to 1.311 uA/V | ff -40 C 3.3 V | 0.6537 to 2.804 uA/V |
+| startup (20 us) | 8.612 to 16.19 us | sf 125 C 3.0 V |  |
+| pd_idd (1 uA) | 0.0003355 to 0.01641 uA | sf 125 C 3.6 V |  |
+| notch_depth (stretch, 30 dB) | 31.12 to 34.88 dB | ff 125 C 3.3 V | 29.09 to 40.89 dB |
+| ap_ripple (stretch, 1 dB) | 0.5096 to 1.159 dB | fs 125 C 3.0 V | 0.4866 to 0.9852 dB |
+| noise (stretch, 8 nA rms) | 10.13 to 11.99 nA | sf 125 C 3.6 V |  |
+| lp_offset (stretch, 0.5 uA) | 0.02945 to 0.04637 uA | sf -40 C 3.0 V | 0.008202 to 1.789 uA |
+| psr_dvdd (stretch, 0.2 uA/V) | 0.002585 to 0.04067 uA/V | fs 125 C 3.6 V |  |
 
-The binding rows hold at every point on the schematic. Two `_mc` rows miss: thd_lp_mc in one sample
-and psr_hp_mc in five. idd has 20 uA of room at sf, -40 C, 3.6 V, where the bias cell delivers 16 %
-more than at tt. The start-up row has no figure yet, because the tran deck holds only the THD fixture
-(signoff/pending, biquad:spec:startup). The LP noise leaves out R1's and R2's thermal noise: the
-kit's res_xhigh_po body is a behavioural resistor, which ngspice treats as noiseless (one 8.26 kohm
-segment gives 0.36 nA rms from 100 Hz to 10 MHz against 4.48 nA for 4kT/R). The nodal model puts
-R's share at ILP at about 2.1 nA.
+Every binding row holds at the 45 points on the schematic. psr_hp_mc misses in 6 of 30 samples.
+idd has 18 uA of room at sf, -40 C, 3.6 V, where the bias cell delivers 16 % more than at tt. The
+slowest start-up is the AVDD ramp at sf, 125 C, 3.0 V. The LP noise leaves out R1's and R2's
+thermal noise: the kit's res_xhigh_po body is a behavioural resistor, which ngspice treats as
+noiseless (one 8.26 kohm segment gives 0.36 nA rms from 100 Hz to 10 MHz against 4.48 nA for
+4kT/R). The nodal model puts R's share at ILP at about 2.1 nA.
 
 ### Mismatch
 
@@ -626,24 +634,54 @@ figure:
 
 | row (limit) | mean | sigma | least | greatest |
 |---|---|---|---|---|
-| f0_typ_mc (0.95 to 1.05 MHz) | 0.9846 MHz | 0.01099 MHz | 0.9594 | 1.001 |
-| q0_mc (0.601 to 0.813) | 0.7334  | 0.005711  | 0.7212 | 0.7455 |
-| lp_gain_mc (-1 to 1 dB) | 0.02752 dB | 0.1557 dB | -0.2696 | 0.3695 |
-| hp_gain_mc (-1 to 1 dB) | -0.535 dB | 0.1121 dB | -0.7846 | -0.3611 |
-| idd_mc (600 uA) | 500.6 uA | 40.85 uA | 421.3 | 583.5 |
-| thd_lp_mc (1 %) | 0.3217 % | 0.2372 % | 0.06393 | 1.1 |
-| psr_lp_mc (2 uA/V) | 0.02983 uA/V | 0.00903 uA/V | 0.02049 | 0.05699 |
-| psr_bp_mc (2 uA/V) | 0.1885 uA/V | 0.05359 uA/V | 0.1225 | 0.3283 |
-| psr_hp_mc (2 uA/V) | 1.447 uA/V | 0.6009 uA/V | 0.6375 | 3.198 |
-| notch_depth_mc (stretch, 30 dB) | 32.65 dB | 1.961 dB | 29.01 | 37.26 |
-| ap_ripple_mc (stretch, 1 dB) | 0.7637 dB | 0.1121 dB | 0.5992 | 1.009 |
-| lp_offset_mc (stretch, 0.5 uA) | 0.4506 uA | 0.3754 uA | 0.02553 | 1.366 |
+| f0_typ_mc | 0.9875 MHz | 0.0111 MHz | 0.9607 | 1.009 |
+| q0_mc | 0.7338  | 0.00659  | 0.7173 | 0.7478 |
+| lp_gain_mc | -0.06074 dB | 0.133 dB | -0.3918 | 0.1696 |
+| hp_gain_mc | -0.5034 dB | 0.104 dB | -0.7778 | -0.251 |
+| idd_mc | 503.5 uA | 40.9 uA | 427.4 | 588.6 |
+| thd_lp_mc | 0.3471 % | 0.23 % | 0.06766 | 0.8438 |
+| psr_lp_mc | 0.03197 uA/V | 0.00978 uA/V | 0.02107 | 0.06336 |
+| psr_bp_mc | 0.1846 uA/V | 0.0424 uA/V | 0.1175 | 0.2718 |
+| psr_hp_mc | 1.537 uA/V | 0.612 uA/V | 0.6537 | 2.804 |
+| notch_depth_mc | 33.46 dB | 2.79 dB | 29.09 | 40.89 |
+| ap_ripple_mc | 0.7236 dB | 0.104 dB | 0.4866 | 0.9852 |
+| lp_offset_mc | 0.567 uA | 0.399 uA | 0.008202 | 1.789 |
 
 idd spreads by 41 uA, about 8 %, most of it the bias cell's reference current: its triode resistor
-and gate diodes are small devices, and the current follows their threshold mismatch. With that
-spread idd reaches 583.5 uA in one sample of 30, and three standard deviations above the mean is
-623 uA, so the reference needs larger devices before the biquad is laid out. psr_hp spreads to
-3.2 uA/V and misses in five samples.
+and gate diodes are small devices, the loop's own gain multiplies their threshold mismatch, and
+every follower's current follows. idd reaches 588.6 uA in one sample of 30, and three standard
+deviations above the mean is 626 uA, so the reference needs larger devices and less loop gain
+before the biquad is laid out. psr_hp spreads to 2.80 uA/V and misses in six samples. In the worst
+sample VREF, X1 and X2 move with AVDD as at the typical point (5.3 mV/V, X2 - X1 0.1 mV/V at
+100 kHz), while IHP carries 28 nA/V against 12 nA/V: the excess goes straight from AVDD into cf2's
++ output, whose cancellation the mismatch of its crossed mirrors breaks. The follower's psr_z row
+has no mismatch twin that would show it.
+
+### Second opinions
+
+- Input-referred supply rejection against the output-referred figure, by hand (tt, 27 C, 3.3 V, a
+  copy of the ac run on the bias cell with four capacitor units at each gate diode). With 1 V on
+  AVDD at 100 kHz the outputs carry 11.975 nA (IHP), 24.37 nA (IBP) and 27.21 nA (ILP). The signal
+  gains at 100 kHz are -40.068, -16.882 and -0.0117 dB, that is 0.009922, 0.14334 and 0.99865. By
+  hand that gives 1.2069, 0.1700 and 0.02724 uA/V, and the deck printed 1.20689, 0.17021 and
+  0.027243 uA/V. The HP gain at 100 kHz also agrees with (f/f0)^2 = 0.0103 (-39.8 dB) for the
+  measured f0 of 0.987 MHz.
+- THD: the LP lines of the tran deck read 1.11797 % on a current of known distortion (1 % second
+  and 0.5 % third harmonic, 1.1180 % expected), `benches/tests/thd_check_lp.sp` in
+  `tests/thd_lines.rs`.
+
+### Crossings
+
+`make crossings` runs the ac bench at tt with the kit's resistor and capacitor corners both high
+and both low, at the 45 points' temperatures and supplies (schematic, `signoff/biquad_crossings.toml`).
+The crossings of process, temperature and supply that the plan names (ss, -40 C, 3.0 V; ff, 125 C,
+3.0 V; sf and fs at both temperatures and 3.0 V) are points of the biquad's own 45. With both high,
+f0 is 0.755 to 0.799 MHz and every other row holds (HP at 10 MHz -0.71 dB at worst, psr_hp at most
+0.78 uA/V). With both low, f0 is 1.220 to 1.317 MHz and psr_hp misses at five of the nine points,
+1.77 to 2.14 uA/V (worst -40 C, 3.3 V), because C1 and C2 are smaller and the HP gain at 100 kHz
+falls with them. HP at 10 MHz is -0.78 dB at worst (125 C, 3.0 V). DR-11 keeps the R and C corners
+out of the f0 rows; the psr_hp miss is listed in signoff/pending under the crossings (make
+crossings, 2026-12-25, the bias cell as committed with this note).
 
 ### Sign-off with no layout
 
