@@ -53,8 +53,9 @@ test: build core unit equations sat bias powerdown
 clean:
 	rm -rf build
 
-# Saturation margin of every follower device that must be saturated, at 3.0 V on the five processes
-# at -40 and 125 C (schematic, JOBS runs at a time); fails under 50 mV (DR-20).
+# Saturation margin of every device that must be saturated, at 3.0 V on the five processes at -40 and
+# 125 C (schematic, JOBS runs at a time): the followers on their own fixture, then the bias cell and
+# the followers inside the whole biquad, one run a point each; fails under 50 mV (DR-20).
 sat: build
 	$(INCUFO) sat --netlists build/netlist --work build/sat --sizes $(DESIGN) --jobs $(JOBS)
 
@@ -70,7 +71,8 @@ bias: build
 	$(INCUFO) bias --netlists build/netlist --work build/bias --sizes $(DESIGN)
 
 # Power-down on the schematic: every clamped net within 50 mV of its rail with EN low at tt 27 C
-# 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V, and every biased device cut (the followers' design
+# 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V, on the followers' fixture and on the whole biquad (the
+# bias cell's clamped nets and each follower's), and every biased device cut (the followers' design
 # notes, section Power-down).
 .PHONY: powerdown
 powerdown: build

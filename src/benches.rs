@@ -7,9 +7,10 @@ pub const NODESET_LINES: &str = "* @nodeset lines";
 pub const NODESET_NETS: &str = "* @nodeset nets";
 
 /// Whether a device is meant to conduct in saturation when the cell is enabled: switches,
-/// capacitors and the dummy copy (whose cascodes are off) are not.
+/// capacitors, the dummy copy (whose cascodes are off), resistors in triode and the start-up
+/// devices (off, or a pull-up in triode, once the bias runs) are not.
 pub fn saturated(role: &str) -> bool {
-    !["clamp", "inverter", "capacitor", "dummy"].iter().any(|k| role.contains(k))
+    !["clamp", "inverter", "capacitor", "dummy", "triode", "start-up"].iter().any(|k| role.contains(k))
 }
 
 /// Every cell enabled as instance XS1, XS2, ... on its own AVDD and IBIAS sources, X open, every
@@ -27,6 +28,33 @@ pub fn enabled_fixture(cells: &[Cell], vdd: &str, ibias: &str) -> String {
         }
     }
     o
+}
+
+/// The biquad's instance in a check's deck.
+pub const BIQUAD_INSTANCE: &str = "x1";
+
+/// One instance of the biquad with AVDD and DVDD at `vdd`, EN at `en`, no current into IIN and
+/// every output held at 1.5 V by its own source. `ports` are the biquad's, as its netlist lists them.
+pub fn biquad_fixture(ports: &[String], vdd: f64, en: f64) -> Result<String> {
+    if ports.iter().map(String::as_str).ne(crate::circuits::biquad::PORTS) {
+        bail!("the biquad's ports are {}, the generator's {}", ports.join(" "), crate::circuits::biquad::PORTS.join(" "));
+    }
+    let mut o = String::new();
+    writeln!(o, "VDD avdd 0 {vdd}\nVDVDD dvdd 0 {vdd}\nVEN en 0 {en}\nIIN 0 iin 0").unwrap();
+    let nodes: Vec<String> = ports.iter().map(|p| biquad_node(p)).collect();
+    writeln!(o, "{} {} {}", BIQUAD_INSTANCE.to_uppercase(), nodes.join(" "), crate::circuits::biquad::NAME).unwrap();
+    for p in ["ILP", "IBP", "IHP"] {
+        writeln!(o, "V{} {} 0 1.5", &p[1..], biquad_node(p)).unwrap();
+    }
+    Ok(o)
+}
+
+/// The deck's node on a port of the biquad.
+pub fn biquad_node(port: &str) -> String {
+    match port {
+        "AVSS" | "DVSS" => "0".into(),
+        p => p.to_ascii_lowercase(),
+    }
 }
 
 /// `deck` with a nodeset on every inner net of each follower instance: at NODESET_LINES the lines
@@ -123,6 +151,7 @@ mod tests {
     fn switches_and_capacitors_need_no_saturation() {
         assert!(!saturated("power-down clamp to AVDD") && !saturated("MOS capacitor at X"));
         assert!(saturated("push-pull PMOS") && saturated("gp driver diode"));
+        assert!(!saturated("reference resistor, triode, rising gate") && !saturated("start-up kick"));
     }
 
     #[test]

@@ -262,6 +262,58 @@ pub fn netlist_devices(path: &Path, cell: &str) -> Result<BTreeSet<String>> {
     Ok(out)
 }
 
+/// A cell instance inside a block's netlist: its name, its nets and the cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Placed {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
+/// The ports of subcircuit `top` in a netlist file and its instances of the `known` cells, in the
+/// order of the file. Every known cell must be instanced exactly once.
+pub fn placed(path: &Path, top: &str, known: &[&str]) -> Result<(Vec<String>, Vec<Placed>)> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading the netlist {}", path.display()))?;
+    let mut ports = None;
+    let mut out: Vec<Placed> = Vec::new();
+    let mut closed = false;
+    for (n, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let low = first.to_ascii_lowercase();
+        if low == ".subckt" && words.get(1).is_some_and(|w| w.eq_ignore_ascii_case(top)) {
+            if ports.is_some() {
+                bail!("{} line {}: a second .subckt {top}", path.display(), n + 1);
+            }
+            ports = Some(words[2..].iter().map(|w| w.to_string()).collect::<Vec<_>>());
+            continue;
+        }
+        if ports.is_none() || closed || low.starts_with('*') {
+            continue;
+        }
+        if low == ".ends" {
+            closed = true;
+            continue;
+        }
+        if low.starts_with('+') {
+            bail!("{} line {}: a continuation line inside {top}: {}", path.display(), n + 1, line.trim());
+        }
+        let Some(last) = words.last().filter(|_| low.starts_with('x') && words.len() > 1) else { continue };
+        let Some(cell) = known.iter().find(|k| k.eq_ignore_ascii_case(last)) else { continue };
+        out.push(Placed { name: first.to_string(), cell: cell.to_string(), nets: words[1..words.len() - 1].iter().map(|w| w.to_string()).collect() });
+    }
+    let Some(ports) = ports.filter(|_| closed) else {
+        bail!("{}: no complete .subckt {top}", path.display());
+    };
+    for k in known {
+        let count = out.iter().filter(|p| p.cell.eq_ignore_ascii_case(k)).count();
+        if count != 1 {
+            bail!("{}: {top} holds {count} instances of {k}, expected one", path.display());
+        }
+    }
+    Ok((ports, out))
+}
+
 /// The operating-point deck: every cell enabled, X open, outputs held at 1.5 V, IBIAS pushed in by
 /// an ideal source; prints `probe = id` for every designed device the netlists have. Paths must be absolute.
 pub fn deck(cells: &[Cell], sizes: &Sizes, model_lib: &Path, netlists: &[PathBuf], design: &[Designed]) -> String {

@@ -131,7 +131,8 @@ enum Cmd {
         all: bool,
     },
     /// Checks power-down on the netlists in NETLISTS: with EN low every clamped net within 50 mV of
-    /// its rail at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V, and every biased device cut.
+    /// its rail at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V, and every biased device cut; the
+    /// followers on their own fixture, then the bias cell and the followers inside biquad.spice.
     Powerdown {
         #[arg(long, default_value = "build/netlist")]
         netlists: PathBuf,
@@ -145,8 +146,9 @@ enum Cmd {
         #[arg(long, default_value_t = 1)]
         jobs: usize,
     },
-    /// Checks the saturation margin |Vds| - |Vdsat| of every follower device that must be saturated,
-    /// at 3.0 V on the five processes at -40 and 125 C (schematic); fails under 50 mV.
+    /// Checks the saturation margin |Vds| - |Vdsat| of every device that must be saturated, at 3.0 V
+    /// on the five processes at -40 and 125 C (schematic): the followers on their own fixture, then
+    /// the bias cell and the followers inside biquad.spice; fails under 50 mV.
     Sat {
         #[arg(long, default_value = "build/netlist")]
         netlists: PathBuf,
@@ -285,7 +287,9 @@ fn report(work: &Path, table: &str, summary: &str, all: bool) -> Result<()> {
 /// Runs the power-down check; the summary goes to WORK/summary.txt as well.
 fn powerdown(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usize) -> Result<bool> {
     let cells = incufo::circuits::cf::cells(&sizes(sizes_file)?)?;
-    let verdict = incufo::powerdown::check(&cells, netlists, work, jobs)?;
+    let mut verdict = incufo::powerdown::check(&cells, netlists, work, jobs)?;
+    let bias = incufo::circuits::bias::cell(&incufo::circuits::bias::BiasSizes::default()).context("the bias cell")?;
+    verdict.merge(incufo::powerdown::check_biquad(&bias, &cells, netlists, work, jobs)?)?;
     let summary = verdict.summary();
     std::fs::write(work.join("summary.txt"), &summary)?;
     print!("{summary}");
@@ -296,7 +300,10 @@ fn powerdown(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usiz
 fn sat(netlists: &Path, work: &Path, sizes_file: Option<&Path>, jobs: usize, all: bool) -> Result<bool> {
     let z = sizes(sizes_file)?;
     let cells = incufo::circuits::cf::cells(&z)?;
-    let verdict = incufo::sat::check(&cells, z.ib, netlists, work, &incufo::sat::POINTS, jobs)?;
+    let points = &incufo::sat::POINTS;
+    let mut verdict = incufo::sat::check(&cells, z.ib, netlists, work, points, jobs)?;
+    let bias = incufo::circuits::bias::cell(&incufo::circuits::bias::BiasSizes::default()).context("the bias cell")?;
+    verdict.merge(incufo::sat::check_biquad(&bias, &cells, netlists, work, points, jobs)?)?;
     report(work, &verdict.table(), &verdict.summary(), all)?;
     Ok(verdict.pass())
 }

@@ -1,5 +1,8 @@
+use crate::benches::{BIQUAD_INSTANCE, biquad_fixture, biquad_node};
+use crate::bias::{Placed, placed};
 use crate::circuits::cf::{Cell, Clamps};
-use crate::netlist::{Mos, MosKind};
+use crate::circuits::{biquad, bias as bias_cell};
+use crate::netlist::{Mos, MosKind, Subckt};
 use crate::{bias, ngspice, sky130};
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
@@ -37,6 +40,10 @@ impl Point {
 
     fn folder(&self) -> String {
         format!("{}_{}_{}", self.corner, self.temp_c, self.vdd)
+    }
+
+    fn biquad_folder(&self) -> String {
+        format!("biquad_{}", self.folder())
     }
 }
 
@@ -117,10 +124,24 @@ impl Verdict {
         !self.points.is_empty() && self.structure.is_empty() && self.failed_nets().is_empty()
     }
 
+    /// Another check's readings at the same points and its findings, after this one's.
+    pub fn merge(&mut self, other: Verdict) -> Result<()> {
+        let labels = |v: &Verdict| v.points.iter().map(|p| p.point.label()).collect::<Vec<_>>();
+        if labels(self) != labels(&other) {
+            bail!("powerdown: the verdicts to merge are at different points ({} and {})", labels(self).join(", "), labels(&other).join(", "));
+        }
+        for (mine, theirs) in self.points.iter_mut().zip(other.points) {
+            mine.readings.extend(theirs.readings);
+        }
+        self.structure.extend(other.structure);
+        Ok(())
+    }
+
     /// Each cell's worst net at each point, every failure and the last line.
     pub fn summary(&self) -> String {
         let mut o = String::new();
-        writeln!(o, "{:<16} {:<5} {:<10} {:<5} {:>8} {:>10}", "point", "cell", "worst net", "rail", "V", "uV off").unwrap();
+        let w = self.points.iter().flat_map(|p| p.readings.iter().map(|r| r.cell.len())).fold(5, usize::max);
+        writeln!(o, "{:<16} {:<w$} {:<10} {:<5} {:>8} {:>10}", "point", "cell", "worst net", "rail", "V", "uV off").unwrap();
         for p in &self.points {
             let mut cells: Vec<&str> = Vec::new();
             for r in &p.readings {
@@ -132,7 +153,7 @@ impl Verdict {
                 match p.worst(Some(cell)) {
                     Some(r) => writeln!(
                         o,
-                        "{:<16} {:<5} {:<10} {:<5} {:>8.4} {:>10.2}",
+                        "{:<16} {:<w$} {:<10} {:<5} {:>8.4} {:>10.2}",
                         p.point.label(),
                         r.cell,
                         r.net,
@@ -141,7 +162,7 @@ impl Verdict {
                         r.distance_mv.unwrap() * 1000.0
                     )
                     .unwrap(),
-                    None => writeln!(o, "{:<16} {cell:<5} no net measured", p.point.label()).unwrap(),
+                    None => writeln!(o, "{:<16} {cell:<w$} no net measured", p.point.label()).unwrap(),
                 }
             }
         }
@@ -243,11 +264,12 @@ pub fn rule(devices: &[Mos], clamps: &Clamps) -> Vec<(String, String)> {
 }
 
 /// The devices of subcircuit `cell` as `path` wires them, each with the generator's design current
-/// and role; and the devices on which the two disagree.
-pub fn wired(cell: &Cell, path: &Path) -> Result<(Vec<Mos>, Vec<Finding>)> {
-    let name = &cell.subckt.name;
+/// and role; and the devices on which the two disagree, under the label `label`.
+pub fn wired(cell: &Subckt, path: &Path, label: &str) -> Result<(Vec<Mos>, Vec<Finding>)> {
+    let name = &cell.name;
+    let file = path.file_name().map_or_else(|| path.display().to_string(), |f| f.to_string_lossy().into_owned());
     let text = std::fs::read_to_string(path).with_context(|| format!("reading the netlist {}", path.display()))?;
-    let design: BTreeMap<String, &Mos> = cell.subckt.devices.iter().map(|d| (d.name.to_ascii_uppercase(), d)).collect();
+    let design: BTreeMap<String, &Mos> = cell.devices.iter().map(|d| (d.name.to_ascii_uppercase(), d)).collect();
     let mut devices = Vec::new();
     let mut findings = Vec::new();
     let mut seen = BTreeSet::new();
@@ -280,7 +302,7 @@ pub fn wired(cell: &Cell, path: &Path) -> Result<(Vec<Mos>, Vec<Finding>)> {
             bail!("{} line {}: {device} twice", path.display(), n + 1);
         }
         let Some(d) = design.get(&device) else {
-            findings.push(Finding { cell: name.clone(), device, reason: format!("in {name}.spice, not in the design") });
+            findings.push(Finding { cell: label.into(), device, reason: format!("in {file}, not in the design") });
             continue;
         };
         let mut d = (*d).clone();
@@ -291,7 +313,7 @@ pub fn wired(cell: &Cell, path: &Path) -> Result<(Vec<Mos>, Vec<Finding>)> {
         bail!("{}: no complete .subckt {name}", path.display());
     }
     for device in design.keys().filter(|d| !seen.contains(*d)) {
-        findings.push(Finding { cell: name.clone(), device: design[device].name.clone(), reason: format!("in the design, missing from {name}.spice") });
+        findings.push(Finding { cell: label.into(), device: design[device].name.clone(), reason: format!("in the design, missing from {file}") });
     }
     Ok((devices, findings))
 }
@@ -301,12 +323,56 @@ pub fn structure(cells: &[Cell], netlists: &Path) -> Result<Vec<Finding>> {
     let mut out = Vec::new();
     for cell in cells {
         let name = &cell.subckt.name;
-        let (devices, mut findings) = wired(cell, &netlists.join(format!("{name}.spice")))?;
+        let (devices, mut findings) = wired(&cell.subckt, &netlists.join(format!("{name}.spice")), name)?;
         out.append(&mut findings);
         let clamps = cell.clamps();
         out.extend(rule(&devices, &clamps).into_iter().map(|(device, reason)| Finding { cell: name.clone(), device, reason }));
     }
     Ok(out)
+}
+
+/// The structural part on the bias cell and the followers as the biquad's netlist `path` holds
+/// them, each under its instance's label.
+pub fn biquad_structure(bias: &Subckt, cells: &[Cell], path: &Path) -> Result<Vec<Finding>> {
+    let (_, instances) = biquad_instances(bias, cells, path)?;
+    let mut out = Vec::new();
+    for i in &instances {
+        let (cell, clamps) = clamped_cell(bias, cells, &i.cell);
+        let label = biquad_label(&i.name);
+        let (devices, mut findings) = wired(cell, path, &label)?;
+        out.append(&mut findings);
+        out.extend(rule(&devices, &clamps).into_iter().map(|(device, reason)| Finding { cell: label.clone(), device, reason }));
+    }
+    Ok(out)
+}
+
+/// The generator's subcircuit named `name` and its clamp list.
+fn clamped_cell<'a>(bias: &'a Subckt, cells: &'a [Cell], name: &str) -> (&'a Subckt, Clamps) {
+    if name == bias.name {
+        return (bias, bias_cell::clamps());
+    }
+    let cell = cells.iter().find(|c| c.subckt.name == name).expect("placed names a known cell");
+    (&cell.subckt, cell.clamps())
+}
+
+/// The biquad's ports and its instances of the bias cell and the followers in the netlist `path`,
+/// each with one net a port.
+fn biquad_instances(bias: &Subckt, cells: &[Cell], path: &Path) -> Result<(Vec<String>, Vec<Placed>)> {
+    let mut names = vec![bias.name.as_str()];
+    names.extend(cells.iter().map(|c| c.subckt.name.as_str()));
+    let (ports, instances) = placed(path, biquad::NAME, &names)?;
+    for i in &instances {
+        let (cell, _) = clamped_cell(bias, cells, &i.cell);
+        if i.nets.len() != cell.ports.len() {
+            bail!("{}: {} has {} nets, {} has {} ports", path.display(), i.name, i.nets.len(), cell.name, cell.ports.len());
+        }
+    }
+    Ok((ports, instances))
+}
+
+/// The row label of an instance inside the biquad.
+pub fn biquad_label(instance: &str) -> String {
+    format!("{}/{instance}", biquad::NAME)
 }
 
 // CLAMPED NETS
@@ -316,34 +382,76 @@ pub fn probe(k: usize, net: &str) -> String {
     format!("pd_s{k}_{}", net.to_ascii_lowercase())
 }
 
+/// One clamped net as a deck reads it: the deck's node and the name of the line that prints it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Clamped {
+    pub cell: String,
+    pub net: String,
+    pub rail: Rail,
+    pub node: String,
+    pub probe: String,
+}
+
+/// A cell's clamped nets, each with its rail.
+fn rails(clamps: &Clamps) -> Vec<(&String, Rail)> {
+    clamps.to_avdd.iter().map(|n| (n, Rail::Avdd)).chain(clamps.to_avss.iter().map(|n| (n, Rail::Avss))).collect()
+}
+
+/// The fixture's node on port `port` of the cell instance XS`k`.
+fn fixture_node(k: usize, port: &str) -> String {
+    match port {
+        "AVSS" => "0".to_string(),
+        "EN" => "en".into(),
+        "VREF" => "vref".into(),
+        p => format!("{}_s{k}", p.to_ascii_lowercase()),
+    }
+}
+
+/// Every clamped net of the cells in the fixture.
+pub fn fixture_nets(cells: &[Cell]) -> Vec<Clamped> {
+    let mut out = Vec::new();
+    for (k, cell) in cells.iter().enumerate() {
+        let k = k + 1;
+        for (net, rail) in rails(&cell.clamps()) {
+            let node = match cell.subckt.ports.contains(net) {
+                true => fixture_node(k, net),
+                false => format!("xs{k}.{}", net.to_ascii_lowercase()),
+            };
+            out.push(Clamped { cell: cell.subckt.name.clone(), net: net.clone(), rail, node, probe: probe(k, net) });
+        }
+    }
+    out
+}
+
 /// Every cell as instance XS1, XS2, ... with EN low, on its own AVDD, X open, every output held at
-/// 1.5 V. Each port's top-level net, by port name.
-fn fixture(cells: &[Cell], vdd: f64) -> (String, Vec<BTreeMap<String, String>>) {
+/// 1.5 V.
+fn fixture(cells: &[Cell], vdd: f64) -> String {
     let mut o = String::new();
-    let mut nodes = Vec::new();
     writeln!(o, "VREF vref 0 1.5\nVEN en 0 0").unwrap();
     // IBIAS has no source: the bias cell that feeds it in the biquad is powered down by the same EN.
     for (k, cell) in cells.iter().enumerate() {
         let k = k + 1;
-        let mut map = BTreeMap::new();
-        for port in &cell.subckt.ports {
-            let node = match port.as_str() {
-                "AVSS" => "0".to_string(),
-                "EN" => "en".into(),
-                "VREF" => "vref".into(),
-                p => format!("{}_s{k}", p.to_ascii_lowercase()),
-            };
-            map.insert(port.clone(), node);
-        }
-        let line: Vec<&str> = cell.subckt.ports.iter().map(|p| map[p].as_str()).collect();
+        let line: Vec<String> = cell.subckt.ports.iter().map(|p| fixture_node(k, p)).collect();
         writeln!(o, "VDD_S{k} avdd_s{k} 0 {vdd}").unwrap();
         writeln!(o, "XS{k} {} {}", line.join(" "), cell.subckt.name).unwrap();
         for i in 1..=cell.outputs.len() {
             writeln!(o, "VZ{i}_S{k} z{i}_s{k} 0 1.5").unwrap();
         }
-        nodes.push(map);
     }
-    (o, nodes)
+    o
+}
+
+/// The control lines that print every clamped net's voltage; two nets that print alike are an error.
+fn prints(nets: &[Clamped]) -> Result<String> {
+    let mut o = String::new();
+    let mut probes = BTreeSet::new();
+    for n in nets {
+        if !probes.insert(n.probe.as_str()) {
+            bail!("{}: two clamped nets print as {}", n.cell, n.probe);
+        }
+        writeln!(o, "let {} = v({})\nprint {}", n.probe, n.node, n.probe).unwrap();
+    }
+    Ok(o)
 }
 
 /// The operating-point deck at one point, printing every clamped net's voltage. Paths must be absolute.
@@ -355,44 +463,110 @@ pub fn deck(cells: &[Cell], point: &Point, model_lib: &Path, netlists: &[PathBuf
     for n in netlists {
         writeln!(o, ".include {}", n.display()).unwrap();
     }
-    let (text, nodes) = fixture(cells, point.vdd);
-    o.push_str(&text);
+    o.push_str(&fixture(cells, point.vdd));
     writeln!(o, ".control\nset num_threads=1\nop").unwrap();
-    let mut probes = BTreeSet::new();
-    for (k, cell) in cells.iter().enumerate() {
-        let clamps = cell.clamps();
-        for net in clamps.to_avdd.iter().chain(&clamps.to_avss) {
-            let name = probe(k + 1, net);
-            if !probes.insert(name.clone()) {
-                bail!("{}: two clamped nets print as {name}", cell.subckt.name);
-            }
-            let node = nodes[k].get(net).cloned().unwrap_or_else(|| format!("xs{}.{}", k + 1, net.to_ascii_lowercase()));
-            writeln!(o, "let {name} = v({node})\nprint {name}").unwrap();
+    o.push_str(&prints(&fixture_nets(cells))?);
+    writeln!(o, ".endc\n.end").unwrap();
+    Ok(o)
+}
+
+// WHOLE BIQUAD
+
+/// The deck line name of a clamped net's voltage in the biquad's instance `instance`.
+pub fn biquad_probe(instance: &str, net: &str) -> String {
+    format!("pd_{}_{}", instance.to_ascii_lowercase(), net.to_ascii_lowercase())
+}
+
+/// Every clamped net of the bias cell's and each follower's instance in the biquad, in the order
+/// of `instances`. A net on a port is read where the instance joins it.
+pub fn biquad_nets(bias: &Subckt, cells: &[Cell], instances: &[Placed]) -> Vec<Clamped> {
+    let top = BIQUAD_INSTANCE;
+    let mut out = Vec::new();
+    for i in instances {
+        let (cell, clamps) = clamped_cell(bias, cells, &i.cell);
+        for (net, rail) in rails(&clamps) {
+            let node = match cell.ports.iter().position(|p| p.eq_ignore_ascii_case(net)) {
+                Some(k) if biquad::PORTS.contains(&i.nets[k].as_str()) => biquad_node(&i.nets[k]),
+                Some(k) => format!("{top}.{}", i.nets[k].to_ascii_lowercase()),
+                None => format!("{top}.{}.{}", i.name.to_ascii_lowercase(), net.to_ascii_lowercase()),
+            };
+            out.push(Clamped { cell: biquad_label(&i.name), net: net.clone(), rail, node, probe: biquad_probe(&i.name, net) });
         }
     }
+    out
+}
+
+/// The operating-point deck of the whole biquad with EN low at one point, printing every clamped
+/// net's voltage. Paths must be absolute.
+pub fn biquad_deck(point: &Point, model_lib: &Path, netlist: &Path, ports: &[String], nets: &[Clamped]) -> Result<String> {
+    let mut o = String::new();
+    writeln!(o, "biquad powerdown: every clamped net with EN low, {}", point.label()).unwrap();
+    writeln!(o, "* Written by incufo powerdown (src/powerdown.rs) from the generator's clamp lists.").unwrap();
+    writeln!(o, ".lib {} {}\n.temp {}\n.include {}", model_lib.display(), point.corner, point.temp_c, netlist.display()).unwrap();
+    o.push_str(&biquad_fixture(ports, point.vdd, 0.0)?);
+    // gmin stepping first, as in the biquad's ac bench: the first Newton iterations can overflow
+    // a resistor body's expression
+    writeln!(o, ".control\nset num_threads=1\noptran 0 1 1 100n 10u 0\nop").unwrap();
+    o.push_str(&prints(nets)?);
     writeln!(o, ".endc\n.end").unwrap();
     Ok(o)
 }
 
 /// Judges the voltages (V, as ngspice prints them) of one point.
-pub fn judge(cells: &[Cell], point: &Point, values: &BTreeMap<String, Vec<f64>>) -> PointVerdict {
+pub fn judge_nets(nets: &[Clamped], point: &Point, values: &BTreeMap<String, Vec<f64>>) -> PointVerdict {
     let mut readings = Vec::new();
-    for (k, cell) in cells.iter().enumerate() {
-        let clamps = cell.clamps();
-        let nets = clamps.to_avdd.iter().map(|n| (n, Rail::Avdd)).chain(clamps.to_avss.iter().map(|n| (n, Rail::Avss)));
-        for (net, rail) in nets {
-            let volts = values.get(&probe(k + 1, net)).and_then(|v| v.last().copied()).filter(|v| v.is_finite());
-            let level = if rail == Rail::Avdd { point.vdd } else { 0.0 };
-            readings.push(Reading {
-                cell: cell.subckt.name.clone(),
-                net: net.clone(),
-                rail,
-                volts,
-                distance_mv: volts.map(|v| (v - level).abs() * 1000.0),
-            });
-        }
+    for n in nets {
+        let volts = values.get(&n.probe).and_then(|v| v.last().copied()).filter(|v| v.is_finite());
+        let level = if n.rail == Rail::Avdd { point.vdd } else { 0.0 };
+        readings.push(Reading { cell: n.cell.clone(), net: n.net.clone(), rail: n.rail, volts, distance_mv: volts.map(|v| (v - level).abs() * 1000.0) });
     }
     PointVerdict { point: *point, readings }
+}
+
+/// Judges the fixture's voltages of one point.
+pub fn judge(cells: &[Cell], point: &Point, values: &BTreeMap<String, Vec<f64>>) -> PointVerdict {
+    judge_nets(&fixture_nets(cells), point, values)
+}
+
+/// What a point's run printed.
+type Values = BTreeMap<String, Vec<f64>>;
+
+/// Runs each point's deck, `jobs` at a time, in `work`/`folder`(point); the values in the order of POINTS.
+fn run_points(decks: Vec<(&'static Point, String)>, work: &Path, folder: fn(&Point) -> String, jobs: usize) -> Result<Vec<(&'static Point, Values)>> {
+    let queue = Mutex::new(decks.into_iter());
+    let results = Mutex::new(Vec::new());
+    std::thread::scope(|s| {
+        for _ in 0..jobs.clamp(1, POINTS.len()) {
+            s.spawn(|| {
+                loop {
+                    let Some((point, text)) = queue.lock().unwrap().next() else { break };
+                    let dir = work.join(folder(point));
+                    let values = ngspice::run(&dir, &text).with_context(|| format!("the power-down deck at {} did not run ({})", point.label(), folder(point)));
+                    results.lock().unwrap().push((point, values));
+                }
+            });
+        }
+    });
+    let mut results = results.into_inner().unwrap();
+    results.sort_by_key(|(p, _)| POINTS.iter().position(|q| q == *p));
+    results.into_iter().map(|(p, v)| Ok((p, v?))).collect()
+}
+
+/// Refuses a work folder that holds anything but the check's own runs and summary.
+fn refuse_foreign(work: &Path) -> Result<()> {
+    let mut folders: Vec<String> = POINTS.iter().map(Point::folder).collect();
+    folders.extend(POINTS.iter().map(Point::biquad_folder));
+    let mut allowed: Vec<&str> = folders.iter().map(String::as_str).collect();
+    allowed.push("summary.txt");
+    ngspice::refuse_foreign(work, &allowed, "power-down run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))
+}
+
+fn model_lib() -> Result<PathBuf> {
+    let lib = bias::pdk_root()?.join(bias::MODEL_LIB);
+    if !lib.is_file() {
+        bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
+    }
+    Ok(lib)
 }
 
 /// Runs the check on the netlists `<cell>.spice` in `netlists`: the structural rule, then one
@@ -406,38 +580,34 @@ pub fn check(cells: &[Cell], netlists: &Path, work: &Path, jobs: usize) -> Resul
     }
 
     // ONE RUN A POINT
-    let folders: Vec<String> = POINTS.iter().map(Point::folder).collect();
-    let mut allowed: Vec<&str> = folders.iter().map(String::as_str).collect();
-    allowed.push("summary.txt");
-    ngspice::refuse_foreign(work, &allowed, "power-down run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))?;
-    let lib = bias::pdk_root()?.join(bias::MODEL_LIB);
-    if !lib.is_file() {
-        bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
-    }
+    refuse_foreign(work)?;
+    let lib = model_lib()?;
     let mut decks = Vec::new();
     for point in &POINTS {
         decks.push((point, deck(cells, point, &lib, &files)?));
     }
-    let queue = Mutex::new(decks.into_iter());
-    let results = Mutex::new(Vec::new());
-    std::thread::scope(|s| {
-        for _ in 0..jobs.clamp(1, POINTS.len()) {
-            s.spawn(|| {
-                loop {
-                    let Some((point, text)) = queue.lock().unwrap().next() else { break };
-                    let dir = work.join(point.folder());
-                    let values = ngspice::run(&dir, &text).with_context(|| format!("the power-down deck at {} did not run", point.label()));
-                    results.lock().unwrap().push((point, values));
-                }
-            });
-        }
-    });
-    let mut results = results.into_inner().unwrap();
-    results.sort_by_key(|(p, _)| POINTS.iter().position(|q| q == *p));
-    let mut points = Vec::new();
-    for (point, values) in results {
-        points.push(judge(cells, point, &values?));
+    let points = run_points(decks, work, Point::folder, jobs)?.into_iter().map(|(point, values)| judge(cells, point, &values)).collect();
+    Ok(Verdict { points, structure })
+}
+
+/// Runs the check on the whole biquad, `netlists`/biquad.spice: the structural rule on the bias
+/// cell and the followers as it holds them, then one run a point with EN low in folders
+/// `biquad_<point>` of `work`.
+pub fn check_biquad(bias: &Subckt, cells: &[Cell], netlists: &Path, work: &Path, jobs: usize) -> Result<Verdict> {
+    let path = netlists.join(format!("{}.spice", biquad::NAME));
+    let path = std::fs::canonicalize(&path).with_context(|| format!("{}: no netlist {}", biquad::NAME, path.display()))?;
+    let structure = biquad_structure(bias, cells, &path)?;
+    let (ports, instances) = biquad_instances(bias, cells, &path)?;
+    let nets = biquad_nets(bias, cells, &instances);
+
+    // ONE RUN A POINT
+    refuse_foreign(work)?;
+    let lib = model_lib()?;
+    let mut decks = Vec::new();
+    for point in &POINTS {
+        decks.push((point, biquad_deck(point, &lib, &path, &ports, &nets)?));
     }
+    let points = run_points(decks, work, Point::biquad_folder, jobs)?.into_iter().map(|(point, values)| judge_nets(&nets, point, &values)).collect();
     Ok(Verdict { points, structure })
 }
 
@@ -596,6 +766,139 @@ mod tests {
         assert_eq!(found, BTreeSet::from(["MN_D".into()]));
     }
 
+    // WHOLE BIQUAD
+
+    fn bias() -> Subckt {
+        bias_cell::cell(&bias_cell::BiasSizes::default()).unwrap()
+    }
+
+    fn drawn() -> crate::circuits::biquad_core::Drawn {
+        let plan = crate::circuits::biquad_core::Plan { r_ohm: 35e3, f0_hz: 1.0159e6, q0: 0.7071, rx1_ohm: 4452.0, rx3_ohm: 4452.0 };
+        crate::circuits::biquad_core::draw(&plan).unwrap()
+    }
+
+    /// The generator's instances of the bias cell and the followers in the biquad.
+    fn instances() -> Vec<Placed> {
+        let block = biquad::top(&bias(), &drawn()).unwrap();
+        let known = ["bias", "cf1", "cf2", "cf3"];
+        block.instances.iter().filter(|i| known.contains(&i.cell.as_str())).map(|i| Placed { name: i.name.clone(), cell: i.cell.clone(), nets: i.nets.clone() }).collect()
+    }
+
+    fn biquad_values(nets: &[Clamped], vdd: f64, set: &[(&str, f64)]) -> BTreeMap<String, Vec<f64>> {
+        let mut out: BTreeMap<String, Vec<f64>> = nets.iter().map(|n| (n.probe.clone(), vec![if n.rail == Rail::Avdd { vdd } else { 0.0 }])).collect();
+        for (probe, v) in set {
+            out.insert(probe.to_string(), vec![*v]);
+        }
+        out
+    }
+
+    #[test]
+    fn biquad_nets_are_read_where_each_instance_joins_them() {
+        let c = cells(&Sizes::default()).unwrap();
+        let nets = biquad_nets(&bias(), &c, &instances());
+        let node = |cell: &str, net: &str| nets.iter().find(|n| n.cell == cell && n.net == net).unwrap_or_else(|| panic!("{cell} {net}")).node.clone();
+        assert_eq!(node("biquad/Xbias", "VREF"), "x1.vref");
+        assert_eq!(node("biquad/Xbias", "pb"), "x1.xbias.pb");
+        assert_eq!(node("biquad/Xbias", "su"), "x1.xbias.su");
+        assert_eq!(node("biquad/Xcf1", "IBIAS"), "x1.ib1");
+        assert_eq!(node("biquad/Xcf3", "IBIAS"), "x1.ib3");
+        assert_eq!(node("biquad/Xcf3", "gnm_Z2"), "x1.xcf3.gnm_z2");
+        let bias_nets = bias_cell::clamps().to_avdd.len() + bias_cell::clamps().to_avss.len();
+        let follower_nets: usize = c.iter().map(|c| c.clamps().to_avdd.len() + c.clamps().to_avss.len()).sum();
+        assert_eq!(nets.len(), bias_nets + follower_nets);
+
+        let ports: Vec<String> = biquad::PORTS.iter().map(|p| p.to_string()).collect();
+        let text = biquad_deck(&POINTS[2], Path::new("/kit/lib"), Path::new("/n/biquad.spice"), &ports, &nets).unwrap();
+        assert!(text.contains(".lib /kit/lib ff\n.temp 125\n.include /n/biquad.spice\n"));
+        assert!(text.contains("VDD avdd 0 3.6\nVDVDD dvdd 0 3.6\nVEN en 0 0\nIIN 0 iin 0\nX1 avdd 0 dvdd 0 en iin ilp ibp ihp biquad\n"));
+        assert!(text.contains("let pd_xbias_vref = v(x1.vref)\n") && text.contains("let pd_xcf2_ibias = v(x1.ib2)\n"));
+        assert_eq!(text.matches("\nprint pd_x").count(), nets.len());
+        let mut swapped = ports.clone();
+        swapped.swap(0, 1);
+        assert!(biquad_deck(&POINTS[2], Path::new("/kit/lib"), Path::new("/n/biquad.spice"), &swapped, &nets).is_err());
+    }
+
+    #[test]
+    fn biquad_limit_on_either_rail() {
+        let c = cells(&Sizes::default()).unwrap();
+        let nets = biquad_nets(&bias(), &c, &instances());
+        for (probe, v, pass) in [
+            ("pd_xbias_pb", 3.2501, true),
+            ("pd_xbias_pb", 3.2499, false),
+            ("pd_xbias_vcp", 3.3499, true),
+            ("pd_xbias_vcp", 3.3501, false),
+            ("pd_xbias_vref", 0.0499, true),
+            ("pd_xbias_vref", 0.0501, false),
+            ("pd_xbias_su", -0.0499, true),
+            ("pd_xbias_su", -0.0501, false),
+            ("pd_xcf2_ibias", 0.0501, false),
+        ] {
+            let p = judge_nets(&nets, &TT, &biquad_values(&nets, 3.3, &[(probe, v)]));
+            assert_eq!(Verdict { points: vec![p], structure: vec![] }.pass(), pass, "{probe} at {v} V");
+        }
+    }
+
+    #[test]
+    fn biquad_worst_net_in_either_order_and_a_missing_one_fails() {
+        let c = cells(&Sizes::default()).unwrap();
+        let nets = biquad_nets(&bias(), &c, &instances());
+        let v = biquad_values(&nets, 3.3, &[("pd_xbias_vgp", 0.030), ("pd_xcf1_gp", 3.280)]);
+        let mut p = judge_nets(&nets, &TT, &v);
+        for _ in 0..2 {
+            let w = p.worst(None).unwrap();
+            assert_eq!((w.cell.as_str(), w.net.as_str()), ("biquad/Xbias", "vgp"));
+            assert_eq!(p.worst(Some("biquad/Xcf1")).unwrap().net, "gp");
+            p.readings.reverse();
+        }
+        let mut v = biquad_values(&nets, 3.3, &[]);
+        v.remove("pd_xbias_n1");
+        let verdict = Verdict { points: vec![judge_nets(&nets, &TT, &v)], structure: vec![] };
+        assert!(!verdict.pass());
+        assert!(verdict.summary().contains("fail: tt 27 C 3.3 V biquad/Xbias n1: no line"), "{}", verdict.summary());
+    }
+
+    #[test]
+    fn merged_readings_join_their_point_and_other_points_are_refused() {
+        let c = cells(&Sizes::default()).unwrap();
+        let nets = biquad_nets(&bias(), &c, &instances());
+        let one = |point: &Point, vdd: f64| Verdict { points: vec![judge_nets(&nets, point, &biquad_values(&nets, vdd, &[]))], structure: vec![] };
+        let mut fixture = Verdict { points: vec![judge(std::slice::from_ref(&cf1()), &TT, &values(&cf1(), 3.3, &[("gp", 3.2)]))], structure: vec![] };
+        fixture.merge(one(&TT, 3.3)).unwrap();
+        assert_eq!(fixture.points.len(), 1);
+        assert_eq!(fixture.points[0].readings.len(), cf1().clamps().to_avdd.len() + cf1().clamps().to_avss.len() + nets.len());
+        assert!(!fixture.pass(), "cf1 gp 100 mV off still fails after the merge");
+        assert!(fixture.merge(one(&POINTS[1], 3.0)).is_err());
+    }
+
+    #[test]
+    fn bias_cell_is_cut_and_an_output_unit_off_pb_is_not() {
+        let b = bias();
+        assert_eq!(rule(&b.devices, &bias_cell::clamps()), vec![]);
+        let mut devices = b.devices.clone();
+        devices.iter_mut().find(|d| d.name == "MP_O2_4").unwrap().g = "s1".into();
+        let found = rule(&devices, &bias_cell::clamps());
+        assert_eq!(found.len(), 1, "{found:?}");
+        assert_eq!(found[0].0, "MP_O2_4");
+        assert!(found[0].1.starts_with("gate on s1, which is not clamped to AVDD"), "{}", found[0].1);
+
+        let dir = std::env::temp_dir().join(format!("incufo-pd-biquad-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("biquad.spice");
+        let c = cells(&Sizes::default()).unwrap();
+        let text = biquad::netlist(&b, &c, &drawn()).unwrap();
+        std::fs::write(&path, &text).unwrap();
+        assert_eq!(biquad_structure(&b, &c, &path).unwrap(), vec![]);
+        let line = text.lines().find(|l| l.starts_with("XMP_O2_4 ")).unwrap();
+        std::fs::write(&path, text.replace(line, &line.replace(" pb ", " s1 "))).unwrap();
+        let found = biquad_structure(&b, &c, &path).unwrap();
+        assert_eq!(found.iter().map(|f| (f.cell.as_str(), f.device.as_str())).collect::<Vec<_>>(), [("biquad/Xbias", "MP_O2_4")]);
+        std::fs::write(&path, text.replace(&format!("{line}\n"), "")).unwrap();
+        let found = biquad_structure(&b, &c, &path).unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].reason, "in the design, missing from biquad.spice");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
     #[test]
     fn netlist_wiring_overrides_the_design() {
         let c = cf1();
@@ -604,7 +907,7 @@ mod tests {
         let path = dir.join("cf1.spice");
         let text = crate::circuits::netlist_file(&c.subckt);
         std::fs::write(&path, &text).unwrap();
-        let (devices, findings) = wired(&c, &path).unwrap();
+        let (devices, findings) = wired(&c.subckt, &path, "cf1").unwrap();
         assert_eq!((devices, findings), (c.subckt.devices.clone(), vec![]));
 
         let line = text.lines().find(|l| l.starts_with("XMN_AT_3 ")).unwrap();
@@ -619,13 +922,13 @@ mod tests {
 
         for bad in [line.replace("sky130_fd_pr__nfet_g5v0d10v5", "nch"), "R1 ntail AVSS 1k".into(), "XMN_AT_3 ntail nb".into()] {
             std::fs::write(&path, text.replace(line, &bad)).unwrap();
-            assert!(wired(&c, &path).is_err(), "{bad}");
+            assert!(wired(&c.subckt, &path, "cf1").is_err(), "{bad}");
         }
         std::fs::write(&path, text.replace(&format!("{line}\n"), &format!("{line}\n{line}\n"))).unwrap();
-        assert!(wired(&c, &path).is_err(), "a device twice");
+        assert!(wired(&c.subckt, &path, "cf1").is_err(), "a device twice");
         std::fs::write(&path, text.replace(".ends cf1", "")).unwrap();
-        assert!(wired(&c, &path).is_err(), "no .ends");
+        assert!(wired(&c.subckt, &path, "cf1").is_err(), "no .ends");
         std::fs::remove_dir_all(&dir).unwrap();
-        assert!(wired(&c, &path).is_err(), "no file");
+        assert!(wired(&c.subckt, &path, "cf1").is_err(), "no file");
     }
 }

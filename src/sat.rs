@@ -1,6 +1,8 @@
-use crate::benches::{enabled_fixture, saturated};
-use crate::bias::{Built, MODEL_LIB, first_seen, pdk_root};
+use crate::benches::{BIQUAD_INSTANCE, biquad_fixture, enabled_fixture, saturated};
+use crate::bias::{Built, MODEL_LIB, first_seen, netlist_devices, pdk_root, placed};
+use crate::circuits::biquad;
 use crate::circuits::cf::Cell;
+use crate::netlist::Subckt;
 use crate::ngspice;
 use crate::sizing::headroom::Condition;
 use anyhow::{Context, Result, bail};
@@ -43,17 +45,25 @@ pub fn folder(at: &Condition) -> String {
     format!("{}_{}C_{:.1}V", at.corner, at.temp_c, at.vdd)
 }
 
+/// The run folder of a point of the whole biquad.
+pub fn biquad_folder(at: &Condition) -> String {
+    format!("biquad_{}", folder(at))
+}
+
 /// One device that must be saturated while its cell is enabled.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
+    /// the cell's row label: the cell (cf1) or the instance path in the biquad (biquad/Xcf1)
     pub cell: String,
     pub device: String,
     pub role: String,
     pub model: &'static str,
-    pub instance: usize, // the cell's instance XS<instance> in the deck
+    pub within: String, // ngspice's path of the instance that holds it (xs1, x1.xbias)
     /// the name of the deck's `name = value` line that carries its margin in mV
     pub probe: String,
-    /// whether the cell's netlist file has the device
+    /// where the netlist must hold it, for the report
+    pub source: String,
+    /// whether the netlist has the device
     pub in_netlist: bool,
 }
 
@@ -72,8 +82,9 @@ pub fn required(cells: &[Cell]) -> Vec<Device> {
                 device: d.name.clone(),
                 role: d.role.clone(),
                 model: d.kind.model(),
-                instance: k + 1,
+                within: format!("xs{}", k + 1),
                 probe: probe(k + 1, &d.name),
+                source: format!("{}.spice", cell.subckt.name),
                 in_netlist: true,
             });
         }
@@ -93,12 +104,91 @@ pub fn deck(cells: &[Cell], ib_ua: f64, lib: &Path, netlists: &[PathBuf], device
     }
     o.push_str(&enabled_fixture(cells, &format!("{}", at.vdd), &format!("{ib_ua}u")));
     writeln!(o, ".control\nset num_threads=1\nop").unwrap();
-    for d in devices.iter().filter(|d| d.in_netlist) {
-        let path = format!("@m.xs{}.x{}.m{}", d.instance, d.device.to_ascii_lowercase(), d.model);
-        writeln!(o, "let {} = (abs({path}[vds]) - abs({path}[vdsat]))*1000\nprint {}", d.probe, d.probe).unwrap();
-    }
+    o.push_str(&margins(devices));
     writeln!(o, ".endc\n.end").unwrap();
     o
+}
+
+/// The control lines that print every probed device's margin in mV.
+fn margins(devices: &[Device]) -> String {
+    let mut o = String::new();
+    for d in devices.iter().filter(|d| d.in_netlist) {
+        let path = format!("@m.{}.x{}.m{}", d.within, d.device.to_ascii_lowercase(), d.model);
+        writeln!(o, "let {} = (abs({path}[vds]) - abs({path}[vdsat]))*1000\nprint {}", d.probe, d.probe).unwrap();
+    }
+    o
+}
+
+// WHOLE BIQUAD
+
+/// The row label of an instance inside the biquad.
+pub fn biquad_label(instance: &str) -> String {
+    format!("{}/{instance}", biquad::NAME)
+}
+
+/// The deck line name of a device's margin in the biquad's instance `instance`.
+pub fn biquad_probe(instance: &str, device: &str) -> String {
+    format!("mg_{}_{}", instance.to_ascii_lowercase(), device.to_ascii_lowercase())
+}
+
+/// What the biquad's netlist holds for the check.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Inside {
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+    /// devices of the netlist that the design lacks (instance label, device)
+    pub strangers: Vec<(String, String)>,
+}
+
+/// The biquad's ports in the netlist `path`, every device that must be saturated in the bias
+/// cell's and each follower's instance, and the netlist's devices that the design lacks.
+pub fn biquad_required(bias: &Subckt, cells: &[Cell], path: &Path) -> Result<Inside> {
+    let mut subckts = vec![bias];
+    subckts.extend(cells.iter().map(|c| &c.subckt));
+    let names: Vec<&str> = subckts.iter().map(|c| c.name.as_str()).collect();
+    let (ports, instances) = placed(path, biquad::NAME, &names)?;
+    let mut devices = Vec::new();
+    let mut strangers = Vec::new();
+    for i in &instances {
+        let cell = subckts.iter().find(|c| c.name == i.cell).expect("placed names a known cell");
+        if i.nets.len() != cell.ports.len() {
+            bail!("{}: {} has {} nets, {} has {} ports", path.display(), i.name, i.nets.len(), cell.name, cell.ports.len());
+        }
+        let present = netlist_devices(path, &cell.name)?;
+        let known: std::collections::BTreeSet<String> = cell.devices.iter().map(|d| d.name.to_ascii_uppercase()).collect();
+        strangers.extend(present.difference(&known).map(|d| (biquad_label(&i.name), d.clone())));
+        for d in cell.devices.iter().filter(|d| saturated(&d.role)) {
+            devices.push(Device {
+                cell: biquad_label(&i.name),
+                device: d.name.clone(),
+                role: d.role.clone(),
+                model: d.kind.model(),
+                within: format!("{BIQUAD_INSTANCE}.{}", i.name.to_ascii_lowercase()),
+                probe: biquad_probe(&i.name, &d.name),
+                source: format!("{}.spice, .subckt {}", biquad::NAME, cell.name),
+                in_netlist: present.contains(&d.name.to_ascii_uppercase()),
+            });
+        }
+    }
+    Ok(Inside { ports, devices, strangers })
+}
+
+/// The operating-point deck of the whole biquad at one point, enabled, printing `probe = margin`
+/// in mV for every required device the netlist has. Paths must be absolute.
+pub fn biquad_deck(lib: &Path, netlist: &Path, ports: &[String], devices: &[Device], at: Condition) -> Result<String> {
+    let mut o = String::new();
+    writeln!(o, "biquad sat: saturation margin of every device that must be saturated, {}", label(&at)).unwrap();
+    writeln!(o, "* Written by incufo sat (src/sat.rs) from the cells' device lists.").unwrap();
+    writeln!(o, ".lib {} {}\n.temp {}\n.include {}", lib.display(), at.corner, at.temp_c, netlist.display()).unwrap();
+    o.push_str(&biquad_fixture(ports, at.vdd, at.vdd)?);
+    writeln!(o, ".control\nset num_threads=1").unwrap();
+    // The first Newton iterations from the junction guesses can throw a resistor body's nets far
+    // enough to overflow its expression, so the operating point starts with gmin stepping, as in
+    // the biquad's ac bench.
+    writeln!(o, "optran 0 1 1 100n 10u 0\nop").unwrap();
+    o.push_str(&margins(devices));
+    writeln!(o, ".endc\n.end").unwrap();
+    Ok(o)
 }
 
 /// What a point's run gave: its `name = value` lines, or why it gave none.
@@ -183,16 +273,33 @@ impl Verdict {
         first_seen(self.rows.iter().map(|r| r.cell.as_str()))
     }
 
+    /// Another check's rows at the same points, after this one's.
+    pub fn merge(&mut self, other: Verdict) -> Result<()> {
+        if other.points != self.points {
+            bail!("sat: the verdicts to merge are at different points ({} and {})", self.points.join(", "), other.points.join(", "));
+        }
+        self.rows.extend(other.rows);
+        self.broken.extend(other.broken);
+        self.strangers.extend(other.strangers);
+        Ok(())
+    }
+
+    /// The width of the cell column: the longest label, at least 5.
+    fn width(&self) -> usize {
+        self.rows.iter().map(|r| r.cell.len()).chain(self.strangers.iter().map(|s| s.0.len())).fold(5, usize::max)
+    }
+
     /// Every device's margin at every point, mV.
     pub fn table(&self) -> String {
         let mut o = String::new();
-        write!(o, "{:<5} {:<10} {:<42}", "cell", "device", "role").unwrap();
+        let w = self.width();
+        write!(o, "{:<w$} {:<10} {:<42}", "cell", "device", "role").unwrap();
         for p in &self.points {
             write!(o, " {:>8}", short(p)).unwrap();
         }
         writeln!(o).unwrap();
         for r in &self.rows {
-            write!(o, "{:<5} {:<10} {:<42}", r.cell, r.device, r.role).unwrap();
+            write!(o, "{:<w$} {:<10} {:<42}", r.cell, r.device, r.role).unwrap();
             for m in &r.mv {
                 write!(o, " {:>8}", m.map_or("-".into(), |m| format!("{m:.1}"))).unwrap();
             }
@@ -204,25 +311,26 @@ impl Verdict {
     /// Each cell's least margin at every point and over all of them, the failures and the last line.
     pub fn summary(&self) -> String {
         let mut o = String::new();
+        let w = self.width();
         writeln!(o, "least saturation margin, mV, limit {LIMIT_MV:.0} mV").unwrap();
-        write!(o, "{:<5}", "cell").unwrap();
+        write!(o, "{:<w$}", "cell").unwrap();
         for p in &self.points {
             write!(o, " {:>8}", short(p)).unwrap();
         }
         writeln!(o).unwrap();
         for cell in self.cells() {
-            write!(o, "{cell:<5}").unwrap();
+            write!(o, "{cell:<w$}").unwrap();
             for i in 0..self.points.len() {
                 let least = self.least(cell, Some(i)).map_or("-".into(), |l| format!("{:.1}", l.2));
                 write!(o, " {least:>8}").unwrap();
             }
             writeln!(o).unwrap();
         }
-        writeln!(o, "{:<5} {:>8}  {:<16} {:<10} {}", "cell", "least", "point", "device", "role").unwrap();
+        writeln!(o, "{:<w$} {:>8}  {:<16} {:<10} {}", "cell", "least", "point", "device", "role").unwrap();
         for cell in self.cells() {
             match self.least(cell, None) {
-                Some((r, i, m)) => writeln!(o, "{cell:<5} {m:>8.1}  {:<16} {:<10} {}", self.points[i], r.device, r.role).unwrap(),
-                None => writeln!(o, "{cell:<5} no device measured").unwrap(),
+                Some((r, i, m)) => writeln!(o, "{cell:<w$} {m:>8.1}  {:<16} {:<10} {}", self.points[i], r.device, r.role).unwrap(),
+                None => writeln!(o, "{cell:<w$} no device measured").unwrap(),
             }
         }
 
@@ -310,7 +418,7 @@ pub fn judge(devices: &[Device], points: &[Condition], outputs: &BTreeMap<String
             }
         }
         if !d.in_netlist {
-            faults.insert(0, format!("missing from {}.spice", d.cell));
+            faults.insert(0, format!("missing from {}", d.source));
         } else if !silent.is_empty() {
             faults.insert(0, format!("no line '{} = value' at {}", d.probe, silent.join(", ")));
         }
@@ -324,8 +432,9 @@ pub fn judge(devices: &[Device], points: &[Condition], outputs: &BTreeMap<String
     Verdict { points: labels, rows, broken, strangers: Vec::new() }
 }
 
-/// Runs the deck at every point, `jobs` ngspice runs at a time, each in `work`/folder(point).
-pub fn run_points(cells: &[Cell], ib_ua: f64, lib: &Path, netlists: &[PathBuf], devices: &[Device], points: &[Condition], work: &Path, jobs: usize) -> BTreeMap<String, Output> {
+/// Runs the deck that `deck` writes for every point, `jobs` ngspice runs at a time, each in
+/// `work`/`folder`(point).
+fn run_points(points: &[Condition], work: &Path, jobs: usize, folder: fn(&Condition) -> String, deck: &(dyn Fn(Condition) -> Result<String> + Sync)) -> BTreeMap<String, Output> {
     let next = AtomicUsize::new(0);
     let outputs = Mutex::new(BTreeMap::new());
     std::thread::scope(|scope| {
@@ -334,14 +443,30 @@ pub fn run_points(cells: &[Cell], ib_ua: f64, lib: &Path, netlists: &[PathBuf], 
                 loop {
                     let i = next.fetch_add(1, Ordering::SeqCst);
                     let Some(&at) = points.get(i) else { break };
-                    let text = deck(cells, ib_ua, lib, netlists, devices, at);
-                    let output = ngspice::run(&work.join(folder(&at)), &text).map_err(|e| format!("{e:#}"));
+                    let output = deck(at).and_then(|text| ngspice::run(&work.join(folder(&at)), &text)).map_err(|e| format!("{e:#}"));
                     outputs.lock().unwrap().insert(label(&at), output);
                 }
             });
         }
     });
     outputs.into_inner().unwrap()
+}
+
+/// Refuses a work folder that holds anything but the check's own runs and table.
+fn refuse_foreign(work: &Path, points: &[Condition]) -> Result<()> {
+    let mut folders: Vec<String> = points.iter().map(folder).collect();
+    folders.extend(points.iter().map(biquad_folder));
+    let mut allowed: Vec<&str> = folders.iter().map(String::as_str).collect();
+    allowed.push("table.txt");
+    ngspice::refuse_foreign(work, &allowed, "sat run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))
+}
+
+fn model_lib() -> Result<PathBuf> {
+    let lib = pdk_root()?.join(MODEL_LIB);
+    if !lib.is_file() {
+        bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
+    }
+    Ok(lib)
 }
 
 /// Runs the check on the netlists `<cell>.spice` in `netlists`, at `points`, in the folder `work`
@@ -358,22 +483,46 @@ pub fn check(cells: &[Cell], ib_ua: f64, netlists: &Path, work: &Path, points: &
     let Built { files, strangers, .. } = built;
 
     // OPERATING POINTS
-    let folders: Vec<String> = points.iter().map(folder).collect();
-    let mut allowed: Vec<&str> = folders.iter().map(String::as_str).collect();
-    allowed.push("table.txt");
-    ngspice::refuse_foreign(work, &allowed, "sat run").map_err(|e| anyhow::anyhow!("{e}; name a folder of its own with --work"))?;
+    refuse_foreign(work, points)?;
     let table = work.join("table.txt");
     if table.exists() {
         std::fs::remove_file(&table).with_context(|| format!("removing {}", table.display()))?;
     }
-    let lib = pdk_root()?.join(MODEL_LIB);
-    if !lib.is_file() {
-        bail!("no model library {} (set PDK_ROOT to the kit's folder)", lib.display());
-    }
-    let outputs = run_points(cells, ib_ua, &lib, &files, &devices, points, work, jobs);
+    let lib = model_lib()?;
+    let outputs = run_points(points, work, jobs, folder, &|at| Ok(deck(cells, ib_ua, &lib, &files, &devices, at)));
     let mut verdict = judge(&devices, points, &outputs);
     verdict.strangers = strangers;
     Ok(verdict)
+}
+
+/// Runs the check on the whole biquad, `netlists`/biquad.spice, enabled at `points`, in folders
+/// `biquad_<point>` of `work`. A point without a result is named as a biquad point.
+pub fn check_biquad(bias: &Subckt, cells: &[Cell], netlists: &Path, work: &Path, points: &[Condition], jobs: usize) -> Result<Verdict> {
+    if jobs == 0 {
+        bail!("sat: jobs must be at least 1");
+    }
+    let path = netlists.join(format!("{}.spice", biquad::NAME));
+    let path = std::fs::canonicalize(&path).with_context(|| format!("{}: no netlist {}", biquad::NAME, path.display()))?;
+    let Inside { ports, devices, strangers } = biquad_required(bias, cells, &path)?;
+    // ports other than the generator's fail here, not once a point
+    biquad_fixture(&ports, 3.0, 3.0)?;
+
+    // OPERATING POINTS
+    refuse_foreign(work, points)?;
+    let lib = model_lib()?;
+    let outputs = run_points(points, work, jobs, biquad_folder, &|at| biquad_deck(&lib, &path, &ports, &devices, at));
+    let mut verdict = judge_biquad(&devices, points, &outputs);
+    verdict.strangers = strangers;
+    Ok(verdict)
+}
+
+/// `judge` for the runs of the whole biquad: a point without a result is named as the biquad's.
+pub fn judge_biquad(devices: &[Device], points: &[Condition], outputs: &BTreeMap<String, Output>) -> Verdict {
+    let mut verdict = judge(devices, points, outputs);
+    for (point, _) in &mut verdict.broken {
+        *point = format!("{} {point}", biquad::NAME);
+    }
+    verdict
 }
 
 #[cfg(test)]
@@ -426,6 +575,40 @@ mod tests {
         assert!(!v.pass());
         assert_eq!(v.failures().len(), 1);
         assert!(v.failures()[0].fault.as_deref().unwrap().starts_with("missing from cf1.spice"));
+    }
+
+    #[test]
+    fn biquad_deck_probes_each_instance_and_holds_the_biquad_enabled() {
+        let z = Sizes::default();
+        let c = cells(&z).unwrap();
+        let bias = crate::circuits::bias::cell(&crate::circuits::bias::BiasSizes::default()).unwrap();
+        let dir = std::env::temp_dir().join(format!("incufo-sat-biquad-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("biquad.spice");
+        let plan = crate::circuits::biquad_core::Plan { r_ohm: 35e3, f0_hz: 1.0159e6, q0: 0.7071, rx1_ohm: 4452.0, rx3_ohm: 4452.0 };
+        let drawn = crate::circuits::biquad_core::draw(&plan).unwrap();
+        std::fs::write(&path, crate::circuits::biquad::netlist(&bias, &c, &drawn).unwrap()).unwrap();
+        let Inside { ports, devices, strangers } = biquad_required(&bias, &c, &path).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(strangers.is_empty() && devices.iter().all(|d| d.in_netlist));
+        let wanted = |s: &Subckt| s.devices.iter().filter(|d| saturated(&d.role)).count();
+        assert_eq!(devices.len(), wanted(&bias) + c.iter().map(|c| wanted(&c.subckt)).sum::<usize>());
+
+        let text = biquad_deck(Path::new("/kit/lib"), Path::new("/n/biquad.spice"), &ports, &devices, POINTS[7]).unwrap();
+        assert!(text.contains(".lib /kit/lib sf\n.temp 125\n.include /n/biquad.spice\n"));
+        assert!(text.contains("VDD avdd 0 3\nVDVDD dvdd 0 3\nVEN en 0 3\nIIN 0 iin 0\nX1 avdd 0 dvdd 0 en iin ilp ibp ihp biquad\n"));
+        assert!(text.contains("VLP ilp 0 1.5\nVBP ibp 0 1.5\nVHP ihp 0 1.5\n"));
+        assert!(text.contains("optran 0 1 1 100n 10u 0\nop\n"));
+        assert!(text.contains("let mg_xbias_mp_o1_1 = (abs(@m.x1.xbias.xmp_o1_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs("));
+        assert!(text.contains("let mg_xcf3_mn_z3 = (abs(@m.x1.xcf3.xmn_z3.msky130_fd_pr__nfet_g5v0d10v5[vds])"));
+        for skipped in ["xmn_rn", "xmp_su1", "xmn_suk", "xmn_cref_1", "xmp_kpb", "xmp_inv", "xenbuf"] {
+            assert!(!text.contains(&format!(".{skipped}.")), "{skipped}");
+        }
+        assert_eq!(text.matches("\nprint mg_").count(), devices.len());
+
+        let mut swapped = ports.clone();
+        swapped.swap(6, 7);
+        assert!(biquad_deck(Path::new("/kit/lib"), Path::new("/n/biquad.spice"), &swapped, &devices, POINTS[0]).is_err(), "ports out of order");
     }
 
     #[test]

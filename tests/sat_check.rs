@@ -1,10 +1,10 @@
 use incufo::circuits::cf::{Cell, Polarity, Sizes};
 use incufo::netlist::{Mos, MosKind, Subckt, write_spice};
 use incufo::ngspice::parse_values;
-use incufo::sat::{Device, Output, Verdict, check, judge, label, probe};
+use incufo::sat::{Device, Inside, Output, Verdict, biquad_label, biquad_probe, biquad_required, check, judge, judge_biquad, label, probe};
 use incufo::sizing::headroom::Condition;
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 const COLD: Condition<'static> = Condition { corner: "ss", temp_c: -40.0, vdd: 3.0 };
 const HOT: Condition<'static> = Condition { corner: "ss", temp_c: 125.0, vdd: 3.0 };
@@ -19,8 +19,9 @@ fn device(name: &str, role: &str, model: &'static str) -> Device {
         device: name.into(),
         role: role.into(),
         model,
-        instance: 1,
+        within: "xs1".into(),
         probe: probe(1, name),
+        source: "cf1.spice".into(),
         in_netlist: true,
     }
 }
@@ -225,4 +226,152 @@ fn hand_sizes_fail_at_ss_125c_only() {
         let (row, _, _) = v.least(cell, None).unwrap();
         assert_eq!(row.device, "MPC2_X", "{cell}: the X side's second cascode is the least when hot");
     }
+}
+
+// WHOLE BIQUAD
+
+fn placed(instance: &str, cell: &str, name: &str, role: &str, model: &'static str) -> Device {
+    Device {
+        cell: biquad_label(instance),
+        device: name.into(),
+        role: role.into(),
+        model,
+        within: format!("x1.{}", instance.to_lowercase()),
+        probe: biquad_probe(instance, name),
+        source: format!("biquad.spice, .subckt {cell}"),
+        in_netlist: true,
+    }
+}
+
+/// The three devices the biquad's cases print: two of the bias cell's, one of cf1's.
+fn inside() -> [Device; 3] {
+    [
+        placed("Xbias", "bias", "MN_VCP", "vcp sink", incufo::sky130::NFET5),
+        placed("Xbias", "bias", "MP_O1_1", "output unit", incufo::sky130::PFET5),
+        placed("Xcf1", "cf1", "MN_Z1", "push-pull NMOS", incufo::sky130::NFET5),
+    ]
+}
+
+#[test]
+fn biquad_margin_just_under_the_limit_fails_and_just_over_passes() {
+    let under = judge_biquad(&inside(), &[COLD], &outputs(&[(COLD, "biquad_edge_under.txt")]));
+    assert_eq!(failing(&under), ["biquad/Xbias MP_O1_1"]);
+    let last = under.summary().lines().last().unwrap().to_string();
+    assert!(last.starts_with("sat: FAIL 1 device(s): biquad/Xbias MP_O1_1 49.9 mV at ss -40 C 3.0 V"), "{last}");
+
+    let over = judge_biquad(&inside(), &[COLD], &outputs(&[(COLD, "biquad_edge_over.txt")]));
+    assert!(over.pass(), "{}", over.summary());
+    assert_eq!(over.least("biquad/Xbias", None).unwrap().2, 50.1);
+    assert_eq!(over.least("biquad/Xcf1", None).unwrap().2, 90.6);
+}
+
+#[test]
+fn biquad_rows_keep_their_own_least_in_either_order_and_after_either_merge() {
+    let fixture = judge(&pair(), &[COLD, HOT], &outputs(&[(COLD, "order_cold.txt"), (HOT, "order_hot.txt")]));
+    let runs = outputs(&[(COLD, "biquad_order_cold.txt"), (HOT, "biquad_order_hot.txt")]);
+    let [a, b, c] = inside();
+    for devices in [vec![a.clone(), b.clone(), c.clone()], vec![c.clone(), b.clone(), a.clone()]] {
+        let inner = judge_biquad(&devices, &[COLD, HOT], &runs);
+        let mut first = fixture.clone();
+        first.merge(inner.clone()).unwrap();
+        let mut second = inner.clone();
+        second.merge(fixture.clone()).unwrap();
+        for v in [&inner, &first, &second] {
+            assert!(v.pass(), "{}", v.summary());
+            let (row, i, mv) = v.least("biquad/Xbias", None).unwrap();
+            assert_eq!((row.device.as_str(), v.points[i].as_str(), mv), ("MN_VCP", "ss 125 C 3.0 V", 65.0));
+            let (row, _, mv) = v.least("biquad/Xbias", Some(0)).unwrap();
+            assert_eq!((row.device.as_str(), mv), ("MP_O1_1", 75.0));
+            assert_eq!(v.least("biquad/Xcf1", None).unwrap().2, 80.0);
+        }
+        for v in [&first, &second] {
+            assert_eq!(v.least("cf1", None).unwrap().2, 60.0, "the fixture's rows stay apart from the biquad's cf1");
+            let summary = v.summary();
+            assert!(summary.contains("biquad/Xbias     65.0  ss 125 C 3.0 V   MN_VCP     vcp sink"), "{summary}");
+            assert!(summary.contains("cf1              60.0  ss -40 C 3.0 V   MPC2_X"), "{summary}");
+        }
+    }
+    let mut other = fixture.clone();
+    assert!(other.merge(judge_biquad(&inside(), &[HOT, COLD], &runs)).is_err(), "points in another order");
+}
+
+#[test]
+fn biquad_garbled_missing_or_silent_output_fails() {
+    let runs = outputs(&[(COLD, "biquad_garbled.txt"), (HOT, "biquad_order_hot.txt")]);
+    assert!(runs[&label(&COLD)].is_err());
+    let v = judge_biquad(&inside(), &[COLD, HOT], &runs);
+    assert!(!v.pass());
+    assert_eq!(v.broken.len(), 1);
+    assert_eq!(v.broken[0].0, "biquad ss -40 C 3.0 V");
+    assert!(v.summary().lines().last().unwrap().ends_with("1 point(s) without a result: biquad ss -40 C 3.0 V"), "{}", v.summary());
+
+    let v = judge_biquad(&inside(), &[COLD, HOT], &outputs(&[(HOT, "biquad_order_hot.txt")]));
+    assert_eq!(v.broken, [("biquad ss -40 C 3.0 V".to_string(), "no run".to_string())]);
+    assert!(!v.pass());
+
+    let v = judge_biquad(&inside(), &[COLD], &outputs(&[(COLD, "biquad_silent.txt")]));
+    assert_eq!(failing(&v), ["biquad/Xbias MP_O1_1"]);
+    assert_eq!(v.failures()[0].fault.as_deref(), Some("no line 'mg_xbias_mp_o1_1 = value' at ss -40 C 3.0 V"));
+}
+
+/// The biquad's netlist from the generator (hand sizes), edited by `edit`, in a folder of its own.
+fn biquad_netlist(name: &str, edit: impl Fn(String) -> String) -> PathBuf {
+    use incufo::circuits::{bias, biquad, biquad_core};
+    let dir = root().join("target/test-runs/sat-netlist").join(name);
+    std::fs::create_dir_all(&dir).unwrap();
+    let plan = biquad_core::Plan { r_ohm: 35e3, f0_hz: 1.0159e6, q0: 0.7071, rx1_ohm: 4452.0, rx3_ohm: 4452.0 };
+    let cells = incufo::circuits::cf::cells(&Sizes::default()).unwrap();
+    let text = biquad::netlist(&bias::cell(&bias::BiasSizes::default()).unwrap(), &cells, &biquad_core::draw(&plan).unwrap()).unwrap();
+    let path = dir.join("biquad.spice");
+    std::fs::write(&path, edit(text)).unwrap();
+    path
+}
+
+fn required_in(path: &Path) -> anyhow::Result<Inside> {
+    let bias = incufo::circuits::bias::cell(&incufo::circuits::bias::BiasSizes::default()).unwrap();
+    biquad_required(&bias, &incufo::circuits::cf::cells(&Sizes::default()).unwrap(), path)
+}
+
+#[test]
+fn biquad_device_missing_or_added_fails() {
+    let line = |text: &str, start: &str| text.lines().find(|l| l.starts_with(start)).unwrap().to_string();
+    let path = biquad_netlist("bias_unit_missing", |t| {
+        let gone = line(&t, "XMP_O2_3 ");
+        t.replace(&format!("{gone}\n"), "")
+    });
+    let Inside { devices, strangers, .. } = required_in(&path).unwrap();
+    assert!(strangers.is_empty());
+    let missing: Vec<&Device> = devices.iter().filter(|d| !d.in_netlist).collect();
+    assert_eq!(missing.len(), 1);
+    assert_eq!((missing[0].cell.as_str(), missing[0].device.as_str()), ("biquad/Xbias", "MP_O2_3"));
+    let values: BTreeMap<String, Vec<f64>> = devices.iter().map(|d| (d.probe.clone(), vec![200.0])).collect();
+    let v = judge_biquad(&devices, &[COLD], &BTreeMap::from([(label(&COLD), Ok(values))]));
+    assert_eq!(failing(&v), ["biquad/Xbias MP_O2_3"]);
+    assert_eq!(v.failures()[0].fault.as_deref(), Some("missing from biquad.spice, .subckt bias"));
+
+    let path = biquad_netlist("bias_unit_added", |t| {
+        let unit = line(&t, "XMP_O2_3 ");
+        t.replace(&unit, &format!("{unit}\n{}", unit.replace("XMP_O2_3 ", "XMP_O2_6 ")))
+    });
+    let Inside { devices, strangers, .. } = required_in(&path).unwrap();
+    assert!(devices.iter().all(|d| d.in_netlist));
+    assert_eq!(strangers, [("biquad/Xbias".to_string(), "MP_O2_6".to_string())]);
+}
+
+#[test]
+fn biquad_netlist_that_cannot_be_read_fails() {
+    let cases: [(&str, fn(String) -> String, &str); 6] = [
+        ("no_cf2", |t| t.replace("Xcf2 AVDD AVSS ena ib2 vref x2 IHP cf2\n", ""), "holds 0 instances of cf2"),
+        ("cf2_twice", |t| t.replace("Xcf2 AVDD AVSS ena ib2 vref x2 IHP cf2\n", "Xcf2 AVDD AVSS ena ib2 vref x2 IHP cf2\nXcf2b AVDD AVSS ena ib2 vref x2 IHP cf2\n"), "holds 2 instances of cf2"),
+        ("bias_net_missing", |t| t.replace("Xbias AVDD AVSS ena vref ib1 ib2 ib3 bias", "Xbias AVDD AVSS ena vref ib1 ib2 bias"), "Xbias has 6 nets, bias has 7 ports"),
+        ("continuation", |t| t.replace("Xbias AVDD AVSS ena vref ib1 ib2 ib3 bias", "Xbias AVDD AVSS ena vref\n+ ib1 ib2 ib3 bias"), "a continuation line"),
+        ("no_top", |t| t.replace(".subckt biquad ", ".subckt biquad2 "), "no complete .subckt biquad"),
+        ("no_ends", |t| t.replace(".ends biquad\n", ""), "no complete .subckt biquad"),
+    ];
+    for (name, edit, why) in cases {
+        let path = biquad_netlist(name, edit);
+        let e = format!("{:#}", required_in(&path).unwrap_err());
+        assert!(e.contains(why), "{name}: {e}");
+    }
+    assert!(required_in(&root().join("target/test-runs/sat-netlist/nowhere/biquad.spice")).is_err(), "no file");
 }

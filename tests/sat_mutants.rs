@@ -1,12 +1,18 @@
 mod common;
 use common::root;
+use incufo::circuits::bias::{BiasSizes, cell};
 use incufo::circuits::cf::{Cell, Sizes, cells};
-use incufo::sat::{POINTS, Verdict, check};
+use incufo::sat::{POINTS, Verdict, check, check_biquad};
 use incufo::sizing::command::sizes_from_design;
+use incufo::sizing::headroom::Condition;
 use std::path::Path;
 
-/// Every patch of tests/mutants/sat and the cell and device the check must name.
+/// Every patch of tests/mutants/sat on the followers' netlists and the cell and device the check must name.
 const MUTANTS: [(&str, &str, &str); 1] = [("cf1_z1_second_cascode_long", "cf1", "MPOC_Z1")];
+/// The patches on the whole biquad that the check must fail, the instance and device it must name.
+const BIQUAD_MUTANTS: [(&str, &str, &str); 1] = [("bias_vcp_diode_long", "biquad/Xbias", "MN_VCP")];
+/// Patches on the whole biquad that the check lets pass: listed misses.
+const BIQUAD_MISSES: [&str; 1] = ["bias_output_unit_long"];
 
 /// The landed sizes, which the review's figures are from.
 fn landed() -> Sizes {
@@ -15,21 +21,37 @@ fn landed() -> Sizes {
 }
 
 /// Fresh netlists from the generator in `dir`/netlist, with the named patch applied; then the check.
-fn run(cells: &[Cell], sizes: &Sizes, dir: &Path, mutant: Option<&str>, points: &[incufo::sizing::headroom::Condition]) -> Verdict {
+fn run(cells: &[Cell], sizes: &Sizes, dir: &Path, mutant: Option<&str>, points: &[Condition]) -> Verdict {
     let netlists = common::fresh_netlists(cells, dir, mutant.map(|m| format!("sat/{m}")).as_deref()).unwrap();
     check(cells, sizes.ib, &netlists, &dir.join("work"), points, 2).unwrap_or_else(|e| panic!("the check did not run: {e:#}"))
 }
 
+/// A fresh netlist of the whole biquad, with the named patch applied; then the biquad's part of the check.
+fn run_biquad(cells: &[Cell], dir: &Path, mutant: Option<&str>, points: &[Condition]) -> Verdict {
+    let netlists = common::fresh_biquad(cells, dir, mutant.map(|m| format!("sat/{m}")).as_deref()).unwrap();
+    let bias = cell(&BiasSizes::default()).unwrap();
+    check_biquad(&bias, cells, &netlists, &dir.join("work"), points, 2).unwrap_or_else(|e| panic!("the check did not run: {e:#}"))
+}
+
+fn point(corner: &str, temp_c: f64) -> Condition<'static> {
+    *POINTS.iter().find(|p| p.corner == corner && p.temp_c == temp_c).unwrap()
+}
+
 #[test]
-fn second_cascode_drawn_long_fails_naming_the_cascode_below_it() {
+fn every_patch_is_listed() {
     let mut patches: Vec<String> = std::fs::read_dir(root().join("tests/mutants/sat"))
         .unwrap()
         .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
         .collect();
     patches.sort();
-    let listed: Vec<String> = MUTANTS.iter().map(|m| format!("{}.patch", m.0)).collect();
-    assert_eq!(patches, listed, "tests/mutants/sat and the list here differ");
+    let names = MUTANTS.iter().map(|m| m.0).chain(BIQUAD_MUTANTS.iter().map(|m| m.0)).chain(BIQUAD_MISSES);
+    let mut listed: Vec<String> = names.map(|m| format!("{m}.patch")).collect();
+    listed.sort();
+    assert_eq!(patches, listed, "tests/mutants/sat and the lists here differ");
+}
 
+#[test]
+fn second_cascode_drawn_long_fails_naming_the_cascode_below_it() {
     let sizes = landed();
     let cells = cells(&sizes).unwrap();
     let ss_cold = POINTS.iter().position(|p| p.corner == "ss" && p.temp_c == -40.0).unwrap();
@@ -46,5 +68,40 @@ fn second_cascode_drawn_long_fails_naming_the_cascode_below_it() {
         let (row, _, after) = v.least(cell, Some(ss_cold)).unwrap();
         assert_eq!(row.device, device);
         assert!(before > 80.0 && after < 30.0, "{name}: {cell} at ss -40 C {before:.1} mV before, {after:.1} mV after");
+    }
+}
+
+#[test]
+fn bias_vcp_diode_drawn_long_fails_naming_the_vcp_sink() {
+    // the cold points, where the landed biquad passes; the hot ones fail already (doc/biquad.md)
+    let points = [point("sf", -40.0), point("ss", -40.0)];
+    let cells = cells(&landed()).unwrap();
+    let clean = run_biquad(&cells, &root().join("target/test-runs/sat-mutants/biquad"), None, &points);
+    assert!(clean.pass(), "design:\n{}", clean.summary());
+    for (name, cell, device) in BIQUAD_MUTANTS {
+        let before = clean.rows.iter().find(|r| r.cell == cell && r.device == device).unwrap().mv.clone();
+        let v = run_biquad(&cells, &root().join("target/test-runs/sat-mutants").join(name), Some(name), &points);
+        println!("{name}:\n{}", v.summary());
+        assert!(!v.pass(), "{name} passes:\n{}", v.summary());
+        let row = v.failures().into_iter().find(|r| r.cell == cell && r.device == device);
+        let row = row.unwrap_or_else(|| panic!("{name}: the check does not fail naming {cell} {device}\n{}", v.summary()));
+        for (k, (b, a)) in before.iter().zip(&row.mv).enumerate() {
+            let (b, a) = (b.unwrap(), a.unwrap());
+            println!("{name}: {cell} {device} at {}: {b:.1} mV before, {a:.1} mV after", v.points[k]);
+            assert!(b > 300.0 && a < 0.0, "{name}: {cell} {device} at {}: {b:.1} mV before, {a:.1} mV after", v.points[k]);
+        }
+    }
+}
+
+#[test]
+fn bias_output_unit_drawn_long_is_a_listed_miss() {
+    // fs -40 C is where the output units have least margin
+    let points = [point("fs", -40.0)];
+    let cells = cells(&landed()).unwrap();
+    for name in BIQUAD_MISSES {
+        let v = run_biquad(&cells, &root().join("target/test-runs/sat-mutants").join(name), Some(name), &points);
+        let unit = v.rows.iter().find(|r| r.cell == "biquad/Xbias" && r.device == "MP_O1_1").unwrap();
+        println!("{name}: MP_O1_1 {:.1} mV at {}; least of biquad/Xcf1 {:.1} mV", unit.mv[0].unwrap(), v.points[0], v.least("biquad/Xcf1", None).unwrap().2);
+        assert!(v.pass(), "{name} is listed as a miss but fails now; move it to BIQUAD_MUTANTS:\n{}", v.summary());
     }
 }

@@ -152,16 +152,16 @@ pub fn cell(z: &BiasSizes) -> Result<Subckt> {
     // BETA MULTIPLIER
     // The mirror is cascoded: its drains sit at n1 and pb, and a Vds that follows AVDD on one side
     // alone moves the current some 4 %/V.
-    c.source("1", "n1", z, "reference mirror");
+    c.source("1", "n1", z, "reference mirror unit");
     c.p("P_2", "s2", "pb", "AVDD", z.pu, "reference mirror diode", unit);
     c.p("PC_2", "pb", "vcp", "s2", z.pc, "reference mirror diode, cascode", unit);
-    c.n("NC_1", "n1", "vcn", "ng1", z.nc, "reference cascode", unit);
-    c.n("N_1", "ng1", "n1", "AVSS", z.nm, "reference diode", unit);
+    c.n("NC_1", "n1", "vcn", "ng1", z.nc, "beta multiplier cascode, diode side", unit);
+    c.n("N_1", "ng1", "n1", "AVSS", z.nm, "beta multiplier pair, diode side", unit);
     let wide = (z.nc.0 * z.ratio as f64, z.nc.1);
-    c.n("NC_2", "pb", "vcn", "d2", wide, "reference cascode", unit);
+    c.n("NC_2", "pb", "vcn", "d2", wide, "beta multiplier cascode, wide side", unit);
     let each = Some(z.unit_ua / z.ratio as f64);
     for k in 1..=z.ratio {
-        c.n(&format!("N_2_{k}"), "d2", "n1", "sr", z.nm, "reference wide side", each);
+        c.n(&format!("N_2_{k}"), "d2", "n1", "sr", z.nm, "beta multiplier pair, wide side unit", each);
     }
     c.n("N_RN", "sr", "vgn", "AVSS", z.rn, "reference resistor, triode, rising gate", None);
     c.n("N_RP", "sr", "vgp", "AVSS", z.rp, "reference resistor, triode, falling gate", None);
@@ -197,7 +197,7 @@ pub fn cell(z: &BiasSizes) -> Result<Subckt> {
     // which leaves 0.46 V at 3.0 V for the output units.
     for out in 1..=3 {
         for k in 1..=z.out_units {
-            c.p(&format!("P_O{out}_{k}"), &format!("IB{out}"), "pb", "AVDD", z.pu, "output", unit);
+            c.p(&format!("P_O{out}_{k}"), &format!("IB{out}"), "pb", "AVDD", z.pu, "output unit", unit);
         }
     }
 
@@ -252,6 +252,21 @@ mod tests {
             assert_eq!(n as u32, z.out_units, "{out}");
         }
         assert_eq!(z.out_ua(), 10.0);
+    }
+
+    #[test]
+    fn roles_say_which_devices_must_be_saturated() {
+        let c = cell(&BiasSizes::default()).unwrap();
+        for d in &c.devices {
+            assert_eq!(crate::benches::saturated(&d.role), d.id_ua.is_some(), "{} ({})", d.name, d.role);
+        }
+        let saturated = |name: &str| crate::benches::saturated(&c.devices.iter().find(|d| d.name == name).unwrap().role);
+        for name in ["MP_1", "MPC_1", "MP_2", "MNC_1", "MN_1", "MN_2_8", "MN_DGN", "MP_DGP", "MN_VCP", "MN_REF", "MP_O3_5"] {
+            assert!(saturated(name), "{name}");
+        }
+        for name in ["MP_INV", "MN_RN", "MN_RP", "MN_CREF_1", "MP_SU1", "MN_SUD", "MN_SUK", "MP_KPB", "MN_KSU"] {
+            assert!(!saturated(name), "{name}");
+        }
     }
 
     #[test]

@@ -12,7 +12,7 @@ Senani and Gupta).
 |---|---|
 | `make build` | the main job: `incufo gmid` sweeps the kit's 5 V devices into gm/ID tables (`build/gmid/`), `incufo size` sizes the followers from them and `specs/cf_sizing.toml` (`build/cf/design.toml`, with the headroom at ss, -40 C, 3.0 V), and `incufo build` writes every follower's netlist, GDS and LEF into `build/`, extracts the followers' macromodels at tt, 27 C, 3.3 V (`build/cfN/macromodel.toml`), writes the biquad's netlist (`build/netlist/biquad.spice`), its drawn passives (`build/biquad/design.toml`) and its `ac` deck (`build/bench/biquad_ac.sp`), and prints the paths; `JOBS=N` runs N sweeps at a time |
 | `make test` | what CI runs: unit and integration tests, the build, the equations on both filter specifications, the saturation, bias and power-down checks, `signoff run signoff/cf.toml` and `signoff run signoff/biquad.toml` (the whole biquad on its schematic until it is laid out), and the open items in `signoff/pending` (printed also when sign-off fails) |
-| `make sat` | the saturation check (part of `make test`): `incufo sat` runs the operating point of the built netlists (schematic) at 3.0 V on the five processes at -40 and 125 C, one ngspice run a point in `build/sat/`, `JOBS` at a time, prints each follower's least \|Vds\| - \|Vdsat\| with its device and point, writes every device's margin to `build/sat/table.txt`, and fails when any device that must be saturated has less than 50 mV |
+| `make sat` | the saturation check (part of `make test`): `incufo sat` runs the operating point of the built netlists (schematic) at 3.0 V on the five processes at -40 and 125 C, the followers on their own fixture and then the whole biquad (`build/netlist/biquad.spice`, enabled, outputs at 1.5 V), one ngspice run a point each in `build/sat/`, `JOBS` at a time, prints the least \|Vds\| - \|Vdsat\| of each follower and of each instance inside the biquad (`biquad/Xbias`, `biquad/Xcf1`, ...) with its device and point, writes every device's margin to `build/sat/table.txt`, and fails when any device that must be saturated has less than 50 mV |
 | `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
 `make core` (part of `make test`) draws the biquad core from
@@ -27,7 +27,9 @@ and `incufo versus` compares the core's nodal model with an ngspice run at one p
 
 `make powerdown` (part of `make test`) holds every net that a follower's power-down switches clamp
 within 50 mV of its rail with EN low, at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 125 C 3.6 V on the
-schematic, and checks on the netlists that every biased device is cut.
+schematic, on the followers' own fixture and inside the whole biquad, where the bias cell's clamped
+nets are held as well. It checks on the netlists that every biased device of the followers and of
+the bias cell is cut.
 
 `make views` copies the fresh netlists and LEFs into `views/` (committed; signoff's `[[rebuilt]]`
 compares them with each build). While sizing, `incufo build --netlist-only --sizes FILE` writes the
