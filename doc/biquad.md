@@ -512,6 +512,97 @@ fs, -40 C, 3.0 V to 11.9 uA at sf, -40 C, 3.6 V, 10.2 uA at tt, 27 C, 3.3 V. The
 against PMOS corners; temperature moves it by about 2.5 % and supply by about 1.5 %. The cell draws
 about 17 uA besides its three outputs.
 
+## Saturation and power-down on the whole biquad
+
+`make sat` and `make powerdown` run the whole biquad besides the followers' own fixture, so that
+the followers see the bias cell's VREF and currents, and the bias cell's own devices are judged.
+The deck holds one instance of `build/netlist/biquad.spice` with AVDD, DVDD and EN at the point's
+supply (EN at 0 V for power-down), no current into IIN and every output held at 1.5 V. Its
+operating point starts with gmin stepping, as in the ac bench. Rows are named by instance
+(`biquad/Xbias MP_O1_1`, `biquad/Xcf1 MP_AT_1`). A run that fails, a device without a value, a device
+that the netlist and the generator do not both hold and a biquad without exactly one instance of the
+bias cell and of each follower fail the check.
+
+In the bias cell the mirror units, the cascodes, the outputs, the beta multiplier pair and the
+diodes must be saturated. The triode resistor, the start-up devices, the VREF capacitor, the EN
+inverter and the power-down switches are not judged. With EN low, the bias cell's clamped nets (pb
+and vcp to AVDD, n1, vcn, vgn, vgp, VREF and the start-up node to AVSS) and every follower's must
+sit within 50 mV of their rail, and the structural rule of the power-down check holds for the bias
+cell's devices as the biquad's netlist wires them.
+
+### Saturation
+
+Least margin of each instance at 3.0 V, mV (`make sat` on commit c5a41b3, landed followers,
+schematic):
+
+| instance | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias | 262.7 | -248.5 | 247.0 | -280.8 | 270.3 | -226.0 | 168.9 | -339.3 | 328.2 | -150.2 |
+| cf1 | 86.4 | 111.0 | 96.4 | 72.0 | 78.0 | 98.0 | 96.9 | 107.9 | 75.0 | 99.5 |
+| cf2 | 89.6 | 117.7 | 100.1 | 73.1 | 81.3 | 104.8 | 100.5 | 107.8 | 77.7 | 105.3 |
+| cf3 | 86.4 | 111.2 | 96.4 | 71.3 | 78.0 | 98.1 | 96.9 | 107.9 | 75.0 | 99.6 |
+
+| instance | least, mV | point | device |
+|---|---|---|---|
+| bias | -339.3 | sf, 125 C, 3.0 V | MNC_1, the beta multiplier's cascode on the diode side |
+| cf1 | 72.0 | ss, 125 C, 3.0 V | MPC2_X |
+| cf2 | 73.1 | ss, 125 C, 3.0 V | MPC2_X |
+| cf3 | 71.3 | ss, 125 C, 3.0 V | MPC2_Z3 |
+
+The bias cell fails the check at every 125 C point, and `make sat`, and with it `make test`, fails
+until the cell is revised. Note that make stops at `sat`, so the bias and power-down checks and the
+sign-off runs of `make test` do not run until then. The design was left as it is.
+
+- MNC_1 is in triode at all five hot points (-150.2 to -339.3 mV). Its gate is vcn, the Vgs of the
+  0.5/8 um diode N_VCN at 2 uA, which stays high when hot, while n1, the Vgs of the pair's diode
+  side near weak inversion, falls. At sf, 125 C, 3.0 V vcn is 1.750 V, n1 0.555 V and MNC_1's
+  source 0.537 V, so the device has 17 mV across it against a Vdsat of 357 mV (the check's deck
+  with the node voltages printed).
+- MN_VCP, the vcp sink, keeps 39.8 mV at ss, 125 C and 4.9 mV at sf, 125 C. There the slow PMOS
+  corner puts the vcp diode's Vsg at 2.09 V, so vcp sits at 0.907 V against the sink's Vdsat of
+  0.902 V (gate on vcn).
+
+At -40 C the bias cell keeps at least 168.9 mV (MNC_1, sf), and the output units, uncascoded, keep
+at least 328.2 mV (fs, where IBIAS sits highest). Inside the biquad the followers lose margin hot
+(71.3 to 73.1 mV at ss, 125 C, against 124.7 to 131.5 mV on their own fixture) and gain it at sf,
+-40 C (96.9 to 100.5 mV against 57.3 to 58.1 mV), where VREF is 1.397 V instead of the fixture's
+1.5 V (the check's deck with VREF printed) and the PMOS pair tails have more room.
+
+### Power-down
+
+Worst clamped net of each instance with EN low, distance to its rail (`make powerdown` on commit
+c5a41b3, landed followers, schematic). AVDD readings are resolved to 1 uV, the precision that
+ngspice prints.
+
+| point | bias cell | followers |
+|---|---|---|
+| tt, 27 C, 3.3 V | VREF, 0.05 uV | cf2 gn, 0.60 uV |
+| ss, -40 C, 3.0 V | VREF, 0.04 uV | cf2 gn, 0.45 uV |
+| ff, 125 C, 3.6 V | pb, 1 uV | cf2 gp, 12 uV |
+
+Every biased device of the bias cell is cut. Only the PMOS gate diode MP_DGP, whose gate is AVSS, is
+biased and not off, and it reaches no AVDD through a conducting channel.
+
+### Planted bugs
+
+Each is a patch on a fresh biquad netlist from the generator (`tests/mutants/sat/` and
+`tests/mutants/powerdown/`).
+
+| patch | check | result |
+|---|---|---|
+| bias_vcp_diode_long: the vcp diode MP_VCP 8 um long instead of 4 um | sat | MN_VCP from 319.1 to -69.4 mV at sf, -40 C and from 370.8 to -24.6 mV at ss, -40 C, 3.0 V: fails |
+| bias_output_unit_long: the output unit MP_O1_1 8 um long instead of 4 um | sat | MP_O1_1 keeps 357.1 mV (328.2 mV as drawn) at fs, -40 C, 3.0 V, and cf1's least margin falls from 75.0 to 69.8 mV: passes, a listed miss |
+| bias_vcp_clamp_on_pb: MP_KVCP's drain on pb instead of vcp | powerdown | vcp 534 mV under AVDD at tt, 27 C, 3.3 V, 749 mV at ss, -40 C, 3.0 V and 232 mV at ff, 125 C, 3.6 V: fails |
+
+The sat patch is judged at sf and ss, -40 C, where the landed biquad passes. The long output unit
+is a fault of current, not of headroom, and no check holds the bias cell's output currents yet.
+
+### Cost
+
+One run of the biquad took 5.2 to 5.5 s (sat, ss -40 C and sf 125 C) and 5.5 to 6.0 s (power-down,
+tt 27 C and ff 125 C) alone on one core, against 3.9 and 4.1 s for the followers' fixture. The check of `make sat` took 56 s for its 20 runs and
+that of `make powerdown` 18 s for its six, two runs at a time on two cores.
+
 ## The biquad's benches
 
 ### The ac bench

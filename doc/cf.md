@@ -191,7 +191,10 @@ at ND_Z1 (the same in all three cells); at ss, 125 C, 3.0 V it is 32.7 mV at PC2
 `make sat` (run M, part of `make test`) holds the headroom of the built followers at the low supply.
 `incufo sat` runs the operating point of the schematic netlists at 3.0 V on the five processes at
 -40 and 125 C, one ngspice run a point, and reads |Vds| - |Vdsat| of every device that must be
-saturated (every device except the switches, the capacitors and the dummy copy). The check fails
+saturated (every device except the switches, the capacitors, the dummy copy, resistors in triode
+and start-up devices). It then runs the whole biquad at the same points and judges the bias cell
+and each follower inside it (the notes on the biquad core and its non-ideal model, section
+Saturation and power-down on the whole biquad). The figures below are the followers' own fixture's. The check fails
 when any of them has less than 50 mV at any point, and names the cell, the device, its role and the
 point. A run that fails, a garbled line, a device without a value and a point without a run fail it
 as well. Every device's margin at every point is written to `build/sat/table.txt`. The hand sizes
@@ -210,7 +213,8 @@ The least margin is at the PMOS pair's tail (the MP_AT units) at sf, -40 C, wher
 most Vsg (1.27 V against 1.23 V at ss, -40 C, run O). At the other points it is the push-pull NMOS
 or the + output's NMOS mirror diode, except in cf2 at ss, 125 C (MPC2_X, the X side's second PMOS
 cascode). At ss the figures equal those of signoff's former deck (93.4 mV in run H, 124.7 mV with
-the same command at 125 C). The ten runs take about 31 s on two cores.
+the same command at 125 C). The ten runs take about 31 s on two cores. With the biquad's ten runs the
+command took 56 s on two cores (6 and 7, commit c5a41b3).
 
 The mutation cf1_z1_second_cascode_long (cf1's MPOC2_Z1 drawn 1 um long instead of 0.5 um) fails
 the check. The longer device needs more Vsg (1.58 V against 1.44 V at ss, -40 C, run O), so its
@@ -527,7 +531,11 @@ fed only through P_AX, whose tail units are gated by pb.
 
 Run P is `make powerdown` on the sized design (`build/cf/design.toml`), run on two cores (4 and 5).
 It takes 9.4 s with two runs at a time and 19 s with one. The worst clamped net at each point is as
-follows (the AVDD readings are resolved to 1 uV, the precision that ngspice prints).
+follows (the AVDD readings are resolved to 1 uV, the precision that ngspice prints). The same
+command now also runs the whole biquad with EN low, where the bias cell's clamped nets are held as
+well and the structural rule covers its devices (the notes on the biquad core and its non-ideal
+model, section Saturation and power-down on the whole biquad). With the biquad's three runs the
+command took 18 s on two cores (6 and 7, commit c5a41b3).
 
 | point | worst net | distance to its rail, run P |
 |---|---|---|
