@@ -69,7 +69,7 @@ impl Default for BiasSizes {
             cref: (20.0, 20.0),
             cref_units: 40,
             cgate_units: 4,
-            vcn: (0.5, 8.0),
+            vcn: (0.8, 2.0),
             vcp: (0.5, 4.0),
             out_units: 5,
             su_up: (0.42, 20.0),

@@ -539,53 +539,40 @@ cell's devices as the biquad's netlist wires them.
 
 ### Saturation
 
-Least margin of each instance at 3.0 V, mV (`make sat` on commit c5a41b3, landed followers,
-schematic):
+Least margin of each instance at 3.0 V, mV (`make sat`, landed followers, schematic, the bias cell
+as committed with this note):
 
 | instance | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | 262.7 | -248.5 | 247.0 | -280.8 | 270.3 | -226.0 | 168.9 | -339.3 | 328.2 | -150.2 |
-| cf1 | 86.4 | 111.0 | 96.4 | 72.0 | 78.0 | 98.0 | 96.9 | 107.9 | 75.0 | 99.5 |
-| cf2 | 89.6 | 117.7 | 100.1 | 73.1 | 81.3 | 104.8 | 100.5 | 107.8 | 77.7 | 105.3 |
-| cf3 | 86.4 | 111.2 | 96.4 | 71.3 | 78.0 | 98.1 | 96.9 | 107.9 | 75.0 | 99.6 |
+| bias | 116.8 | 157.8 | 123.9 | 143.2 | 110.8 | 158.3 | 125.8 | 175.9 | 106.7 | 122.7 |
+| cf1 | 86.5 | 110.9 | 96.6 | 75.3 | 78.2 | 97.9 | 97.0 | 111.2 | 75.2 | 99.5 |
+| cf2 | 89.7 | 117.5 | 100.3 | 76.4 | 81.4 | 104.7 | 100.6 | 111.1 | 77.9 | 105.3 |
+| cf3 | 86.5 | 111.0 | 96.5 | 74.6 | 78.1 | 98.0 | 97.0 | 111.2 | 75.1 | 99.6 |
 
-| instance | least, mV | point | device |
-|---|---|---|---|
-| bias | -339.3 | sf, 125 C, 3.0 V | MNC_1, the beta multiplier's cascode on the diode side |
-| cf1 | 72.0 | ss, 125 C, 3.0 V | MPC2_X |
-| cf2 | 73.1 | ss, 125 C, 3.0 V | MPC2_X |
-| cf3 | 71.3 | ss, 125 C, 3.0 V | MPC2_Z3 |
+The bias cell's least margin is 106.7 mV (MN_1, the beta multiplier's diode side, at fs, -40 C).
+Inside the biquad the followers lose margin hot (74.6 to 76.4 mV at ss, 125 C, against 124.7 to
+131.5 mV on their own fixture) and gain it at sf, -40 C (97.0 to 100.6 mV against 57.3 to 58.1 mV),
+where VREF is 1.397 V instead of the fixture's 1.5 V and the PMOS pair tails have more room.
 
-The bias cell fails the check at every 125 C point, and `make sat`, and with it `make test`, fails
-until the cell is revised. Note that make stops at `sat`, so the bias and power-down checks and the
-sign-off runs of `make test` do not run until then. The design was left as it is.
-
-- MNC_1 is in triode at all five hot points (-150.2 to -339.3 mV). Its gate is vcn, the Vgs of the
-  0.5/8 um diode N_VCN at 2 uA, which stays high when hot, while n1, the Vgs of the pair's diode
-  side near weak inversion, falls. At sf, 125 C, 3.0 V vcn is 1.750 V, n1 0.555 V and MNC_1's
-  source 0.537 V, so the device has 17 mV across it against a Vdsat of 357 mV (the check's deck
-  with the node voltages printed).
-- MN_VCP, the vcp sink, keeps 39.8 mV at ss, 125 C and 4.9 mV at sf, 125 C. There the slow PMOS
-  corner puts the vcp diode's Vsg at 2.09 V, so vcp sits at 0.907 V against the sink's Vdsat of
-  0.902 V (gate on vcn).
-
-At -40 C the bias cell keeps at least 168.9 mV (MNC_1, sf), and the output units, uncascoded, keep
-at least 328.2 mV (fs, where IBIAS sits highest). Inside the biquad the followers lose margin hot
-(71.3 to 73.1 mV at ss, 125 C, against 124.7 to 131.5 mV on their own fixture) and gain it at sf,
--40 C (96.9 to 100.5 mV against 57.3 to 58.1 mV), where VREF is 1.397 V instead of the fixture's
-1.5 V (the check's deck with VREF printed) and the PMOS pair tails have more room.
+The first run of the check (commit c5a41b3) failed the bias cell at every 125 C point. The NMOS
+cascodes of the beta multiplier's diode side and of vcp's sink had their gate on vcn, the Vgs of a
+0.5/8 um diode at 2 uA, which stays high when hot, while n1, the Vgs of the pair's diode side near
+weak inversion, falls: at sf, 125 C, 3.0 V vcn was 1.750 V, n1 0.555 V and MNC_1's source 0.537 V,
+so MNC_1 had 17 mV across it against a Vdsat of 357 mV (-339.3 mV of margin). vcn now comes from a
+0.8/2 um diode, one NMOS Vgs plus a little above AVSS, so the cascodes' sources sit some 0.2 V up
+at every corner.
 
 ### Power-down
 
-Worst clamped net of each instance with EN low, distance to its rail (`make powerdown` on commit
-c5a41b3, landed followers, schematic). AVDD readings are resolved to 1 uV, the precision that
+Worst clamped net of each instance with EN low, distance to its rail (`make powerdown`, landed
+followers, schematic, the bias cell as committed with this note). AVDD readings are resolved to 1 uV, the precision that
 ngspice prints.
 
 | point | bias cell | followers |
 |---|---|---|
 | tt, 27 C, 3.3 V | VREF, 0.05 uV | cf2 gn, 0.60 uV |
 | ss, -40 C, 3.0 V | VREF, 0.04 uV | cf2 gn, 0.45 uV |
-| ff, 125 C, 3.6 V | pb, 1 uV | cf2 gp, 12 uV |
+| ff, 125 C, 3.6 V | vcp, 4 uV | cf2 gp, 12 uV |
 
 Every biased device of the bias cell is cut. Only the PMOS gate diode MP_DGP, whose gate is AVSS, is
 biased and not off, and it reaches no AVDD through a conducting channel.
@@ -597,7 +584,7 @@ Each is a patch on a fresh biquad netlist from the generator (`tests/mutants/sat
 
 | patch | check | result |
 |---|---|---|
-| bias_vcp_diode_long: the vcp diode MP_VCP 8 um long instead of 4 um | sat | MN_VCP from 319.1 to -69.4 mV at sf, -40 C and from 370.8 to -24.6 mV at ss, -40 C, 3.0 V: fails |
+| bias_vcp_diode_long: the vcp diode MP_VCP 8 um long instead of 4 um | sat | MPC_2, the reference mirror diode's cascode, from 143.2 to -430.0 mV at ss, 125 C, 3.0 V, under 50 mV at the five 125 C points: fails |
 | bias_output_unit_long: the output unit MP_O1_1 8 um long instead of 4 um | sat | MP_O1_1 keeps 357.1 mV (328.2 mV as drawn) at fs, -40 C, 3.0 V, and cf1's least margin falls from 75.0 to 69.8 mV: passes, a listed miss |
 | bias_vcp_clamp_on_pb: MP_KVCP's drain on pb instead of vcp | powerdown | vcp 534 mV under AVDD at tt, 27 C, 3.3 V, 749 mV at ss, -40 C, 3.0 V and 232 mV at ff, 125 C, 3.6 V: fails |
 
@@ -690,29 +677,29 @@ than a step can be missed.
 ### Figures on the schematic
 
 `signoff run signoff/biquad.toml` (stage 6, schematic, 45 points and 30 mismatch samples at tt,
-27 C, 3.3 V, 473 s on four cores for 150 runs, the bias cell as committed with this note) gives:
+27 C, 3.3 V, 280 s on six cores for 150 runs, the bias cell as committed with this note) gives:
 
 | row (limit) | 45 points | worst point | 30 samples |
 |---|---|---|---|
 | f0 (f0_corners 0.7 to 1.3 MHz; f0_typ 0.95 to 1.05 at tt) | 0.9275 to 1.027 MHz | fs 125 C 3.0 V | 0.9607 to 1.009 MHz |
-| q0 (0.601 to 0.813) | 0.7271 to 0.7402  | fs 125 C 3.0 V | 0.7173 to 0.7478  |
-| lp_gain (-1 to 1 dB) | -0.01574 to -0.006976 dB | sf -40 C 3.0 V | -0.3918 to 0.1696 dB |
-| hp_gain (-1 to 1 dB) | -0.857 to -0.3441 dB | fs 125 C 3.0 V | -0.7778 to -0.251 dB |
-| idd (600 uA) | 415.7 to 582.3 uA | sf -40 C 3.6 V | 427.4 to 588.6 uA |
-| thd_lp (1 %) | 0.08419 to 0.2435 % | fs 125 C 3.0 V | 0.06766 to 0.8438 % |
-| psr_lp (2 uA/V) | 0.02484 to 0.02874 uA/V | ff 27 C 3.0 V | 0.02107 to 0.06336 uA/V |
-| psr_bp (2 uA/V) | 0.1515 to 0.1827 uA/V | ff -40 C 3.0 V | 0.1175 to 0.2718 uA/V |
-| psr_hp (2 uA/V) | 1.017 to 1.311 uA/V | ff -40 C 3.3 V | 0.6537 to 2.804 uA/V |
-| startup (20 us) | 8.612 to 16.19 us | sf 125 C 3.0 V |  |
+| q0 (0.601 to 0.813) | 0.7271 to 0.7402  | fs 125 C 3.0 V | 0.7172 to 0.7477  |
+| lp_gain (-1 to 1 dB) | -0.01574 to -0.006976 dB | sf -40 C 3.0 V | -0.3913 to 0.1693 dB |
+| hp_gain (-1 to 1 dB) | -0.8572 to -0.3436 dB | fs 125 C 3.0 V | -0.777 to -0.2513 dB |
+| idd (600 uA) | 417.4 to 583.4 uA | sf -40 C 3.6 V | 428.5 to 590.2 uA |
+| thd_lp (1 %) | 0.08389 to 0.2435 % | fs 125 C 3.0 V | 0.06705 to 0.8427 % |
+| psr_lp (2 uA/V) | 0.02291 to 0.0292 uA/V | ff -40 C 3.0 V | 0.02053 to 0.0627 uA/V |
+| psr_bp (2 uA/V) | 0.1422 to 0.1861 uA/V | ff -40 C 3.0 V | 0.1141 to 0.2685 uA/V |
+| psr_hp (2 uA/V) | 0.903 to 1.343 uA/V | ff -40 C 3.3 V | 0.6288 to 2.781 uA/V |
+| startup (20 us) | 8.666 to 16.53 us | sf 125 C 3.0 V |  |
 | pd_idd (1 uA) | 0.0003355 to 0.01641 uA | sf 125 C 3.6 V |  |
-| notch_depth (stretch, 30 dB) | 31.12 to 34.88 dB | ff 125 C 3.3 V | 29.09 to 40.89 dB |
-| ap_ripple (stretch, 1 dB) | 0.5096 to 1.159 dB | fs 125 C 3.0 V | 0.4866 to 0.9852 dB |
-| noise (stretch, 8 nA rms) | 10.13 to 11.99 nA | sf 125 C 3.6 V |  |
-| lp_offset (stretch, 0.5 uA) | 0.02945 to 0.04637 uA | sf -40 C 3.0 V | 0.008202 to 1.789 uA |
-| psr_dvdd (stretch, 0.2 uA/V) | 0.002585 to 0.04067 uA/V | fs 125 C 3.6 V |  |
+| notch_depth (stretch, 30 dB) | 31.06 to 34.86 dB | ff 125 C 3.3 V | 29.08 to 41.04 dB |
+| ap_ripple (stretch, 1 dB) | 0.5089 to 1.159 dB | fs 125 C 3.0 V | 0.487 to 0.9842 dB |
+| noise (stretch, 8 nA rms) | 10.15 to 11.96 nA | sf 125 C 3.6 V |  |
+| lp_offset (stretch, 0.5 uA) | 0.02945 to 0.04643 uA | sf -40 C 3.0 V | 0.008223 to 1.79 uA |
+| psr_dvdd (stretch, 0.2 uA/V) | 0.002633 to 0.0419 uA/V | fs 125 C 3.6 V |  |
 
 Every binding row holds at the 45 points on the schematic. psr_hp_mc misses in 6 of 30 samples.
-idd has 18 uA of room at sf, -40 C, 3.6 V, where the bias cell delivers 16 % more than at tt. The
+idd has 17 uA of room at sf, -40 C, 3.6 V, where the bias cell delivers 16 % more than at tt. The
 slowest start-up is the AVDD ramp at sf, 125 C, 3.0 V. The LP noise leaves out R1's and R2's
 thermal noise: the kit's res_xhigh_po body is a behavioural resistor, which ngspice treats as
 noiseless (one 8.26 kohm segment gives 0.36 nA rms from 100 Hz to 10 MHz against 4.48 nA for
@@ -725,24 +712,24 @@ figure:
 
 | row (limit) | mean | sigma | least | greatest |
 |---|---|---|---|---|
-| f0_typ_mc | 0.9875 MHz | 0.0111 MHz | 0.9607 | 1.009 |
-| q0_mc | 0.7338  | 0.00659  | 0.7173 | 0.7478 |
-| lp_gain_mc | -0.06074 dB | 0.133 dB | -0.3918 | 0.1696 |
-| hp_gain_mc | -0.5034 dB | 0.104 dB | -0.7778 | -0.251 |
-| idd_mc | 503.5 uA | 40.9 uA | 427.4 | 588.6 |
-| thd_lp_mc | 0.3471 % | 0.23 % | 0.06766 | 0.8438 |
-| psr_lp_mc | 0.03197 uA/V | 0.00978 uA/V | 0.02107 | 0.06336 |
-| psr_bp_mc | 0.1846 uA/V | 0.0424 uA/V | 0.1175 | 0.2718 |
-| psr_hp_mc | 1.537 uA/V | 0.612 uA/V | 0.6537 | 2.804 |
-| notch_depth_mc | 33.46 dB | 2.79 dB | 29.09 | 40.89 |
-| ap_ripple_mc | 0.7236 dB | 0.104 dB | 0.4866 | 0.9852 |
-| lp_offset_mc | 0.567 uA | 0.399 uA | 0.008202 | 1.789 |
+| f0_typ_mc | 0.9877 MHz | 0.0111 MHz | 0.9607 | 1.009 |
+| q0_mc | 0.7337  | 0.00657  | 0.7172 | 0.7477 |
+| lp_gain_mc | -0.06071 dB | 0.133 dB | -0.3913 | 0.1693 |
+| hp_gain_mc | -0.5026 dB | 0.104 dB | -0.777 | -0.2513 |
+| idd_mc | 504.4 uA | 41.1 uA | 428.5 | 590.2 |
+| thd_lp_mc | 0.3458 % | 0.229 % | 0.06705 | 0.8427 |
+| psr_lp_mc | 0.03134 uA/V | 0.00976 uA/V | 0.02053 | 0.0627 |
+| psr_bp_mc | 0.1808 uA/V | 0.0425 uA/V | 0.1141 | 0.2685 |
+| psr_hp_mc | 1.507 uA/V | 0.612 uA/V | 0.6288 | 2.781 |
+| notch_depth_mc | 33.49 dB | 2.8 dB | 29.08 | 41.04 |
+| ap_ripple_mc | 0.7226 dB | 0.103 dB | 0.487 | 0.9842 |
+| lp_offset_mc | 0.5675 uA | 0.399 uA | 0.008223 | 1.79 |
 
 idd spreads by 41 uA, about 8 %, most of it the bias cell's reference current: its triode resistor
 and gate diodes are small devices, the loop's own gain multiplies their threshold mismatch, and
-every follower's current follows. idd reaches 588.6 uA in one sample of 30, and three standard
-deviations above the mean is 626 uA, so the reference needs larger devices and less loop gain
-before the biquad is laid out. psr_hp spreads to 2.80 uA/V and misses in six samples. In the worst
+every follower's current follows. idd reaches 590.2 uA in one sample of 30, and three standard
+deviations above the mean is about 627 uA, so the reference needs larger devices and less loop gain
+before the biquad is laid out. psr_hp spreads to 2.78 uA/V and misses in six samples. In the worst
 sample VREF, X1 and X2 move with AVDD as at the typical point (5.3 mV/V, X2 - X1 0.1 mV/V at
 100 kHz), while IHP carries 28 nA/V against 12 nA/V: the excess goes straight from AVDD into cf2's
 + output, whose cancellation the mismatch of its crossed mirrors breaks. The follower's psr_z row
@@ -767,10 +754,10 @@ has no mismatch twin that would show it.
 and both low, at the 45 points' temperatures and supplies (schematic, `signoff/biquad_crossings.toml`).
 The crossings of process, temperature and supply that the plan names (ss, -40 C, 3.0 V; ff, 125 C,
 3.0 V; sf and fs at both temperatures and 3.0 V) are points of the biquad's own 45. With both high,
-f0 is 0.755 to 0.799 MHz and every other row holds (HP at 10 MHz -0.71 dB at worst, psr_hp at most
-0.78 uA/V). With both low, f0 is 1.220 to 1.317 MHz and psr_hp misses at five of the nine points,
-1.77 to 2.14 uA/V (worst -40 C, 3.3 V), because C1 and C2 are smaller and the HP gain at 100 kHz
-falls with them. HP at 10 MHz is -0.78 dB at worst (125 C, 3.0 V). DR-11 keeps the R and C corners
+f0 is 0.754 to 0.800 MHz and every other row holds (HP at 10 MHz -0.71 dB at worst, psr_hp at most
+0.79 uA/V). With both low, f0 is 1.219 to 1.318 MHz and psr_hp misses at four of the nine points,
+up to 2.17 uA/V (worst -40 C, 3.3 V), because C1 and C2 are smaller and the HP gain at 100 kHz
+falls with them. HP at 10 MHz is -0.779 dB at worst (125 C, 3.0 V). DR-11 keeps the R and C corners
 out of the f0 rows; the psr_hp miss is listed in signoff/pending under the crossings (make
 crossings, 2026-12-25, the bias cell as committed with this note).
 
