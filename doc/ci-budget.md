@@ -168,12 +168,12 @@ section 6, until their decks are built and measured.
 | configuration | ac runs x s | tran runs x s | CPU, s | wall on 2 cores, min |
 |---|---|---|---|---|
 | cf (measured inside CI, bd11077) | 75 x 4.7 | 45 x 6.8 | 660 | 5.5 |
-| biquad (budget) | 75 x 10 | 75 x 14 | 1800 | 15.0 |
+| biquad (measured inside CI, 3bebe44, schematic) | 75 x 3.0 | 75 x 16.1 | 1432 | 11.9 |
 | frontend (budget) | 75 x 4 | 45 x 4 | 480 | 4.0 |
 | afe (budget) | 75 x 11 | 75 x 15 | 1950 | 16.3 |
 | build, unit and integration tests, `make sat`, `make bias`, `make powerdown`, DRC, LVS, extraction (measured, bd11077) | | | | 5.6 |
 | faults: cf (measured, 0.7 min), biquad and afe (one point each, faulty and clean copy, rebuild and extraction, estimate) | | | | 6.7 |
-| total | | | | about 53 |
+| total | | | | about 50 |
 
 The sum of sign-off runs is 40.8 minutes on 2 cores, under the plan's 45, and the whole under 60.
 The row for build and tests is what bd11077's CI run spent outside the sign-off's spec and
@@ -188,3 +188,26 @@ than the row's 20 us and a margin), each on its own supplies: at the follower's 
 microsecond of transient with TMAX 20 ns, about 35 us of transient would take about 15 s, over the
 14 s budget, so the start-up transient may take a larger TMAX where no measure needs 20 ns, and
 cf2's wider units (DR-24) shorten every step. These are stage 6's to measure.
+
+## Stage 6: the biquad on its schematic
+
+`make test` now runs `signoff run signoff/biquad.toml` on the whole biquad's schematic (no layout
+until stage 9), 75 runs of the `ac` deck and 75 of the `tran` deck. The CI run of commit 3bebe44
+(`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME) took 1561 s (26.0 min): the
+follower's spec check 356 s, its fault 47 s, the biquad's spec check 716 s, and about 442 s for the
+build, the tests and the own checks.
+
+| deck | s of a core a run inside CI | budget of the plan |
+|---|---|---|
+| biquad `ac` (nodesets on every inner net, as the follower's) | 3.0 | 10 |
+| biquad `tran` (THD over 1.3 periods, then start-up: 10 us AVDD ramp and EN toggled, 56 us with Gear and trtol 1) | 16.1 | 14 |
+
+The `ac` figure is the 114 s that its 75 runs took on two cores before the `tran` deck joined
+(stage 6 development run); the `tran` figure is the rest of the 716 s. The `tran` deck is 2 s a run
+over the plan's budget, because the start-up transient needs Gear integration and trtol 1: with the
+trapezoidal rule the output currents ring by about 0.1 uA, as large as the settle band, and with
+longer steps a Newton iterate can throw the nets inside R1 or R2 past 100 V, where the kit's
+res_xhigh_po body turns into a negative resistance. The biquad's line of the projection is 3.1 min
+under its budget all the same, because the `ac` deck is so much cheaper. `make sat` and `make
+powerdown` also run the whole biquad (ten and three operating points) from commit c5a41b3 on,
+about a minute more on two cores (not in the run above).
