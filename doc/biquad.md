@@ -644,8 +644,8 @@ the current within 10 % after both events, the measure `startup_live` finds noth
 `settle_us`, which rests on it, is not printed. signoff then voids the run ("the measure
 startup_live found nothing, and other figures rest on it"), and `lp_thd_pct` of that run goes with
 it. The comparison is only as good as the operating point, so the deck sets a nodeset of 1.5 V on
-VREF. Without it the operating point of the stand-in's dead variant (below) is the dead one
-(VREF 0 V, 0.5 nA), and only the 10 % band on a current of a nanoampere voided the run.
+VREF. Without it the operating point of a behavioural dead bias (the test case below) is the dead
+one (VREF 0 V, 0.5 nA), and only the 10 % band on a current of a nanoampere voided the run.
 
 #### Numerical hazards of the start-up transient
 
@@ -668,7 +668,7 @@ VREF. Without it the operating point of the stand-in's dead variant (below) is t
 |---|---|
 | `tests/startup_lines.rs` with `benches/tests/startup_check.sp` | the measuring lines, equal line for line to the bench's, on piecewise-linear waveforms of known settle time: either event last, by 0.1 and 0.3 us among others, with VREF, LP or HP last (14.0, 17.3, 16.2 and 19.5 us, to 1 ns), a late bump just inside and just outside each band (0.099 and 0.101 uA, 14.9 and 15.1 mV), a signal that never settles (25 us), final VREF 14 mV off (passes), 16 and 20 mV off after either event (void), supply current 9.5 % off (passes), 10.5 and 15 % off after either event (void), a dead bias (void), and a missing VREF probe, LP output source or DVDD source (void) |
 | `tests/thd_lines.rs` with `benches/tests/thd_check_lp.sp` | the THD lines, 1.3 periods from the start, on a current with 1 % at 2 f and 0.5 % at 3 f: 1.11797 % against 1.1180 % |
-| `tests/startup_mutants.rs` | the deck at tt, 27 C, 3.3 V on the stand-in: settle_us under 20 us; with `tests/mutants/startup/bias_startup_removed.patch` the run is void by the start-up gate |
+| `tests/startup_mutants.rs` | the deck at tt, 27 C, 3.3 V on a stand-in biquad whose bias is behavioural (`tests/cases/startup/biquad_standin.spice`) and on the generator's biquad: settle_us under 20 us on both; with `tests/mutants/startup/bias_startup_removed.patch` (the stand-in's kick) and `tests/mutants/startup/biquad_startup_kick_removed.patch` (the bias cell's MN_SUK) the run is void by the start-up gate |
 
 Just outside a band the crossing lies within a step of the bump's corner, and the interpolation
 put it 0.067 us early. The measure is good to one step (at most 100 ns), and an excursion shorter

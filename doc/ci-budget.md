@@ -209,5 +209,7 @@ trapezoidal rule the output currents ring by about 0.1 uA, as large as the settl
 longer steps a Newton iterate can throw the nets inside R1 or R2 past 100 V, where the kit's
 res_xhigh_po body turns into a negative resistance. The biquad's line of the projection is 3.1 min
 under its budget all the same, because the `ac` deck is so much cheaper. `make sat` and `make
-powerdown` also run the whole biquad (ten and three operating points) from commit c5a41b3 on,
-about a minute more on two cores (not in the run above).
+powerdown` also run the whole biquad (ten and three operating points) from commit c5a41b3 on. The
+CI run of commit 3b226bb, which has them, took 1649 s (27.5 min): the follower's spec check 314 s,
+its fault 43 s, the biquad's spec check 747 s, and about 545 s for the build, the tests and the own
+checks.
