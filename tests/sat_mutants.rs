@@ -72,7 +72,7 @@ fn second_cascode_drawn_long_fails_naming_the_cascode_below_it() {
 }
 
 #[test]
-fn bias_vcp_diode_drawn_long_fails_naming_the_vcp_sink() {
+fn bias_vcp_diode_drawn_long_fails_naming_the_mirror_cascode() {
     let points = POINTS;
     let cells = cells(&landed()).unwrap();
     let clean = run_biquad(&cells, &root().join("target/test-runs/sat-mutants/biquad"), None, &points);

@@ -732,8 +732,9 @@ deviations above the mean is about 627 uA, so the reference needs larger devices
 before the biquad is laid out. psr_hp spreads to 2.78 uA/V and misses in six samples. In the worst
 sample VREF, X1 and X2 move with AVDD as at the typical point (5.3 mV/V, X2 - X1 0.1 mV/V at
 100 kHz), while IHP carries 28 nA/V against 12 nA/V: the excess goes straight from AVDD into cf2's
-+ output, whose cancellation the mismatch of its crossed mirrors breaks. The follower's psr_z row
-has no mismatch twin that would show it.
++ output, whose cancellation the mismatch breaks. On the follower's own ac bench with 30 samples
+(`signoff sim signoff/cf.toml ac --schematic --samples 30`) cf2's Z1 reads 0.46 to 6.9 nA/V, and
+13 of 30 samples exceed the 3 nA/V of psr_z, a row with no mismatch twin.
 
 ### Second opinions
 
