@@ -88,12 +88,13 @@ equations: $(INCUFO)
 	$(INCUFO) equations specs/onchip_1mhz.toml --out build
 
 # The followers' macromodels at tt, 27 C, 3.3 V (schematic) are extracted by incufo build, which draws
-# the core and the biquad from them: incufo core centres f0 at tt, 27 C, 3.3 V with the nodal model and
-# then with up to two ngspice runs of the core (about 5 s each).
+# the core and the biquad from them, centring f0 at tt, 27 C, 3.3 V with the nodal model and then with
+# up to two ngspice runs of the core (about 5 s each).
 model: build
 
+# incufo build writes the core with the biquad (netlist and drawing file); `incufo core` alone
+# draws it again from a build's macromodels.
 core: model
-	$(INCUFO) core --out build
 
 # The core's ac deck through signoff on the schematic at the three points of the model study. Not in
 # make test: the biquad's rows belong to the whole biquad (stage 6), and signoff sim exits 1 on a missed

@@ -733,19 +733,7 @@ mod tests {
     }
 
     fn device(name: &str, kind: MosKind, d: &str, g: &str, s: &str, biased: bool) -> Mos {
-        Mos {
-            name: name.into(),
-            kind,
-            d: d.into(),
-            g: g.into(),
-            s: s.into(),
-            b: s.into(),
-            w: 1.0,
-            l: 1.0,
-            nf: 1,
-            role: "test".into(),
-            id_ua: biased.then_some(2.0),
-        }
+        Mos { id_ua: biased.then_some(2.0), ..Mos::new(name, kind, d, g, s, s, 1.0, 1.0, 1, "test") }
     }
 
     #[test]

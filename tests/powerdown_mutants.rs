@@ -26,11 +26,7 @@ fn run(case: &str, mutant: Option<&str>) -> Verdict {
 
 #[test]
 fn every_patch_is_listed() {
-    let mut found: Vec<String> = std::fs::read_dir(root().join("tests/mutants/powerdown"))
-        .unwrap()
-        .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
-        .collect();
-    found.sort();
+    let found = common::patches_in("powerdown");
     assert_eq!(found, [format!("{BIAS_VCP}.patch"), format!("{TAIL}.patch"), format!("{KEEPER}.patch")]);
 }
 

@@ -39,11 +39,7 @@ fn point(corner: &str, temp_c: f64) -> Condition<'static> {
 
 #[test]
 fn every_patch_is_listed() {
-    let mut patches: Vec<String> = std::fs::read_dir(root().join("tests/mutants/sat"))
-        .unwrap()
-        .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
-        .collect();
-    patches.sort();
+    let patches = common::patches_in("sat");
     let names = MUTANTS.iter().map(|m| m.0).chain(BIQUAD_MUTANTS.iter().map(|m| m.0)).chain(BIQUAD_MISSES);
     let mut listed: Vec<String> = names.map(|m| format!("{m}.patch")).collect();
     listed.sort();

@@ -1,7 +1,5 @@
 mod common;
 use common::root;
-use incufo::circuits::bias::{BiasSizes, cell};
-use incufo::circuits::biquad;
 use incufo::circuits::biquad_core::{Plan, draw, netlist};
 use incufo::circuits::cf::{Sizes, cells};
 use incufo::ngspice::{require, run};
@@ -44,33 +42,19 @@ fn deck(netlists: &[PathBuf]) -> String {
     format!("{title}\n{}.temp 27\n.param vdd=3.3\n{includes}{rest}", incufo::sky130::combined_tt(&pdk))
 }
 
-/// The whole biquad from the generator (hand sizes and passives, the built-in bias cell), with the
-/// patch tests/mutants/startup/<patch>.patch applied when one is named.
-fn biquad_netlist(dir: &Path, patch: Option<&str>) -> Result<Vec<PathBuf>, String> {
-    let folder = dir.join("netlist");
-    if dir.exists() {
-        std::fs::remove_dir_all(dir).map_err(|e| format!("emptying {}: {e}", dir.display()))?;
-    }
-    std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
-    let plan = Plan { r_ohm: 35e3, f0_hz: 1.0159e6, q0: 0.7071, rx1_ohm: 4452.0, rx3_ohm: 4452.0 };
-    let bias = cell(&BiasSizes::default()).map_err(|e| e.to_string())?;
-    let text = biquad::netlist(&bias, &cells(&Sizes::default()).map_err(|e| e.to_string())?, &draw(&plan).map_err(|e| e.to_string())?)
-        .map_err(|e| e.to_string())?;
-    std::fs::write(folder.join("biquad.spice"), text).map_err(|e| e.to_string())?;
-    if let Some(name) = patch {
-        common::apply_patch(&folder, &format!("startup/{name}"))?;
-    }
-    Ok(vec![folder.join("biquad.spice")])
-}
+type Values = anyhow::Result<std::collections::BTreeMap<String, Vec<f64>>>;
 
-fn run_biquad(case: &str, patch: Option<&str>) -> (PathBuf, anyhow::Result<std::collections::BTreeMap<String, Vec<f64>>>) {
+/// The whole biquad from the generator (common::fresh_biquad, hand sizes), with the patch
+/// tests/mutants/startup/<patch>.patch applied when one is named; then the deck.
+fn run_biquad(case: &str, patch: Option<&str>) -> (PathBuf, Values) {
     let dir = root().join("target/test-runs/startup").join(case);
-    let nets = biquad_netlist(&dir, patch).unwrap_or_else(|e| panic!("{case}: {e}"));
-    let values = run(&dir.join("run"), &deck(&nets));
+    let netlists = common::fresh_biquad(&cells(&Sizes::default()).unwrap(), &dir, patch.map(|p| format!("startup/{p}")).as_deref())
+        .unwrap_or_else(|e| panic!("{case}: {e}"));
+    let values = run(&dir.join("run"), &deck(&[netlists.join("biquad.spice")]));
     (dir.join("run"), values)
 }
 
-fn run_case(case: &str, patch: Option<&str>) -> (PathBuf, anyhow::Result<std::collections::BTreeMap<String, Vec<f64>>>) {
+fn run_case(case: &str, patch: Option<&str>) -> (PathBuf, Values) {
     let dir = root().join("target/test-runs/startup").join(case);
     let nets = netlists(&dir, patch).unwrap_or_else(|e| panic!("{case}: {e}"));
     let values = run(&dir.join("run"), &deck(&nets));
@@ -79,58 +63,55 @@ fn run_case(case: &str, patch: Option<&str>) -> (PathBuf, anyhow::Result<std::co
 
 #[test]
 fn every_patch_is_listed() {
-    let mut found: Vec<String> = std::fs::read_dir(root().join("tests/mutants/startup"))
-        .unwrap()
-        .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
-        .collect();
-    found.sort();
+    let found = common::patches_in("startup");
     let mut listed: Vec<String> = MUTANTS.iter().chain(BIQUAD_MUTANTS.iter()).map(|m| format!("{m}.patch")).collect();
     listed.sort();
     assert_eq!(found, listed);
 }
 
-#[test]
-fn biquad_starts_within_the_limit() {
-    let (dir, values) = run_case("design", None);
+/// A run that settles within the limit.
+fn starts(dir: &Path, values: Values) {
     let values = values.unwrap_or_else(|e| panic!("the run is void: {e:#} ({})", dir.display()));
     let f = require(&values, &["settle_us", "lp_thd_pct"]).unwrap();
     assert!(f[0] > 0.0 && f[0] < LIMIT_US, "settle_us = {} us", f[0]);
+}
+
+/// A run that the start-up gate voids, with no settle_us printed.
+fn voided_by_the_gate(name: &str, dir: &Path, values: Values) {
+    match values {
+        Ok(v) => panic!("{name}: the run is not void: {v:?}"),
+        Err(e) => {
+            let log = std::fs::read_to_string(dir.join("run.log")).unwrap();
+            assert!(format!("{e:#}").contains("startup_live"), "{name}: void, but not by the start-up gate: {e:#}");
+            assert!(!log.lines().any(|l| l.starts_with("settle_us")), "{name}: settle_us printed");
+        }
+    }
+}
+
+#[test]
+fn biquad_starts_within_the_limit() {
+    let (dir, values) = run_case("design", None);
+    starts(&dir, values);
 }
 
 #[test]
 fn bias_without_startup_voids_the_run() {
     for name in MUTANTS {
         let (dir, values) = run_case(name, Some(name));
-        match values {
-            Ok(v) => panic!("{name}: the run is not void: {v:?}"),
-            Err(e) => {
-                let log = std::fs::read_to_string(dir.join("run.log")).unwrap();
-                assert!(format!("{e:#}").contains("startup_live"), "{name}: void, but not by the start-up gate: {e:#}");
-                assert!(!log.lines().any(|l| l.starts_with("settle_us")), "{name}: settle_us printed");
-            }
-        }
+        voided_by_the_gate(name, &dir, values);
     }
 }
 
 #[test]
 fn generated_biquad_starts_within_the_limit() {
     let (dir, values) = run_biquad("biquad_design", None);
-    let values = values.unwrap_or_else(|e| panic!("the run is void: {e:#} ({})", dir.display()));
-    let f = require(&values, &["settle_us", "lp_thd_pct"]).unwrap();
-    assert!(f[0] > 0.0 && f[0] < LIMIT_US, "settle_us = {} us", f[0]);
+    starts(&dir, values);
 }
 
 #[test]
 fn generated_bias_without_its_kick_voids_the_run() {
     for name in BIQUAD_MUTANTS {
         let (dir, values) = run_biquad(name, Some(name));
-        match values {
-            Ok(v) => panic!("{name}: the run is not void: {v:?}"),
-            Err(e) => {
-                let log = std::fs::read_to_string(dir.join("run.log")).unwrap();
-                assert!(format!("{e:#}").contains("startup_live"), "{name}: void, but not by the start-up gate: {e:#}");
-                assert!(!log.lines().any(|l| l.starts_with("settle_us")), "{name}: settle_us printed");
-            }
-        }
+        voided_by_the_gate(name, &dir, values);
     }
 }

@@ -111,19 +111,7 @@ impl Cell {
         if w + 1e-9 < 0.42 || f.1 + 1e-9 < 0.5 || f.1 > 20.0 + 1e-9 {
             self.err.push(format!("M{name}: W {w} um, L {} um is outside the kit's 0.42/0.5 to 20 um", f.1));
         }
-        self.devices.push(Mos {
-            name: format!("M{name}"),
-            kind,
-            d: d.into(),
-            g: g.into(),
-            s: s.into(),
-            b: b.into(),
-            w,
-            l: f.1,
-            nf: 1,
-            role: role.into(),
-            id_ua: id,
-        });
+        self.devices.push(Mos { id_ua: id, ..Mos::new(&format!("M{name}"), kind, d, g, s, b, w, f.1, 1, role) });
     }
     fn n(&mut self, name: &str, d: &str, g: &str, s: &str, f: (f64, f64), role: &str, id: Option<f64>) {
         self.add(name, MosKind::Nfet5, d, g, s, "AVSS", f, role, id);

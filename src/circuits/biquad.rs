@@ -109,9 +109,10 @@ pub fn inner_nets(bias: &Subckt, cells: &[Cell], d: &Drawn) -> Result<Vec<String
     Ok(nets)
 }
 
-/// What `incufo build` writes for the biquad: its netlist and the drawn passives. The passives are
-/// the core's, centred on f0 at tt, 27 C, 3.3 V (biquad_core::centred, which also writes the core's
-/// netlist), from the specification's level and the followers' macromodels in `models_dir`.
+/// What `incufo build` writes for the biquad: its netlist and the drawn passives, and the core's
+/// netlist and drawing file. The passives are the core's, centred on f0 at tt, 27 C, 3.3 V
+/// (biquad_core::centred), from the specification's level and the followers' macromodels in
+/// `models_dir`.
 pub fn build(out: &Path, cells: &[Cell], bias: &Subckt, spec: &Path, models_dir: &Path, limits: &Path) -> Result<(Vec<PathBuf>, String, Drawn)> {
     let k = biquad_core::centred(spec, models_dir, limits, cells, out)?;
     let (plan, d) = (&k.centred.plan, k.centred.drawn.clone());
@@ -120,8 +121,11 @@ pub fn build(out: &Path, cells: &[Cell], bias: &Subckt, spec: &Path, models_dir:
     let design = out.join(NAME).join("design.toml");
     let f0_sim = *k.measured.last().expect("one run at least");
     crate::files::write_atomic(&design, (design_text(plan, &d) + &biquad_core::centring_text(&k.centred, f0_sim)).as_bytes())?;
+    // the core's drawing file too, so that `make core` needs no second centring
+    let core_design = out.join(biquad_core::NAME).join("design.toml");
+    crate::files::write_atomic(&core_design, (biquad_core::design_text(plan, &d) + &biquad_core::centring_text(&k.centred, f0_sim)).as_bytes())?;
     let text = format!("incufo: {NAME} from {}\n{}", spec.display(), biquad_core::centring_report(spec, &k));
-    Ok((vec![netlist_path, design], text, d))
+    Ok((vec![netlist_path, design, core_design], text, d))
 }
 
 #[cfg(test)]
@@ -137,19 +141,7 @@ mod tests {
 
     /// A bias cell of the agreed ports: one gate on EN, mirrors to each reference output.
     fn bias() -> Subckt {
-        let m = |name: &str, kind: MosKind, d: &str, g: &str, s: &str| Mos {
-            name: name.into(),
-            kind,
-            d: d.into(),
-            g: g.into(),
-            s: s.into(),
-            b: s.into(),
-            w: 1.0,
-            l: 1.0,
-            nf: 1,
-            role: "test".into(),
-            id_ua: None,
-        };
+        let m = |name: &str, kind: MosKind, d: &str, g: &str, s: &str| Mos::new(name, kind, d, g, s, s, 1.0, 1.0, 1, "test");
         Subckt {
             name: "bias".into(),
             ports: BIAS_PORTS.iter().map(|p| p.to_string()).collect(),

@@ -247,19 +247,7 @@ impl Builder {
         if w / nf as f64 + 1e-9 < 0.42 || l + 1e-9 < 0.5 {
             self.err.push(format!("M{name}: W {w:.3} um in {nf} fingers, L {l} um is below the kit's 0.42/0.5 um"));
         }
-        self.devices.push(Mos {
-            name: format!("M{name}"),
-            kind,
-            d: d.into(),
-            g: g.into(),
-            s: s.into(),
-            b: b.into(),
-            w,
-            l,
-            nf,
-            role: role.into(),
-            id_ua: None,
-        });
+        self.devices.push(Mos::new(&format!("M{name}"), kind, d, g, s, b, w, l, nf, role));
         self.devices.last_mut().unwrap()
     }
     fn n(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, nf: u32, role: &str) -> &mut Mos {

@@ -41,6 +41,12 @@ pub struct Mos {
 }
 
 impl Mos {
+    /// A device of `nf` fingers, `w` the total width in um, with no design current.
+    #[allow(clippy::too_many_arguments)]
+    pub fn new(name: &str, kind: MosKind, d: &str, g: &str, s: &str, b: &str, w: f64, l: f64, nf: u32, role: &str) -> Mos {
+        Mos { name: name.into(), kind, d: d.into(), g: g.into(), s: s.into(), b: b.into(), w, l, nf, role: role.into(), id_ua: None }
+    }
+
     pub fn finger_w(&self) -> f64 {
         self.w / self.nf as f64
     }

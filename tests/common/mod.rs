@@ -46,6 +46,16 @@ pub fn fresh_biquad(cells: &[Cell], dir: &Path, patch: Option<&str>) -> Result<P
     Ok(netlists)
 }
 
+/// The patch files under `tests/mutants/<folder>`, sorted.
+pub fn patches_in(folder: &str) -> Vec<String> {
+    let mut found: Vec<String> = std::fs::read_dir(root().join("tests/mutants").join(folder))
+        .unwrap_or_else(|e| panic!("tests/mutants/{folder}: {e}"))
+        .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    found.sort();
+    found
+}
+
 /// Applies `tests/mutants/<name>.patch` to the files in `folder`.
 pub fn apply_patch(folder: &Path, name: &str) -> Result<(), String> {
     let patch = root().join("tests/mutants").join(format!("{name}.patch"));

@@ -15,10 +15,11 @@ Senani and Gupta).
 | `make sat` | the saturation check (part of `make test`): `incufo sat` runs the operating point of the built netlists (schematic) at 3.0 V on the five processes at -40 and 125 C, the followers on their own fixture and then the whole biquad (`build/netlist/biquad.spice`, enabled, outputs at 1.5 V), one ngspice run a point each in `build/sat/`, `JOBS` at a time, prints the least \|Vds\| - \|Vdsat\| of each follower and of each instance inside the biquad (`biquad/Xbias`, `biquad/Xcf1`, ...) with its device and point, writes every device's margin to `build/sat/table.txt`, and fails when any device that must be saturated has less than 50 mV |
 | `incufo equations SPEC` | f0, Q0, H0, bandwidth and the sensitivity table of a filter specification (`specs/*.toml`), the f0 centring window from the kit's resistor coefficients, the five responses as CSV and a Bode plot (SVG) under `build/equations/NAME/`, and an ngspice run with ideal followers checked against the equations; `make equations` runs both specifications |
 
-`make core` (part of `make test`) draws the biquad core from
-`specs/biquad_1mhz.toml` with their Rx taken off R1 and R2 (`incufo core`, into
-`build/netlist/biquad_core.spice`), with C1 and C2 centred on f0 at tt, 27 C, 3.3 V by the nodal
-model and two ngspice runs of the core. `make core-sim` runs the core's ac bench through
+`incufo build` (and `make core`, part of `make test`) draws the biquad core from
+`specs/biquad_1mhz.toml` with the followers' Rx taken off R1 and R2, into
+`build/netlist/biquad_core.spice` and `build/biquad_core/design.toml`, with C1 and C2 centred on f0
+at tt, 27 C, 3.3 V by the nodal model and up to two ngspice runs of the core; `incufo core` draws it
+again on its own. `make core-sim` runs the core's ac bench through
 `signoff sim signoff/biquad_core.toml` on the schematic at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V,
 and `make biquad-sim` runs the whole biquad's the same way through `signoff/biquad.toml`. `make level` runs the
 resistor-level study over the 45 points (`incufo level`, about 430 s of ngspice, not in `make test`,
