@@ -485,6 +485,26 @@ the followers' runs fit their budget; the others name the stage that will show t
        41 uA, comes mostly from the reference. The ac deck does not
        print the reference current yet, and the R(T) check is issue 17.
 
+Found in use
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - EN-1
+     - DVDD under AVDD half-opens the PMOS switches on ``ena``: f0 0.584 MHz at fs, 125 C.
+     - high
+     - Level shifter onto AVDD, and a domain rule in the build.
+     - ``ac`` passes with DVDD under AVDD.
+     - Held at every pass, schematic.
+
 Mutations let through by the met rows
 =====================================
 

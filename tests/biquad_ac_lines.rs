@@ -37,6 +37,8 @@ fn deck(over: &[(&str, &str)], cell: &str, nets: &[&str]) -> String {
         ("cd_lp", "1p"),
         ("cd_bp", "0.01p"),
         ("cd_hp", "0.1f"),
+        ("kd", "0"),
+        ("ke", "0"),
     ];
     for (key, value) in over {
         params.iter_mut().find(|(k, _)| k == key).unwrap().1 = value;
@@ -126,6 +128,36 @@ fn the_worst_dvdd_output_is_picked_in_every_order() {
     for (name, over, want) in cases {
         let f = figures(name, &over);
         close(name, f[12], want, 1e-3);
+    }
+}
+
+#[test]
+fn dvdd_passes_run_where_dvdd_stays_in_range() {
+    // 1 uA/V from DVDD and 10 uA/V from EN under AVDD: each pass draws 11 uA a volt of its drop
+    let cases: [(&str, &[f64]); 4] = [("3.0", &[]), ("3.298", &[]), ("3.3", &[0.3]), ("3.6", &[0.3, 0.6])];
+    for (vdd, drops) in cases {
+        let dir = root().join("target/test-runs/biquad_ac_lines").join(format!("passes_{vdd}"));
+        let values = run(&dir, &deck(&[("vdd", vdd), ("kd", "1u"), ("ke", "10u")], &known_cell(), &NETS)).expect("the deck must run");
+        let avdd: f64 = vdd.parse().unwrap();
+        let levels: Vec<f64> = drops.iter().map(|d| avdd - d).collect();
+        let idd: Vec<f64> = std::iter::once(0.0).chain(drops.iter().copied()).map(|d| 320.0 + 11.0 * d).collect();
+        let got = |name: &str| values.get(name).cloned().unwrap_or_default();
+        assert_eq!(got("dvdd_v").len(), levels.len(), "vdd {vdd}: DVDD levels {:?}", got("dvdd_v"));
+        for (g, w) in got("dvdd_v").iter().zip(&levels) {
+            assert!((g - w).abs() < 1e-9, "vdd {vdd}: DVDD {g} V, expected {w} V");
+        }
+        assert_eq!(got("idd_ua").len(), idd.len(), "vdd {vdd}: idd {:?}", got("idd_ua"));
+        for (g, w) in got("idd_ua").iter().zip(&idd) {
+            close("idd_ua", *g, *w, 1e-6);
+        }
+        for name in ["f0_mhz", "q0", "lp_gain_db", "hp_gain_db", "lp_ua_per_v", "bp_ua_per_v", "hp_ua_per_v"] {
+            assert_eq!(got(name).len(), 1 + drops.len(), "vdd {vdd}: {name} once a pass");
+        }
+        for name in ["dvdd_ua_per_v", "lp_noise_na", "pd_idd_ua"] {
+            assert_eq!(got(name).len(), 1, "vdd {vdd}: {name} with DVDD at AVDD alone");
+        }
+        // EN low draws ke on all of AVDD, and DVDD is back at AVDD
+        close("pd_idd_ua", got("pd_idd_ua")[0], 0.003 + 10.0 * avdd, 1e-6);
     }
 }
 

@@ -2,10 +2,12 @@
 * Ideal followers: each X is held at VREF by a 0 V source, whose current the outputs copy with their
 * sense. R1 and R2 are noiseless (VCCS), so that RN alone makes noise at ILP: 4kT/RN, white.
 * The supplies draw ia and idg with EN high, ipa and ipd with EN low. Capacitors couple AVDD (ca_*)
-* and DVDD (cd_*) into each output. ioff flows into ILP at DC. Every value is a .param of the test.
+* and DVDD (cd_*) into each output. ioff flows into ILP at DC. AVDD draws kd and ke per volt that
+* DVDD and EN sit under it. Every value is a .param of the test.
 .subckt biquad AVDD AVSS DVDD DVSS EN IIN ILP IBP IHP
 BA AVDD AVSS I = v(EN, DVSS) > 1.65 ? ia : ipa
 BD DVDD DVSS I = v(EN, DVSS) > 1.65 ? idg : ipd
+BK AVDD AVSS I = kd*v(AVDD, DVDD) + ke*v(AVDD, EN)
 VR vref AVSS 1.5
 VX1 x1 vref 0
 VX2 x2 vref 0

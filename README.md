@@ -60,7 +60,7 @@ netlists within a band of its design current at tt, 27 C, 3.3 V.
 | `src/` | the generator: `spec.rs` (filter specifications), `filter/` (transfer functions, sensitivities, the ideal-follower check, the centring window, the Bode plot), `gmid/` (sweeps, tables, look-ups, mismatch), `sizing/` (the followers from the tables), `nonideal/` (the follower macromodel, its extraction from ngspice, the nodal solution and Appendix A's corrected forms, the comparison with ngspice), `netlist/` (typed SPICE), `sky130/` (kit facts), `layout/` (devices, routing, GDS, LEF), `circuits/` (the cells and the biquad core), `benches.rs` (decks written from the cells' device lists), `ngspice.rs` (batch runner and reader) |
 | `signoff/` | configurations (`cf.toml`; `biquad.toml`, schematic only until the biquad is laid out; `biquad_core.toml` for the core's schematic runs; `biquad_crossings.toml` for `make crossings`), the locked `*.limits.toml` (the specification) and `pending` |
 | `benches/cf/` | the follower's ngspice decks: `ac` (operating point, power-down, current gain, Rx, Rz and supply injection, one deck a point) and `tran` (THD). `incufo build` writes the `ac` deck that signoff runs into `build/bench/cf_ac.sp`, with a nodeset line for every inner net of each cell, so that the fixtures after the first share its operating point |
-| `benches/biquad/` | the biquad's `ac` deck (`ac.sp`: supply current, power-down, offset, f0, Q0, gains, notch, allpass, AVDD and DVDD rejection, noise), which `incufo build` writes with its nodesets, its `tran` deck (`tran.sp`: LP THD, start-up from the AVDD ramp and from EN) and the core's `ac` deck (`core_ac.sp`) |
+| `benches/biquad/` | the biquad's `ac` deck (`ac.sp`: supply current, power-down, offset, f0, Q0, gains, notch, allpass, AVDD and DVDD rejection, noise; the signal and AVDD fixtures again with DVDD 0.3 and 0.6 V under AVDD where DVDD stays in 3.0 to 3.6 V), which `incufo build` writes with its nodesets, its `tran` deck (`tran.sp`: LP THD, start-up from the AVDD ramp and from EN) and the core's `ac` deck (`core_ac.sp`) |
 | `benches/tests/` | decks of known answer that test the benches' measuring lines |
 | `tests/` | unit and integration tests; `tests/cases/` holds inputs the project wrote for its tests, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults (patches) that signoff's faults check applies to a copy, `tests/mutants/` mutations (patches) that the tests of the bias check, and in `sat/` and `powerdown/` those of the saturation and power-down checks, and in `startup/` those of the tran deck's start-up fixture, apply to a copy |
 | `views/` | committed generated views: `netlist/`, `lef/` |

@@ -463,19 +463,46 @@ macromodels extracted from the netlists of the same build.
 
 | pin | what |
 |---|---|
-| AVDD, AVSS | analog supply |
-| DVDD, DVSS | supply of the EN buffer alone |
-| EN | power-down from the digital domain, high enabled |
+| AVDD, AVSS | analog supply, 3.0 to 3.6 V |
+| DVDD, DVSS | supply of the EN buffer's input stage, 3.0 to 3.6 V, above, equal to or under AVDD |
+| EN | power-down, high enabled, a logic input at DVDD's level (1.8 V logic is not supported) |
 | IIN | node A |
 | ILP, IBP, IHP | z32 (+), z12 (-), z21 (+), held at 1.5 V by the next stage |
 
 Inside, the bias cell drives VREF (`vref`) and one reference current into each follower's IBIAS
-(`ib1`, `ib2`, `ib3`). The EN buffer is two inverters of 5 V devices on DVDD/DVSS (1.0/0.5 and
-0.5/0.5 um, then 4.0/0.5 and 2.0/0.5 um). Its output `ena` reaches the bias cell's and every
-follower's EN pin, and nothing else. `incufo build` refuses a biquad in which `ena` meets a drain,
-source or body inside any cell but the buffer, or in which EN, DVDD or DVSS reaches any cell but the
-buffer. With the whole biquad on `ena`, its edges take 0.2 ns and it follows EN by 0.25 ns (tt,
-27 C, 3.3 V, `tests/en_buffer.rs`).
+(`ib1`, `ib2`, `ib3`). The EN buffer brings EN into the AVDD domain. Two inverters on DVDD/DVSS
+(1.0/0.5 and 0.5/0.5 um) give EN and its complement at DVDD's level. These reach only the NMOS
+pull-downs (2.0/0.5 um) of a latch on AVDD/AVSS whose cross-coupled PMOS loads are 0.42/1.0 um, and
+two inverters on AVDD/AVSS (1.0/0.5 and 0.5/0.5 um, then 4.0/0.5 and 2.0/0.5 um) drive `ena` from
+the latch. `ena` therefore swings from AVSS to AVDD whatever DVDD is, and every PMOS switch on AVDD
+that it gates is fully off when the part is enabled. It reaches the bias cell's and every
+follower's EN pin, and nothing else.
+
+`incufo build` refuses a biquad in which:
+
+- `ena` meets a drain, source or body inside any cell but the buffer;
+- EN, DVDD or DVSS reaches any cell but the buffer, or the buffer's supply ports are not on their
+  own pins, so that something would join AVDD to DVDD or AVSS to DVSS;
+- a device of the buffer has its source and body on no single domain's rails, a net joins the
+  channels of a DVDD-side and an AVDD-side device, EN reaches an AVDD-side gate, a PMOS on AVDD has
+  its gate on a net that the DVDD side drives, or `ena` is driven by anything but an AVDD-side PMOS
+  and NMOS.
+
+The buffer as first built, two inverters on DVDD/DVSS straight into `ena`, fails the last rule.
+
+| EN buffer, whole biquad on `ena` (tt, 27 C) | AVDD 3.3, DVDD 3.3 V | AVDD 3.6, DVDD 3.0 V | AVDD 3.0, DVDD 3.6 V |
+|---|---|---|---|
+| `ena` with EN high | 3.300 V | 3.600 V | 3.000 V |
+| 10 to 90 % rise, fall | 0.172, 0.156 ns | 0.163, 0.150 ns | 0.184, 0.166 ns |
+| delay from EN rising, falling | 0.788, 0.357 ns | 0.752, 0.362 ns | 0.849, 0.364 ns |
+
+These are the figures of `tests/en_buffer.rs`, which fails over 2 ns an edge, 3 ns of delay or
+50 mV from either rail. The buffer draws no static current, so idd and pd_idd are the analog
+side's. DVDD reaches the analog side only through the latch's gate capacitance.
+
+At stage 9 the buffer's DVDD side sits in its own DVSS ring outside the analog ring. The latch and
+the AVDD-side inverters sit inside the analog ring on AVDD/AVSS, and only the two gate nets cross
+between the rings.
 
 ## The bias cell
 
@@ -606,14 +633,27 @@ held at 1.5 V and IIN driven by an ideal source. It prints the supply current of
 EN high and again with EN low, the LP offset, VREF, the core's signal figures, the input-referred
 supply rejection of AVDD on each output and of DVDD (with EN) on the worst output, and the LP noise
 current from 100 Hz to 10 MHz (ILP's current turned into a voltage across 1 ohm for `.noise`).
-`incufo build` writes it with a nodeset on every inner net of the biquad into
+`incufo build` writes it with a nodeset on every inner analog net of the biquad into
 `build/bench/biquad_ac.sp`, so that every analysis after the first operating point starts from that
-point. A run then takes 3.0 s on one core at tt, 27 C, 3.3 V (schematic), against 6.0 to 7.4 s
+point. The EN buffer's nets and `ena` get none: with first guesses of 0 V on them the first
+operating point's gmin stepping threw R2's body past its range at ff, 27 C, 3.3 V, an ngspice error
+that voids the run. The power-down operating point starts with gmin stepping as well, for the same
+error at ss, 27 C, 3.6 V. A run then takes 3.0 s on one core at tt, 27 C, 3.3 V (schematic), against 6.0 to 7.4 s
 without the nodesets. Every measure succeeds at all 45 points and 30 samples.
+
+AVDD and DVDD come from separate supplies, each anywhere in 3.0 to 3.6 V. The deck therefore runs
+its signal and AVDD fixtures again with DVDD and EN 0.3 and 0.6 V under AVDD wherever DVDD stays at
+3.0 V or more, that is once more at 3.3 V and twice more at 3.6 V. Each pass starts with its own
+operating point and prints idd, f0, Q0, the gains, the notch and allpass figures and the three
+supply figures again, with `dvdd_v` for the record. Every printed value is held to its row, so
+f0_corners, q0, lp_gain, hp_gain, idd and the psr rows, and their `_mc` and `_typ` twins at 3.3 V,
+hold with DVDD under AVDD as well. The DVDD injection, the noise and power-down run with DVDD at
+AVDD alone.
 
 The lines are tested on a cell of known answers (ideal followers, noiseless resistors, one 100 kohm
 noise resistor at ILP, capacitors from AVDD and DVDD to each output), including the pick of the worst
-output in each order (`tests/biquad_ac_lines.rs`).
+output in each order, and the DVDD passes: none at 3.0 and 3.298 V, one at 3.3 V and two at 3.6 V,
+each with DVDD and EN moved and DVDD back at AVDD for power-down (`tests/biquad_ac_lines.rs`).
 
 ### The tran bench
 
@@ -676,65 +716,80 @@ than a step can be missed.
 
 ### Figures on the schematic
 
-`signoff run signoff/biquad.toml` (stage 6, schematic, 45 points and 30 mismatch samples at tt,
-27 C, 3.3 V, 280 s on six cores for 150 runs, the bias cell as committed with this note) gives:
+`signoff run signoff/biquad.toml -j 7` (schematic, 45 points and 30 mismatch samples at tt, 27 C,
+3.3 V, 576 s for the spec check on seven cores, the tree of the commit that adds the EN level
+shifter) gives the table below. The `ac` columns hold every pass of the deck, DVDD equal to AVDD
+and under it; every DVDD pass agrees with its equal-supply pass to 1e-6 relative or better.
 
 | row (limit) | 45 points | worst point | 30 samples |
 |---|---|---|---|
-| f0 (f0_corners 0.7 to 1.3 MHz; f0_typ 0.95 to 1.05 at tt) | 0.9275 to 1.027 MHz | fs 125 C 3.0 V | 0.9607 to 1.009 MHz |
-| q0 (0.601 to 0.813) | 0.7271 to 0.7402  | fs 125 C 3.0 V | 0.7172 to 0.7477  |
-| lp_gain (-1 to 1 dB) | -0.01574 to -0.006976 dB | sf -40 C 3.0 V | -0.3913 to 0.1693 dB |
-| hp_gain (-1 to 1 dB) | -0.8572 to -0.3436 dB | fs 125 C 3.0 V | -0.777 to -0.2513 dB |
-| idd (600 uA) | 417.4 to 583.4 uA | sf -40 C 3.6 V | 428.5 to 590.2 uA |
-| thd_lp (1 %) | 0.08389 to 0.2435 % | fs 125 C 3.0 V | 0.06705 to 0.8427 % |
-| psr_lp (2 uA/V) | 0.02291 to 0.0292 uA/V | ff -40 C 3.0 V | 0.02053 to 0.0627 uA/V |
-| psr_bp (2 uA/V) | 0.1422 to 0.1861 uA/V | ff -40 C 3.0 V | 0.1141 to 0.2685 uA/V |
-| psr_hp (2 uA/V) | 0.903 to 1.343 uA/V | ff -40 C 3.3 V | 0.6288 to 2.781 uA/V |
-| startup (20 us) | 8.666 to 16.53 us | sf 125 C 3.0 V |  |
-| pd_idd (1 uA) | 0.0003355 to 0.01641 uA | sf 125 C 3.6 V |  |
-| notch_depth (stretch, 30 dB) | 31.06 to 34.86 dB | ff 125 C 3.3 V | 29.08 to 41.04 dB |
-| ap_ripple (stretch, 1 dB) | 0.5089 to 1.159 dB | fs 125 C 3.0 V | 0.487 to 0.9842 dB |
+| f0 (f0_corners 0.7 to 1.3 MHz; f0_typ 0.95 to 1.05 at tt) | 0.9275 to 1.027 MHz | fs 125 C 3.0 V | 0.9613 to 1.003 MHz |
+| q0 (0.601 to 0.813) | 0.7271 to 0.7402  | fs 125 C 3.0 V | 0.7233 to 0.7476  |
+| lp_gain (-1 to 1 dB) | -0.01574 to -0.006976 dB | sf -40 C 3.0 V | -0.3649 to 0.3094 dB |
+| hp_gain (-1 to 1 dB) | -0.8572 to -0.3436 dB | fs 125 C 3.0 V | -0.6347 to -0.3373 dB |
+| idd (600 uA) | 417.4 to 583.4 uA | sf -40 C 3.6 V | 447.3 to 556.7 uA |
+| thd_lp (1 %) | 0.08389 to 0.2435 % | fs 125 C 3.0 V | 0.0931 to 1.045 % |
+| psr_lp (2 uA/V) | 0.02303 to 0.02931 uA/V | ff -40 C 3.0 V | 0.02159 to 0.06513 uA/V |
+| psr_bp (2 uA/V) | 0.1426 to 0.1865 uA/V | ff -40 C 3.0 V | 0.1313 to 0.2928 uA/V |
+| psr_hp (2 uA/V) | 0.9055 to 1.346 uA/V | ff -40 C 3.3 V | 0.7169 to 2.772 uA/V |
+| startup (20 us) | 8.663 to 16.51 us | sf 125 C 3.0 V |  |
+| pd_idd (1 uA) | 0.0003476 to 0.02146 uA | sf 125 C 3.6 V |  |
+| notch_depth (stretch, 30 dB) | 31.06 to 34.86 dB | ff 125 C 3.3 V | 28.55 to 36.92 dB |
+| ap_ripple (stretch, 1 dB) | 0.5089 to 1.159 dB | fs 125 C 3.0 V | 0.5426 to 0.8711 dB |
 | noise (stretch, 8 nA rms) | 10.15 to 11.96 nA | sf 125 C 3.6 V |  |
-| lp_offset (stretch, 0.5 uA) | 0.02945 to 0.04643 uA | sf -40 C 3.0 V | 0.008223 to 1.79 uA |
-| psr_dvdd (stretch, 0.2 uA/V) | 0.002633 to 0.0419 uA/V | fs 125 C 3.6 V |  |
+| lp_offset (stretch, 0.5 uA) | 0.02945 to 0.04643 uA | sf -40 C 3.0 V | 0.001738 to 2.103 uA |
+| psr_dvdd (stretch, 0.2 uA/V) | 5.6e-25 to 1.5e-20 uA/V | ff 125 C 3.6 V |  |
 
-Every binding row holds at the 45 points on the schematic. psr_hp_mc misses in 6 of 30 samples.
-idd has 17 uA of room at sf, -40 C, 3.6 V, where the bias cell delivers 16 % more than at tt. The
-slowest start-up is the AVDD ramp at sf, 125 C, 3.0 V. The LP noise leaves out R1's and R2's
-thermal noise: the kit's res_xhigh_po body is a behavioural resistor, which ngspice treats as
-noiseless (one 8.26 kohm segment gives 0.36 nA rms from 100 Hz to 10 MHz against 4.48 nA for
-4kT/R). The nodal model puts R's share at ILP at about 2.1 nA.
+Every binding row holds at the 45 points on the schematic, with DVDD at AVDD and under it.
+psr_hp_mc misses in 4 of 30 samples and thd_lp_mc in one. idd has 17 uA of room at sf, -40 C,
+3.6 V, where the bias cell delivers 16 % more than at tt. The slowest start-up is the AVDD ramp at
+sf, 125 C, 3.0 V. The LP noise leaves out R1's and R2's thermal noise: the kit's res_xhigh_po body
+is a behavioural resistor, which ngspice treats as noiseless (one 8.26 kohm segment gives 0.36 nA
+rms from 100 Hz to 10 MHz against 4.48 nA for 4kT/R). The nodal model puts R's share at ILP at
+about 2.1 nA.
+
+With `ena` at AVDD the PMOS switches' gates follow AVDD at 100 kHz as their sources do, and the
+supply rows moved by under 1 % (psr_hp 1.343 to 1.346 uA/V at worst). DVDD now reaches the
+analog side only through the latch's gate capacitance, so psr_dvdd fell from 0.0419 uA/V at worst
+to numerical noise. With the buffer on DVDD the same deck gave f0 0.5838 MHz, HP -2.872 dB and
+102.3 uA/V on HP at fs, 125 C with AVDD 3.6 V and DVDD 3.0 V.
 
 ### Mismatch
 
 The 30 samples at tt, 27 C, 3.3 V of the same run, mean and spread (one standard deviation) of each
-figure:
+figure with DVDD at AVDD:
 
 | row (limit) | mean | sigma | least | greatest |
 |---|---|---|---|---|
-| f0_typ_mc | 0.9877 MHz | 0.0111 MHz | 0.9607 | 1.009 |
-| q0_mc | 0.7337  | 0.00657  | 0.7172 | 0.7477 |
-| lp_gain_mc | -0.06071 dB | 0.133 dB | -0.3913 | 0.1693 |
-| hp_gain_mc | -0.5026 dB | 0.104 dB | -0.777 | -0.2513 |
-| idd_mc | 504.4 uA | 41.1 uA | 428.5 | 590.2 |
-| thd_lp_mc | 0.3458 % | 0.229 % | 0.06705 | 0.8427 |
-| psr_lp_mc | 0.03134 uA/V | 0.00976 uA/V | 0.02053 | 0.0627 |
-| psr_bp_mc | 0.1808 uA/V | 0.0425 uA/V | 0.1141 | 0.2685 |
-| psr_hp_mc | 1.507 uA/V | 0.612 uA/V | 0.6288 | 2.781 |
-| notch_depth_mc | 33.49 dB | 2.8 dB | 29.08 | 41.04 |
-| ap_ripple_mc | 0.7226 dB | 0.103 dB | 0.487 | 0.9842 |
-| lp_offset_mc | 0.5675 uA | 0.399 uA | 0.008223 | 1.79 |
+| f0_typ_mc | 0.9881 MHz | 0.0107 MHz | 0.9613 | 1.003 |
+| q0_mc | 0.7348  | 0.00585  | 0.7233 | 0.7476 |
+| lp_gain_mc | -0.01374 dB | 0.173 dB | -0.3649 | 0.3094 |
+| hp_gain_mc | -0.487 dB | 0.0953 dB | -0.6347 | -0.3373 |
+| idd_mc | 507.2 uA | 32.7 uA | 447.3 | 556.7 |
+| thd_lp_mc | 0.3887 % | 0.238 % | 0.0931 | 1.045 |
+| psr_lp_mc | 0.03101 uA/V | 0.00978 uA/V | 0.02159 | 0.06513 |
+| psr_bp_mc | 0.1923 uA/V | 0.049 uA/V | 0.1313 | 0.2928 |
+| psr_hp_mc | 1.385 uA/V | 0.531 uA/V | 0.7169 | 2.772 |
+| notch_depth_mc | 33.21 dB | 2.34 dB | 28.55 | 36.92 |
+| ap_ripple_mc | 0.7137 dB | 0.0968 dB | 0.5426 | 0.8711 |
+| lp_offset_mc | 0.4881 uA | 0.451 uA | 0.001738 | 2.103 |
 
-idd spreads by 41 uA, about 8 %, most of it the bias cell's reference current: its triode resistor
+The kit draws each device's mismatch in netlist order, and the EN buffer comes first, so its eight
+added devices make these samples a new draw of the same analog devices. At tt without mismatch
+every figure is unchanged to the printed digits. The draw before gave idd 428.5 to 590.2 uA (sigma
+41.1 uA), psr_hp 0.6288 to 2.781 uA/V with six samples over 2 uA/V, and LP THD 0.8427 % at most.
+
+idd spreads by 33 uA, about 6 %, most of it the bias cell's reference current: its triode resistor
 and gate diodes are small devices, the loop's own gain multiplies their threshold mismatch, and
-every follower's current follows. idd reaches 590.2 uA in one sample of 30, and three standard
-deviations above the mean is about 627 uA, so the reference needs larger devices and less loop gain
-before the biquad is laid out. psr_hp spreads to 2.78 uA/V and misses in six samples. In the worst
-sample VREF, X1 and X2 move with AVDD as at the typical point (5.3 mV/V, X2 - X1 0.1 mV/V at
-100 kHz), while IHP carries 28 nA/V against 12 nA/V: the excess goes straight from AVDD into cf2's
-+ output, whose cancellation the mismatch breaks. On the follower's own ac bench with 30 samples
+every follower's current follows. Three standard deviations above the mean is about 605 uA, so the
+reference needs larger devices and less loop gain before the biquad is laid out. psr_hp spreads to
+2.77 uA/V and misses in four samples. In the worst sample of the draw before (2.78 uA/V) VREF, X1
+and X2 moved with AVDD as at the typical point (5.3 mV/V, X2 - X1 0.1 mV/V at 100 kHz), while IHP
+carried 28 nA/V against 12 nA/V: the excess goes straight from AVDD into cf2's + output, whose
+cancellation the mismatch breaks. On the follower's own ac bench with 30 samples
 (`signoff sim signoff/cf.toml ac --schematic --samples 30`) cf2's Z1 reads 0.46 to 6.9 nA/V, and
-13 of 30 samples exceed the 3 nA/V of psr_z, a row with no mismatch twin.
+13 of 30 samples exceed the 3 nA/V of psr_z, a row with no mismatch twin. LP THD exceeds 1 % in
+sample 6 of this draw (1.045 %), which is not analysed yet.
 
 ### Second opinions
 

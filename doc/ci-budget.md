@@ -213,3 +213,13 @@ powerdown` also run the whole biquad (ten and three operating points) from commi
 CI run of commit 3b226bb, which has them, took 1649 s (27.5 min): the follower's spec check 314 s,
 its fault 43 s, the biquad's spec check 747 s, and about 545 s for the build, the tests and the own
 checks.
+
+## DVDD under AVDD
+
+The biquad's `ac` deck runs its signal and AVDD fixtures once more at 3.3 V and twice more at
+3.6 V, with DVDD 0.3 and 0.6 V under AVDD: an operating point from the deck's nodesets, a sweep of
+401 points and one AVDD point each, in the same 75 runs. On the development machine of this change
+a whole `ac` run at tt, 27 C, 3.6 V took 12.4 to 18.9 s of a core with the passes and without them
+alike (three runs each, `ngspice -b` on signoff's run folder), so their cost is under the spread of
+that machine. `tests/en_buffer.rs` now runs its transient of the whole biquad at three supply pairs,
+as three tests that the test harness runs side by side on the two cores.
