@@ -310,7 +310,7 @@ mod tests {
             (d.s, d.b) = (rail.into(), rail.into());
         }
         let e = check_en(&block, &wrong.iter().collect::<Vec<_>>()).unwrap_err().to_string();
-        assert!(e.contains("ENA") || e.contains("joins"), "{e}");
+        assert!(e.contains("ENA is not driven from AVDD and AVSS alone"), "{e}");
     }
 
     #[test]
