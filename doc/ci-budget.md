@@ -223,3 +223,11 @@ a whole `ac` run at tt, 27 C, 3.6 V took 12.4 to 18.9 s of a core with the passe
 alike (three runs each, `ngspice -b` on signoff's run folder), so their cost is under the spread of
 that machine. `tests/en_buffer.rs` now runs its transient of the whole biquad at three supply pairs,
 as three tests that the test harness runs side by side on the two cores.
+
+The CI run of commit 88894e1 on a clean clone with an empty HOME took 1238 s (20.6 min) on the
+eight cores of that machine, not under `taskset`: the follower's spec check 152 s, its fault 60 s,
+the biquad's spec check 417 s. It was not measured on two cores. The same machine gave the
+biquad's whole sign-off 63.9 min of CPU on seven cores (`signoff run signoff/biquad.toml -j 7`), where
+CI's run of 3bebe44 on two cores gave it 716 s of wall time (1432 s of CPU), so a run there took
+about 2.7 times the CPU seconds of the machine that measured stage 6, with one more DVDD pass in
+some runs, and its seconds are not comparable with the table above.
