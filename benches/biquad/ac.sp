@@ -1,12 +1,13 @@
 biquad ac: supply current, power-down, offset, f0, Q0, gains, notch, allpass, supply rejection and noise
 * signoff supplies models, temperature, seed, {vdd} and the cells.
 * One instance of the biquad. AVDD and DVDD are {vdd} from sources of their own, and EN sits at the
-* DVDD level (EN's source carries DVDD's ac as well, as logic on DVDD would). The supplies are separate
-* pins, each anywhere in 3.0 to 3.6 V, so the signal and AVDD fixtures run again with DVDD and EN
-* 0.3 and 0.6 V under AVDD wherever DVDD stays at 3.0 V or more; each pass prints its own figures. Every output is held at
-* 1.5 V by its own source, whose branch current is the current delivered out of the output (it flows
-* into the source's + node). Notch = LP + HP and allpass = LP + BP + HP are sums of those currents,
-* as joined outputs would carry. IIN is an ideal current source.
+* DVDD level (EN's source carries DVDD's ac as well, as logic on DVDD would). The supplies are
+* separate pins, each anywhere in 3.0 to 3.6 V, so the signal and AVDD fixtures run again with DVDD
+* and EN 0.3 and 0.6 V under AVDD wherever DVDD stays at 3.0 V or more; each pass prints its own
+* figures. Every output is held at 1.5 V by its own source, whose branch current is the current
+* delivered out of the output (it flows into the source's + node). Notch = LP + HP and allpass =
+* LP + BP + HP are sums of those currents, as joined outputs would carry. IIN is an ideal current
+* source.
 * op, EN high: idd_ua = AVDD and DVDD current; lp_offset_ua = |ILP|; vref_v = VREF (for the record).
 * with DVDD under AVDD: idd_ua again, dvdd_v = DVDD of the pass (for the record).
 * signal, 1 A ac into IIN, 100 points a decade from 10 kHz to 100 MHz:

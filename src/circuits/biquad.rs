@@ -102,8 +102,7 @@ pub fn design_text(p: &Plan, d: &Drawn) -> String {
 /// 3.3 V (an ngspice error, which voids the run).
 pub fn inner_nets(bias: &Subckt, cells: &[Cell], d: &Drawn) -> Result<Vec<String>> {
     let block = top(bias, d)?;
-    let buffer = enbuf::cell();
-    let mut subckts: Vec<&Subckt> = vec![&buffer, bias];
+    let mut subckts: Vec<&Subckt> = vec![bias];
     subckts.extend(cells.iter().map(|c| &c.subckt));
     let mut nets: Vec<String> = Vec::new();
     for i in &block.instances {
@@ -113,7 +112,7 @@ pub fn inner_nets(bias: &Subckt, cells: &[Cell], d: &Drawn) -> Result<Vec<String
             }
         }
     }
-    for i in block.instances.iter().filter(|i| i.cell != enbuf::NAME) {
+    for i in &block.instances {
         let Some(cell) = subckts.iter().find(|c| c.name == i.cell) else { continue };
         let prefix = i.name.to_lowercase();
         nets.extend(cell.nets()[cell.ports.len()..].iter().map(|n| format!("{prefix}.{}", n.to_lowercase())));

@@ -70,9 +70,9 @@ pub fn cell() -> Subckt {
 }
 
 /// The buffer's own rule. Every device sits on one domain's rails, and no net joins the channels
-/// of the two domains. EN meets only DVDD-side gates, and ENA is driven from AVDD/AVSS alone. A DVDD-side
-/// net may reach AVDD-side NMOS gates (the latch's pull-downs) but no AVDD-side PMOS gate, since a
-/// PMOS on AVDD whose gate stops at DVDD conducts when DVDD is under AVDD.
+/// of the two domains. EN meets only DVDD-side gates, and ENA is driven from AVDD/AVSS alone. A
+/// DVDD-side net may reach AVDD-side NMOS gates (the latch's pull-downs) but no AVDD-side PMOS gate,
+/// since a PMOS on AVDD whose gate stops at DVDD conducts when DVDD is under AVDD.
 pub fn check_domains(c: &Subckt) -> Result<()> {
     if c.ports != PORTS {
         bail!("{} has ports {:?}, the EN buffer {:?}", c.name, c.ports, PORTS);
@@ -95,7 +95,7 @@ pub fn check_domains(c: &Subckt) -> Result<()> {
         if d.g == "EN" && *k == Domain::Analog {
             bail!("{} {}: EN reaches an AVDD-side gate without a level shift", c.name, d.name);
         }
-        if d.kind.is_p() && *k == Domain::Analog && (d.g == "EN" || digital.contains(&d.g.as_str())) {
+        if d.kind.is_p() && *k == Domain::Analog && digital.contains(&d.g.as_str()) {
             bail!("{} {}: the gate of a PMOS on AVDD is on {}, which the DVDD side drives", c.name, d.name, d.g);
         }
         if [&d.d, &d.s, &d.b].iter().any(|n| *n == "EN") {
