@@ -504,6 +504,12 @@ Found in use
      - Level shifter onto AVDD, and a domain rule in the build.
      - ``ac`` passes with DVDD under AVDD.
      - Held at every pass, schematic.
+   * - DOC-1
+     - Pin table left DVDD and IIN's load open; pending rows called met what extracted followers miss.
+     - medium
+     - Ranges stated; rows narrowed.
+     - Reading; no run.
+     - Documents only.
 
 Mutations let through by the met rows
 =====================================

@@ -466,7 +466,7 @@ macromodels extracted from the netlists of the same build.
 | AVDD, AVSS | analog supply, 3.0 to 3.6 V |
 | DVDD, DVSS | supply of the EN buffer's input stage, 3.0 to 3.6 V, above, equal to or under AVDD |
 | EN | power-down, high enabled, a logic input at DVDD's level (1.8 V logic is not supported) |
-| IIN | node A |
+| IIN | node A: input current from a current source whose capacitance to AVSS, wiring included, is at most 80 fF, the case the rows are met with (section Resistor level, fixed) |
 | ILP, IBP, IHP | z32 (+), z12 (-), z21 (+), held at 1.5 V by the next stage |
 
 Inside, the bias cell drives VREF (`vref`) and one reference current into each follower's IBIAS
@@ -748,6 +748,14 @@ is a behavioural resistor, which ngspice treats as noiseless (one 8.26 kohm segm
 rms from 100 Hz to 10 MHz against 4.48 nA for 4kT/R). The nodal model puts R's share at ILP at
 about 2.1 nA.
 
+With the followers' extracted netlists in place of their schematics (schematic top, bias cell and
+passives, 80 fF at A, the kit's resistor temperature law, tt, 27 C, 3.3 V, the draw of the EN buffer
+as first built), thd_lp_mc and f0_typ_mc each miss already in one sample of 30. LP THD exceeds 1 %,
+an even-order error from one follower's mismatched P and N copies. f0 falls under 0.95 MHz, as
+extraction and the capacitance at A put the nominal f0 about 2 % under the schematic's. Over the
+points with the same followers and the kit's resistor temperature law, the notch_depth stretch row
+misses at the 125 C points.
+
 With `ena` at AVDD the PMOS switches' gates follow AVDD at 100 kHz as their sources do, and the
 supply rows moved by under 1 % (psr_hp 1.343 to 1.346 uA/V at worst). DVDD now reaches the
 analog side only through the latch's gate capacitance, so psr_dvdd fell from 0.0419 uA/V at worst
@@ -809,9 +817,11 @@ sample 6 of this draw (1.045 %), which is not analysed yet.
 `make crossings` runs the ac bench at tt with the kit's resistor and capacitor corners both high
 and both low, at the 45 points' temperatures and supplies (schematic, `signoff/biquad_crossings.toml`).
 The crossings of process, temperature and supply that the plan names (ss, -40 C, 3.0 V; ff, 125 C,
-3.0 V; sf and fs at both temperatures and 3.0 V) are points of the biquad's own 45. With both high,
-f0 is 0.754 to 0.800 MHz and every other row holds (HP at 10 MHz -0.71 dB at worst, psr_hp at most
-0.79 uA/V). With both low, f0 is 1.219 to 1.318 MHz and psr_hp misses at four of the nine points,
+3.0 V; sf and fs at both temperatures and 3.0 V) are points of the biquad's own 45. With both high
+and R flat over temperature, as the simulator runs the kit's resistor, f0 is 0.754 to 0.800 MHz
+and every other row holds (HP at 10 MHz -0.71 dB at worst, psr_hp at most 0.79 uA/V). With the
+kit's resistor temperature law, f0 with both high falls under 0.7 MHz at -40 C on tt, ss and ff.
+With both low, f0 is 1.219 to 1.318 MHz and psr_hp misses at four of the nine points,
 up to 2.17 uA/V (worst -40 C, 3.3 V), because C1 and C2 are smaller and the HP gain at 100 kHz
 falls with them. HP at 10 MHz is -0.779 dB at worst (125 C, 3.0 V). DR-11 keeps the R and C corners
 out of the f0 rows; the psr_hp miss is listed in signoff/pending under the crossings (make
