@@ -58,7 +58,7 @@ pub fn cell() -> Subckt {
     devices.extend(inverter("1", Digital, "EN", "enb", INPUT));
     devices.extend(inverter("2", Digital, "enb", "end", INPUT));
 
-    // LEVEL SHIFTER
+    // the level shifter: the latch on AVDD/AVSS, pulled down from the DVDD side
     devices.push(device("MN_LB", MosKind::Nfet5, Analog, "lsb", "end", (PULL_DOWN_W, L_UM), "EN level shifter pull-down"));
     devices.push(device("MN_LA", MosKind::Nfet5, Analog, "lsa", "enb", (PULL_DOWN_W, L_UM), "EN level shifter pull-down"));
     devices.push(device("MP_LA", MosKind::Pfet5, Analog, "lsa", "lsb", LOAD, "EN level shifter load"));
